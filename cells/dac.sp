@@ -1,0 +1,120 @@
+* dac: binary-weighted unit pMOS cells steered into an rppd string
+
+.subckt dac_unit PB ON OFF STRING DUMP VDD
+xcs x PB VDD VDD sg13_hv_pmos w=2.8u l=1.25u ng=1     ; 3.5 uA, 3.5 um2 for 2% sigma at 0.27 V overdrive
+xon STRING ON x VDD sg13_hv_pmos w=1u l=0.5u ng=1
+xoff DUMP OFF x VDD sg13_hv_pmos w=1u l=0.5u ng=1
+.ends dac_unit
+
+.subckt dac B0 B1 B2 B3 B4 B5 BB0 BB1 BB2 BB3 BB4 BB5 EN_BIAS EN_BIASB IBIAS IOFF VSINK TAP1 TAP2 TAP3 VDD VSS
+
+* master, 10 uA from bias
+xpm IBIAS IBIAS VDD VDD sg13_hv_pmos w=8u l=1.25u ng=1     ; 10/3.5 of a unit
+cpb IBIAS VDD 200f            ; estimated wire load, gate line
+
+rioff IOFF VSINK 1            ; estimated wire load, offset current into the string top
+
+* pedestal, 17 units through one switch
+xped0 ped IBIAS VDD VDD sg13_hv_pmos w=2.8u l=1.25u ng=1
+xped1 ped IBIAS VDD VDD sg13_hv_pmos w=2.8u l=1.25u ng=1
+xped2 ped IBIAS VDD VDD sg13_hv_pmos w=2.8u l=1.25u ng=1
+xped3 ped IBIAS VDD VDD sg13_hv_pmos w=2.8u l=1.25u ng=1
+xped4 ped IBIAS VDD VDD sg13_hv_pmos w=2.8u l=1.25u ng=1
+xped5 ped IBIAS VDD VDD sg13_hv_pmos w=2.8u l=1.25u ng=1
+xped6 ped IBIAS VDD VDD sg13_hv_pmos w=2.8u l=1.25u ng=1
+xped7 ped IBIAS VDD VDD sg13_hv_pmos w=2.8u l=1.25u ng=1
+xped8 ped IBIAS VDD VDD sg13_hv_pmos w=2.8u l=1.25u ng=1
+xped9 ped IBIAS VDD VDD sg13_hv_pmos w=2.8u l=1.25u ng=1
+xped10 ped IBIAS VDD VDD sg13_hv_pmos w=2.8u l=1.25u ng=1
+xped11 ped IBIAS VDD VDD sg13_hv_pmos w=2.8u l=1.25u ng=1
+xped12 ped IBIAS VDD VDD sg13_hv_pmos w=2.8u l=1.25u ng=1
+xped13 ped IBIAS VDD VDD sg13_hv_pmos w=2.8u l=1.25u ng=1
+xped14 ped IBIAS VDD VDD sg13_hv_pmos w=2.8u l=1.25u ng=1
+xped15 ped IBIAS VDD VDD sg13_hv_pmos w=2.8u l=1.25u ng=1
+xped16 ped IBIAS VDD VDD sg13_hv_pmos w=2.8u l=1.25u ng=1
+xpeds VSINK EN_BIASB ped VDD sg13_hv_pmos w=8u l=0.5u ng=1   ; 60 uA at a few mV
+
+* coded units, bit k steers 2^k units
+xu0_0 IBIAS BB0 B0 VSINK dump VDD dac_unit
+
+xu1_0 IBIAS BB1 B1 VSINK dump VDD dac_unit
+xu1_1 IBIAS BB1 B1 VSINK dump VDD dac_unit
+
+xu2_0 IBIAS BB2 B2 VSINK dump VDD dac_unit
+xu2_1 IBIAS BB2 B2 VSINK dump VDD dac_unit
+xu2_2 IBIAS BB2 B2 VSINK dump VDD dac_unit
+xu2_3 IBIAS BB2 B2 VSINK dump VDD dac_unit
+
+xu3_0 IBIAS BB3 B3 VSINK dump VDD dac_unit
+xu3_1 IBIAS BB3 B3 VSINK dump VDD dac_unit
+xu3_2 IBIAS BB3 B3 VSINK dump VDD dac_unit
+xu3_3 IBIAS BB3 B3 VSINK dump VDD dac_unit
+xu3_4 IBIAS BB3 B3 VSINK dump VDD dac_unit
+xu3_5 IBIAS BB3 B3 VSINK dump VDD dac_unit
+xu3_6 IBIAS BB3 B3 VSINK dump VDD dac_unit
+xu3_7 IBIAS BB3 B3 VSINK dump VDD dac_unit
+
+xu4_0 IBIAS BB4 B4 VSINK dump VDD dac_unit
+xu4_1 IBIAS BB4 B4 VSINK dump VDD dac_unit
+xu4_2 IBIAS BB4 B4 VSINK dump VDD dac_unit
+xu4_3 IBIAS BB4 B4 VSINK dump VDD dac_unit
+xu4_4 IBIAS BB4 B4 VSINK dump VDD dac_unit
+xu4_5 IBIAS BB4 B4 VSINK dump VDD dac_unit
+xu4_6 IBIAS BB4 B4 VSINK dump VDD dac_unit
+xu4_7 IBIAS BB4 B4 VSINK dump VDD dac_unit
+xu4_8 IBIAS BB4 B4 VSINK dump VDD dac_unit
+xu4_9 IBIAS BB4 B4 VSINK dump VDD dac_unit
+xu4_10 IBIAS BB4 B4 VSINK dump VDD dac_unit
+xu4_11 IBIAS BB4 B4 VSINK dump VDD dac_unit
+xu4_12 IBIAS BB4 B4 VSINK dump VDD dac_unit
+xu4_13 IBIAS BB4 B4 VSINK dump VDD dac_unit
+xu4_14 IBIAS BB4 B4 VSINK dump VDD dac_unit
+xu4_15 IBIAS BB4 B4 VSINK dump VDD dac_unit
+
+xu5_0 IBIAS BB5 B5 VSINK dump VDD dac_unit
+xu5_1 IBIAS BB5 B5 VSINK dump VDD dac_unit
+xu5_2 IBIAS BB5 B5 VSINK dump VDD dac_unit
+xu5_3 IBIAS BB5 B5 VSINK dump VDD dac_unit
+xu5_4 IBIAS BB5 B5 VSINK dump VDD dac_unit
+xu5_5 IBIAS BB5 B5 VSINK dump VDD dac_unit
+xu5_6 IBIAS BB5 B5 VSINK dump VDD dac_unit
+xu5_7 IBIAS BB5 B5 VSINK dump VDD dac_unit
+xu5_8 IBIAS BB5 B5 VSINK dump VDD dac_unit
+xu5_9 IBIAS BB5 B5 VSINK dump VDD dac_unit
+xu5_10 IBIAS BB5 B5 VSINK dump VDD dac_unit
+xu5_11 IBIAS BB5 B5 VSINK dump VDD dac_unit
+xu5_12 IBIAS BB5 B5 VSINK dump VDD dac_unit
+xu5_13 IBIAS BB5 B5 VSINK dump VDD dac_unit
+xu5_14 IBIAS BB5 B5 VSINK dump VDD dac_unit
+xu5_15 IBIAS BB5 B5 VSINK dump VDD dac_unit
+xu5_16 IBIAS BB5 B5 VSINK dump VDD dac_unit
+xu5_17 IBIAS BB5 B5 VSINK dump VDD dac_unit
+xu5_18 IBIAS BB5 B5 VSINK dump VDD dac_unit
+xu5_19 IBIAS BB5 B5 VSINK dump VDD dac_unit
+xu5_20 IBIAS BB5 B5 VSINK dump VDD dac_unit
+xu5_21 IBIAS BB5 B5 VSINK dump VDD dac_unit
+xu5_22 IBIAS BB5 B5 VSINK dump VDD dac_unit
+xu5_23 IBIAS BB5 B5 VSINK dump VDD dac_unit
+xu5_24 IBIAS BB5 B5 VSINK dump VDD dac_unit
+xu5_25 IBIAS BB5 B5 VSINK dump VDD dac_unit
+xu5_26 IBIAS BB5 B5 VSINK dump VDD dac_unit
+xu5_27 IBIAS BB5 B5 VSINK dump VDD dac_unit
+xu5_28 IBIAS BB5 B5 VSINK dump VDD dac_unit
+xu5_29 IBIAS BB5 B5 VSINK dump VDD dac_unit
+xu5_30 IBIAS BB5 B5 VSINK dump VDD dac_unit
+xu5_31 IBIAS BB5 B5 VSINK dump VDD dac_unit
+
+* dump, opened in power-down
+xdump dump EN_BIAS VSS VSS sg13_hv_nmos w=10u l=0.5u ng=1
+
+* string, 5 kohm with taps at 0.40, 0.74 and 0.83 of VSINK
+xr4 VSINK TAP3 VSS rppd w=2u l=6.2u      ; 840 ohm
+xr3 TAP3 TAP2 VSS rppd w=2u l=3.1u       ; 440 ohm
+xr2 TAP2 TAP1 VSS rppd w=2u l=12.9u      ; 1715 ohm
+xr1 TAP1 VSS VSS rppd w=2u l=15.2u       ; 2005 ohm
+cvsink VSINK VSS 50f        ; estimated wire load
+ctap1 TAP1 VSS 30f          ; estimated wire load
+ctap2 TAP2 VSS 30f          ; estimated wire load
+ctap3 TAP3 VSS 30f          ; estimated wire load
+
+.ends dac

@@ -1,0 +1,38 @@
+* sink: triode VCR sink with linearizers, regulated cascode and power-down parts
+
+.subckt sink OUT DRAIN SENSE SSENSE VPASS VCAS VPRE VSINK TAP1 TAP2 TAP3 EN_DRIVE EN_DRIVEB EN_OTA EN_OTAB VSS
+
+* triode sink and linearizers, gates from the DAC string
+xm1  mdrain VSINK msource VSS sg13_hv_nmos w=140u l=1u ng=14  ; 6 mA at code 63 with the linearizers, tt
+xm1a mdrain TAP1  msource VSS sg13_hv_nmos w=100u l=1u ng=10  ; 0.72 of M1, TAP1 at 0.40 of VSINK
+xm1b mdrain TAP2  msource VSS sg13_hv_nmos w=80u  l=1u ng=8   ; 0.57 of M1, TAP2 at 0.74 of VSINK
+xm1c mdrain TAP3  msource VSS sg13_hv_nmos w=70u  l=1u ng=7   ; 0.50 of M1, TAP3 at 0.83 of VSINK
+
+* Kelvin taps at M1's fingers: SENSE to the OTA, SSENSE returns the VLOW resistor
+rsense mdrain SENSE 1        ; estimated wire load, sense line
+rssense msource SSENSE 1     ; estimated wire load, source sense line
+rsource msource VSS 1        ; estimated wire load, source metal to the pad
+rdrain mdrain DRAIN 0.5      ; estimated wire load, drain bus to M2
+cdrain DRAIN VSS 300f        ; estimated wire load
+
+* regulated cascode and shield
+xm2 mid VPASS DRAIN VSS sg13_hv_nmos w=450u l=0.5u ng=45   ; 0.2 V across it at 6 mA, slow_cold, 0.35 V out
+xm3 mout VCAS mid VSS sg13_hv_nmos w=450u l=0.5u ng=45     ; deep triode at 0.35 V out, keeps M2 below 1.4 V
+rout mout OUT 0.5            ; estimated wire load, output metal
+cvpass VPASS VSS 100f        ; estimated wire load
+
+* gate clamps, held until DRIVE
+xcl0 VSINK EN_DRIVEB VSS VSS sg13_hv_nmos w=4u l=0.5u ng=1  ; 250 uA of string current at under 30 mV
+xcl1 TAP1  EN_DRIVEB VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
+xcl2 TAP2  EN_DRIVEB VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
+xcl3 TAP3  EN_DRIVEB VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
+
+* VPASS precharge, released when the OTA takes over
+xpre VPASS EN_OTAB VPRE VSS sg13_hv_nmos w=4u l=0.5u ng=1  ; VPRE sits near 0.8 V, so an nMOS passes it
+
+* DRAIN keep-alive, about 50 uA at VLOW during OTA
+xka1 DRAIN EN_OTA ka1 VSS sg13_hv_nmos w=20u l=0.5u ng=2    ; switch, small against 2 kohm
+xka2 ka1 EN_DRIVEB ka2 VSS sg13_hv_nmos w=20u l=0.5u ng=2
+xrka ka2 VSS VSS rppd w=1u l=7.4u                             ; 2 kohm
+
+.ends sink

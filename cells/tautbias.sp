@@ -1,0 +1,30 @@
+* tautbias: top level, wires the leaf blocks
+
+.subckt tautbias OUT IREF VDD VSS VDDD
++ EN_BIAS EN_BIASB EN_OTA EN_OTAB EN_DRIVE EN_DRIVEB
++ CODE_Q0 CODE_QB0 CODE_Q1 CODE_QB1 CODE_Q2 CODE_QB2 CODE_Q3 CODE_QB3 CODE_Q4 CODE_QB4 CODE_Q5 CODE_QB5
+
+* level shifters, 1.2 V logic to VDD
+xlsb EN_BIAS EN_BIASB hbias hbiasb VDDD VDD VSS lshift
+xlso EN_OTA EN_OTAB hota hotab VDDD VDD VSS lshift
+xlsd EN_DRIVE EN_DRIVEB hdrive hdriveb VDDD VDD VSS lshift
+xls0 CODE_Q0 CODE_QB0 hb0 hbb0 VDDD VDD VSS lshift
+xls1 CODE_Q1 CODE_QB1 hb1 hbb1 VDDD VDD VSS lshift
+xls2 CODE_Q2 CODE_QB2 hb2 hbb2 VDDD VDD VSS lshift
+xls3 CODE_Q3 CODE_QB3 hb3 hbb3 VDDD VDD VSS lshift
+xls4 CODE_Q4 CODE_QB4 hb4 hbb4 VDDD VDD VSS lshift
+xls5 CODE_Q5 CODE_QB5 hb5 hbb5 VDDD VDD VSS lshift
+
+* references
+xbias IREF hbias hbiasb ibdac ibota vcas vpre VDD VSS bias
+xvlow vlow ssense hbias hbiasb VDD VSS vlow
+xoffset ioff hbias hbiasb VDD VSS offset
+
+* DAC and string
+xdac hb0 hb1 hb2 hb3 hb4 hb5 hbb0 hbb1 hbb2 hbb3 hbb4 hbb5 hbias hbiasb ibdac ioff vsink tap1 tap2 tap3 VDD VSS dac
+
+* drain regulation
+xota vlow sense vpass ibota hota hotab VDD VSS ota
+xsink OUT drain sense ssense vpass vcas vpre vsink tap1 tap2 tap3 hdrive hdriveb hota hotab VSS sink
+
+.ends tautbias

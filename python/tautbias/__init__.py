@@ -1,0 +1,1 @@
+"""Measurement scripts that turn tautbias bench raw files into sign-off figures."""

@@ -1,0 +1,142 @@
+"""Endpoint INL and DNL of the 6-bit sink from a code sweep."""
+
+import sys
+
+import numpy as np
+
+from . import cli
+
+CODES = 64
+FULL_SCALE = CODES - 1
+
+
+def split_passes(codes):
+    """Split a code sequence into monotonic passes, returned as index arrays.
+
+    A pass ends where the code repeats or turns back, and the next pass
+    starts at that point, so an up sweep followed by a down sweep that
+    repeats code 63 gives two passes.
+    """
+    passes = []
+    start = 0
+    direction = 0
+    for index in range(1, len(codes)):
+        step = np.sign(codes[index] - codes[index - 1])
+        if step != 0 and (direction == 0 or step == direction):
+            direction = step
+            continue
+        passes.append(np.arange(start, index))
+        start = index
+        direction = 0
+    passes.append(np.arange(start, len(codes)))
+    return passes
+
+
+def integer_codes(code):
+    rounded = np.rint(code)
+    if np.any(np.abs(code - rounded) > 0.01):
+        worst = code[np.argmax(np.abs(code - rounded))]
+        raise cli.MeasurementError(f"code vector holds a non-integer code {worst:g}")
+    rounded = rounded.astype(int)
+    if rounded.min() < 0 or rounded.max() > FULL_SCALE:
+        raise cli.MeasurementError(f"codes run from {rounded.min()} to {rounded.max()}, outside 0..{FULL_SCALE}")
+    return rounded
+
+
+def pass_currents(codes, current, indices, number):
+    """Current by code for one pass, which must hold every code exactly once."""
+    held = codes[indices]
+    counts = np.bincount(held, minlength=CODES)
+    missing = np.flatnonzero(counts == 0)
+    if len(missing) or len(held) != CODES:
+        listed = ", ".join(str(code) for code in missing[:8]) or "none"
+        raise cli.MeasurementError(
+            f"pass {number} (points {indices[0]}..{indices[-1]}, codes {held[0]} to {held[-1]}) "
+            f"does not cover codes 0..{FULL_SCALE} once each; missing: {listed}")
+    by_code = np.empty(CODES)
+    by_code[held] = current[indices]
+    return by_code
+
+
+def endpoint_linearity(by_code):
+    """LSB, INL(0..63) and DNL(1..63) in LSB for currents indexed by code."""
+    lsb = (by_code[FULL_SCALE] - by_code[0]) / FULL_SCALE
+    if not lsb > 0:
+        raise cli.MeasurementError(
+            "full-scale current is not above the code 0 current; iout must be the sunk current, positive")
+    codes = np.arange(CODES)
+    inl = (by_code - by_code[0] - codes * lsb) / lsb
+    dnl = np.diff(by_code) / lsb - 1
+    return lsb, inl, dnl
+
+
+def measure(path):
+    _, data = cli.vectors(path, ["code", "iout"], minimum_points=CODES)
+    codes = integer_codes(data["code"])
+    current = data["iout"]
+
+    results = []
+    for number, indices in enumerate(split_passes(codes), start=1):
+        by_code = pass_currents(codes, current, indices, number)
+        lsb, inl, dnl = endpoint_linearity(by_code)
+        results.append({"currents": by_code, "lsb": lsb, "inl": inl, "dnl": dnl,
+                        "first": int(codes[indices[0]])})
+
+    inl_worst = (-1.0, 0)
+    dnl_worst = (-1.0, 0)
+    for result in results:
+        code = int(np.argmax(np.abs(result["inl"])))
+        if abs(result["inl"][code]) > inl_worst[0]:
+            inl_worst = (abs(result["inl"][code]), code)
+        code = int(np.argmax(np.abs(result["dnl"])))
+        if abs(result["dnl"][code]) > dnl_worst[0]:
+            dnl_worst = (abs(result["dnl"][code]), code + 1)
+
+    first = results[0]
+    figures = {
+        "inl_lsb": inl_worst[0],
+        "inl_code": inl_worst[1],
+        "dnl_lsb": dnl_worst[0],
+        "dnl_code": dnl_worst[1],
+        "lsb_ua": first["lsb"] * 1e6,
+        "i0_ma": first["currents"][0] * 1e3,
+        "ifs_ma": first["currents"][FULL_SCALE] * 1e3,
+        "passes": len(results),
+    }
+    return figures, results
+
+
+def plot(results, path):
+    figure, (inl_axis, dnl_axis) = cli.new_figure(rows=2)
+    codes = np.arange(CODES)
+    for number, result in enumerate(results, start=1):
+        label = f"pass {number} ({'up' if result['first'] == 0 else 'down'})"
+        inl_axis.plot(codes, result["inl"], marker=".", label=label)
+        dnl_axis.plot(codes[1:], result["dnl"], marker=".", label=label)
+    inl_axis.set_ylabel("INL (LSB)")
+    dnl_axis.set_ylabel("DNL (LSB)")
+    dnl_axis.set_xlabel("code")
+    for axis in (inl_axis, dnl_axis):
+        axis.grid(True, alpha=0.3)
+        axis.axhline(0, color="black", linewidth=0.5)
+    inl_axis.legend(fontsize="small")
+    cli.save_figure(figure, path)
+
+
+def main(argv=None):
+    parser = cli.parser("linearity", "Endpoint INL and DNL from a raw file holding code and iout.")
+    parser.add_argument("raw", help="raw file with vectors code and iout (A, sunk current positive)")
+    parser.add_argument("--plot", metavar="PNG", help="write an INL and DNL plot")
+    arguments = parser.parse_args(argv)
+
+    def body():
+        figures, results = measure(arguments.raw)
+        if arguments.plot:
+            plot(results, arguments.plot)
+        cli.print_figures(figures)
+
+    return cli.run("linearity", body)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

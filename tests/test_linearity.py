@@ -1,0 +1,110 @@
+import numpy as np
+import pytest
+
+from conftest import damaged_copy
+from tautbias import linearity, rawfile
+
+NOMINAL_LSB = 5e-3 / 63
+
+# Codes 41 and up sit half a nominal LSB high, so the 40 to 41 step is 1.5 LSB.
+# The endpoint LSB is (63 + 0.5)/63 nominal steps; INL(k) = (0.5*[k >= 41] - 0.5*k/63)/(63.5/63)
+# peaks in magnitude at code 40 with 20/63.5, and DNL(41) = 1.5*63/63.5 - 1.
+STEP_INL = 20 / 63.5
+STEP_DNL = 1.5 * 63 / 63.5 - 1
+STEP_LSB_UA = NOMINAL_LSB * 63.5 / 63 * 1e6
+STEP_FIGURES = {
+    "inl_lsb": STEP_INL, "inl_code": 40, "dnl_lsb": STEP_DNL, "dnl_code": 41,
+    "lsb_ua": STEP_LSB_UA, "i0_ma": 1.0, "ifs_ma": 1 + 63.5 * NOMINAL_LSB * 1e3,
+}
+UP_THEN_DOWN = {"order": 0, "sweepend": 127}
+DOWN_ONLY = {"order": 1, "sweepend": 63}
+NO_STEP = {"stepsize": 0}
+
+
+def check(figures, expected):
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, rel=1e-4, abs=1e-6), name
+
+
+@pytest.mark.parametrize("ascii", [False, True], ids=["binary", "ascii"])
+def test_known_step_up_then_down(simulate, module_cli, ascii):
+    raw = simulate("linearity.cir", ascii=ascii, **UP_THEN_DOWN) / "linearity.raw"
+    assert len(rawfile.read(raw)[0]["code"]) == 128
+    figures = module_cli("linearity", raw)
+    check(figures, STEP_FIGURES)
+    assert figures["passes"] == 2
+
+
+def test_known_step_down_only(simulate, module_cli):
+    raw = simulate("linearity.cir", **DOWN_ONLY) / "linearity.raw"
+    figures = module_cli("linearity", raw)
+    check(figures, STEP_FIGURES)
+    assert figures["passes"] == 1
+
+
+@pytest.mark.parametrize("errors", [
+    {"upcode": 20, "uperror": 0.3, "downcode": 50, "downerror": -0.6},
+    {"upcode": 50, "uperror": -0.6, "downcode": 20, "downerror": 0.3},
+], ids=["worst_down", "worst_up"])
+def test_worst_pass_is_found_in_either_order(simulate, module_cli, errors):
+    # A single-code error e leaves the endpoint LSB alone, so INL there is e
+    # and the DNL on either side is e and -e.
+    raw = simulate("linearity.cir", **UP_THEN_DOWN, **NO_STEP, **errors) / "linearity.raw"
+    figures = module_cli("linearity", raw)
+    check(figures, {"inl_lsb": 0.6, "inl_code": 50, "dnl_lsb": 0.6, "lsb_ua": NOMINAL_LSB * 1e6,
+                    "i0_ma": 1.0, "ifs_ma": 6.0})
+
+
+def test_plot_is_written(simulate, module_cli, tmp_path):
+    raw = simulate("linearity.cir", **UP_THEN_DOWN) / "linearity.raw"
+    picture = tmp_path / "linearity.png"
+    module_cli("linearity", raw, "--plot", picture)
+    assert picture.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_pass_missing_a_code_fails(simulate, module_failure):
+    raw = simulate("linearity.cir", order=0, sweepend=126) / "linearity.raw"
+    message = module_failure("linearity", raw)
+    assert "pass 2" in message and "missing: 0" in message
+    with pytest.raises(ValueError):
+        linearity.measure(raw)
+
+
+def test_damaged_files_fail(simulate, module_failure, tmp_path):
+    raw = simulate("linearity.cir", **UP_THEN_DOWN) / "linearity.raw"
+    assert "cannot read" in module_failure("linearity", tmp_path / "absent.raw")
+    assert "truncated" in module_failure("linearity", damaged_copy(raw, tmp_path, keep=0.5))
+    garbled = damaged_copy(raw, tmp_path, replace=(b"No. Variables: 3", b"#o. Va%%ab&es: 3"))
+    assert "header not parsable" in module_failure("linearity", garbled)
+
+
+def test_missing_vector_fails(simulate, module_failure):
+    raw = simulate("burst_rc.cir") / "burst.raw"
+    assert "no plot holds the vectors code, iout" in module_failure("linearity", raw)
+
+
+def test_sawtooth_and_up_down_passes():
+    ramp = np.arange(64)
+    passes = linearity.split_passes(np.concatenate([ramp, ramp]))
+    assert [len(indices) for indices in passes] == [64, 64]
+    passes = linearity.split_passes(np.concatenate([ramp, ramp[::-1]]))
+    assert [(indices[0], indices[-1]) for indices in passes] == [(0, 63), (64, 127)]
+    passes = linearity.split_passes(np.concatenate([ramp, ramp[-2::-1]]))
+    assert [len(indices) for indices in passes] == [64, 63]
+
+
+def test_inverted_current_fails(tmp_path):
+    codes = np.arange(64)
+    with pytest.raises(ValueError, match="sign of iout|positive"):
+        linearity.endpoint_linearity(6e-3 - codes * NOMINAL_LSB)
+
+
+def test_nan_current_fails(simulate, module_failure, tmp_path):
+    raw = simulate("linearity.cir", **UP_THEN_DOWN) / "linearity.raw"
+    content = bytearray(raw.read_bytes())
+    # iout of point 0 is the third double after the Binary: line
+    start = content.index(b"Binary:\n") + len(b"Binary:\n") + 2 * 8
+    content[start:start + 8] = np.array([np.nan]).astype("<f8").tobytes()
+    damaged = tmp_path / "nan.raw"
+    damaged.write_bytes(bytes(content))
+    assert "NaN" in module_failure("linearity", damaged)
