@@ -35,9 +35,12 @@ xbias iref hbias hbiasb ibdac ibota vcas vpre vdd 0 bias
 xvlow vlow ssense hbias hbiasb vdd 0 vlow
 xoffset ioff hbias hbiasb vdd 0 offset
 xdac hb0 hb1 hb2 hb3 hb4 hb5 hbb0 hbb1 hbb2 hbb3 hbb4 hbb5 hbias hbiasb ibdac ioff vsink tap1 tap2 tap3 ssense vdd 0 dac
-xota vlow sense vdrive ibota hota hotab vdd 0 ota
-xsink out drain sense ssense source vpass vcas vpre vsink tap1 tap2 tap3 hdrive hdriveb hota hotab 0 sink
-rsource source 0 0.2  ; source bus to the ground pad, as in the top level
+xota vlow drain vdrive ibota hota hotab vdd 0 ota
+xsink sinkout drain ssense vpass vcas vpre vsink tap1 tap2 tap3 hdrive hdriveb hota hotab 0 sink
+rsource ssense 0 0.2  ; metal outside the sink, as in the top level
+rout sinkout out 1
+cdrain drain 0 300f
+cvpass vpass 0 100f
 
 * loop probe between the OTA output (vdrive) and M2's gate (vpass): a voltage
 * source in series and a current source into vpass, each driven in its own AC run

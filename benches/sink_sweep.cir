@@ -31,7 +31,7 @@ etap1 gtap1 0 gate 0 0.401
 etap2 gtap2 0 gate 0 0.744
 etap3 gtap3 0 gate 0 0.832
 vdrain drain 0 0.1
-xsink out drain drain 0 0 off vcas vpre gate gtap1 gtap2 gtap3 vdd 0 0 vdd 0 sink
+xsink out drain 0 off vcas vpre gate gtap1 gtap2 gtap3 vdd 0 0 vdd 0 sink
 vout out 0 1.5
 voff off 0 0
 

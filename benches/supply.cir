@@ -34,7 +34,7 @@ vhold hold 0 pwl(0 0 {sleep+100n} 0 {sleep+110n} 1 {wake-100n} 1 {wake-90n} 0)
 
 .control
 set num_threads=1
-save i(vdd) i(vddd) i(vld) v(out) v(x1.drain) v(x1.xsink.mid) v(x1.xsink.mout)
+save i(vdd) i(vddd) i(vld) v(out) v(x1.drain) v(x1.xsink.mid) v(x1.sinkout)
 let stop = wake + 2e-6
 tran 10n $&stop
 linearize
@@ -52,7 +52,7 @@ let active_ma = 1e3*mean(supply*running)/mean(running)
 let vddd_active_ma = 1e3*mean(logic*running)/mean(running)
 let iout_ma = 1e3*mean(laser*running)/mean(running)
 let m2_vds = v(x1.xsink.mid) - v(x1.drain)
-let m3_vds = v(x1.xsink.mout) - v(x1.xsink.mid)
+let m3_vds = v(x1.sinkout) - v(x1.xsink.mid)
 let m2_vds_max_pd = vecmax(m2_vds*powerdown)
 let m3_vds_max_pd = vecmax(m3_vds*powerdown)
 let vout_pd = vecmax(v(out)*powerdown)

@@ -1,27 +1,20 @@
 * sink: triode VCR sink with linearizers, regulated cascode and power-down parts
 
-.subckt sink OUT DRAIN SENSE SSENSE SOURCE VPASS VCAS VPRE VSINK TAP1 TAP2 TAP3 EN_DRIVE EN_DRIVEB EN_OTA EN_OTAB VSS
+.subckt sink OUT DRAIN SOURCE VPASS VCAS VPRE VSINK TAP1 TAP2 TAP3 EN_DRIVE EN_DRIVEB EN_OTA EN_OTAB VSS
+
+* DRAIN and SOURCE are taken at M1's fingers. The OTA senses DRAIN, and the
+* VLOW resistor and the DAC string return to SOURCE, so the drain, source and
+* output metal, modelled outside this block, stay out of the 100 mV.
 
 * triode sink and linearizers, gates from the DAC string
-xm1  mdrain VSINK msource VSS sg13_hv_nmos w=131u l=1u ng=14  ; 6.0 mA at code 63 with the linearizers, tt
-xm1a mdrain TAP1  msource VSS sg13_hv_nmos w=93.6u l=1u ng=10 ; 0.72 of M1, TAP1 at 0.40 of VSINK
-xm1b mdrain TAP2  msource VSS sg13_hv_nmos w=74.9u l=1u ng=8  ; 0.57 of M1, TAP2 at 0.74 of VSINK
-xm1c mdrain TAP3  msource VSS sg13_hv_nmos w=65.5u l=1u ng=7  ; 0.50 of M1, TAP3 at 0.83 of VSINK
-
-* Kelvin taps at M1's fingers
-* SENSE feeds the OTA, SSENSE returns the VLOW resistor and the DAC string, so
-* the source bus to the ground pad (outside this block) stays out of the 100 mV.
-rsense mdrain SENSE 1        ; estimated wire load, sense line
-rssense msource SSENSE 1     ; estimated wire load, source sense line
-rsource msource SOURCE 0.05  ; estimated wire load, source fingers to the bus
-rdrain mdrain DRAIN 0.5      ; estimated wire load, drain bus to M2
-cdrain DRAIN VSS 300f        ; estimated wire load
+xm1  DRAIN VSINK SOURCE VSS sg13_hv_nmos w=131u l=1u ng=14  ; 6.0 mA at code 63 with the linearizers, tt
+xm1a DRAIN TAP1  SOURCE VSS sg13_hv_nmos w=93.6u l=1u ng=10 ; 0.72 of M1, TAP1 at 0.40 of VSINK
+xm1b DRAIN TAP2  SOURCE VSS sg13_hv_nmos w=74.9u l=1u ng=8  ; 0.57 of M1, TAP2 at 0.74 of VSINK
+xm1c DRAIN TAP3  SOURCE VSS sg13_hv_nmos w=65.5u l=1u ng=7  ; 0.50 of M1, TAP3 at 0.83 of VSINK
 
 * regulated cascode and shield
 xm2 mid VPASS DRAIN VSS sg13_hv_nmos w=450u l=0.5u ng=45   ; 0.2 V across it at 6 mA, slow_cold, 0.35 V out
-xm3 mout VCAS mid VSS sg13_hv_nmos w=450u l=0.5u ng=45     ; deep triode at 0.35 V out, keeps M2 below 1.4 V
-rout mout OUT 0.5            ; estimated wire load, output metal
-cvpass VPASS VSS 100f        ; estimated wire load
+xm3 OUT VCAS mid VSS sg13_hv_nmos w=450u l=0.5u ng=45     ; deep triode at 0.35 V out, keeps M2 below 1.4 V
 
 * gate clamps, held until DRIVE
 xcl0 VSINK EN_DRIVEB VSS VSS sg13_hv_nmos w=4u l=0.5u ng=1  ; 250 uA of string current at under 30 mV

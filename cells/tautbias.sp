@@ -25,10 +25,15 @@ xoffset ioff hbias hbiasb VDD VSS offset
 xdac hb0 hb1 hb2 hb3 hb4 hb5 hbb0 hbb1 hbb2 hbb3 hbb4 hbb5 hbias hbiasb ibdac ioff vsink tap1 tap2 tap3 ssense VDD VSS dac
 
 * drain regulation
-xota vlow sense vpass ibota hota hotab VDD VSS ota
-xsink OUT drain sense ssense source vpass vcas vpre vsink tap1 tap2 tap3 hdrive hdriveb hota hotab VSS sink
+xota vlow drain vpass ibota hota hotab VDD VSS ota
+xsink sinkout drain ssense vpass vcas vpre vsink tap1 tap2 tap3 hdrive hdriveb hota hotab VSS sink
 
-* source bus of M1 to the ground pad
-rsource source VSS {rsource}  ; estimated wire load, replaced by the drawn metal
+* metal of the sink outside its Kelvin taps
+* The drain bus between M1 and M2 carries the output current too, so its
+* resistance is lumped with the output metal: both only eat headroom.
+rsource ssense VSS {rsource}  ; estimated wire load, source bus to the ground pad
+rout sinkout OUT 1            ; estimated wire load, drain bus and output metal
+cdrain drain VSS 300f         ; estimated wire load
+cvpass vpass VSS 100f         ; estimated wire load
 
 .ends tautbias
