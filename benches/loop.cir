@@ -1,5 +1,6 @@
 * Drain regulation loop gain, broken at VPASS (Tian's double injection)
 .param code=63
+.csparam code={code}
 
 .include $ROOT/benches/parts.sp
 
@@ -50,8 +51,22 @@ iprobe 0 vpass dc 0 ac 0
 .control
 set num_threads=1
 set filetype=binary
-save vpass i(vprobe)
+save vpass i(vprobe) i(vld) vsink drain vlow
 op
+
+* operating point: a loop in a wrong state could still show a good margin
+let m1_ma = -i(vld)*1e3
+let vsink_v = v(vsink)
+let sense_mv = (v(drain) - v(vlow))*1e3
+let expected_ma = 1 + 5*code/63
+echo "m1_ma = $&m1_ma"
+echo "vsink_v = $&vsink_v"
+echo "sense_mv = $&sense_mv"
+if m1_ma < 0.6*expected_ma | m1_ma > 1.4*expected_ma | vsink_v < 0.6 | vsink_v > 2.8 | abs(sense_mv) > 10
+  echo "loop: operating point outside its sane range (M1 current, VSINK or SENSE - VLOW)"
+  quit 1
+end
+
 alter vprobe acmag=1
 alter iprobe acmag=0
 ac dec 10 1k 10g

@@ -22,9 +22,9 @@ xpc pc pc VDD VDD sg13_hv_pmos w=1u l=2u ng=1
 xpcm s2 pc VDD VDD sg13_hv_pmos w=1u l=2u ng=1
 xd2 s2 s2 s1 VSS sg13_hv_nmos w=1u l=4u ng=1         ; two diodes at 0.5 uA give about 1.9 V, body effect included
 xd1 s1 s1 VSS VSS sg13_hv_nmos w=1u l=4u ng=1
-rcas s2 VCAS 1k                                      ; isolates the decoupling from the stack
+xrcas s2 VCAS VSS rppd w=2u l=7.4u                   ; 1 kohm, isolates the decoupling from the stack
 xccas VCAS VSS cap_cmim w=36u l=36u                  ; 2 pF holds M3's gate against OUT steps
-rpre s1 VPRE 1k
+xrpre s1 VPRE VSS rppd w=2u l=7.4u                   ; 1 kohm
 xcpre VPRE VSS cap_cmim w=36u l=36u                  ; 2 pF charge reservoir for VPASS precharge
 
 .ends bias
