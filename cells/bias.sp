@@ -6,10 +6,10 @@
 xnin IREF IREF VSS VSS sg13_hv_nmos w=10u l=2u ng=1
 cin IREF VSS 20f              ; estimated wire load
 
-* DAC master, 10 uA switched and 0.5 uA kept
-xndac IB_DAC IREF ndacs VSS sg13_hv_nmos w=10u l=2u ng=1
-xndacs ndacs EN VSS VSS sg13_hv_nmos w=4u l=0.5u ng=1
-xndact IB_DAC IREF VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1   ; trickle keeps the pMOS gate line biased
+* DAC master, 40 uA switched and 0.5 uA kept
+xndac IB_DAC IREF ndacs VSS sg13_hv_nmos w=40u l=2u ng=4
+xndacs ndacs EN VSS VSS sg13_hv_nmos w=16u l=0.5u ng=2
+xndact IB_DAC IREF VSS VSS sg13_hv_nmos w=2u l=8u ng=1     ; 0.5 uA trickle keeps the pMOS gate line biased
 
 * OTA master, 10 uA switched and 0.5 uA kept
 xnota IB_OTA IREF notas VSS sg13_hv_nmos w=10u l=2u ng=1

@@ -8,9 +8,15 @@ xoff DUMP OFF x VDD sg13_hv_pmos w=1u l=0.5u ng=1
 
 .subckt dac B0 B1 B2 B3 B4 B5 BB0 BB1 BB2 BB3 BB4 BB5 EN_BIAS EN_BIASB IBIAS IOFF VSINK TAP1 TAP2 TAP3 FOOT VDD VSS
 
-* master, 10 uA from bias
-xpm IBIAS IBIAS VDD VDD sg13_hv_pmos w=8u l=1.25u ng=1     ; 10/3.5 of a unit
-cpb IBIAS VDD 200f            ; estimated wire load, gate line
+* master, 40 uA from bias and its 0.5 uA trickle
+* In power-down only the kept device carries the trickle, at the running
+* current density, so the gate line holds its running voltage. The line still
+* dips when the cells on it start at EN_BIAS, and 40 uA in the master brings
+* it back with a time constant of about 12 ns.
+xpm IBIAS IBIAS pms VDD sg13_hv_pmos w=33.6u l=1.25u ng=12         ; twelve unit cells, so the unit current tracks IREF
+xpms pms EN_BIASB VDD VDD sg13_hv_pmos w=20u l=0.5u ng=2
+xpmk IBIAS IBIAS VDD VDD sg13_hv_pmos w=2.8u l=7.2u ng=1           ; trickle at the running density, W/L from a transient
+cpb IBIAS VDD 400f            ; estimated wire load, gate line to the DAC, offset and VLOW cells
 
 rioff IOFF VSINK 1            ; estimated wire load, offset current into the string top
 

@@ -18,8 +18,8 @@ xls5 CODE_Q5 CODE_QB5 hb5 hbb5 VDDD VDD VSS lshift
 
 * references
 xbias IREF hbias hbiasb ibdac ibota vcas vpre VDD VSS bias
-xvlow vlow ssense hbias hbiasb VDD VSS vlow
-xoffset ioff hbias hbiasb VDD VSS offset
+xvlow vlow ssense ibdac ioffr hbias hbiasb VDD VSS vlow
+xoffset ioff ioffr ibdac hbias hbiasb VDD VSS offset
 
 * DAC and string
 xdac hb0 hb1 hb2 hb3 hb4 hb5 hbb0 hbb1 hbb2 hbb3 hbb4 hbb5 hbias hbiasb ibdac ioff vsink tap1 tap2 tap3 ssense VDD VSS dac

@@ -1,33 +1,24 @@
-* vlow: constant-gm reference for the 100 mV drain level, VLOW tracks 1/(beta R)
+* vlow: drain level from a replica of M1 at the full-scale gate voltage
 
-.subckt vlow VLOW VLOWREF EN ENB VDD VSS
+.subckt vlow VLOW VLOWREF IBIAS VFS EN ENB VDD VSS
 
-* beta-multiplier core, K = 4
-xna na na VSS VSS sg13_hv_nmos w=5u l=2u ng=1        ; 0.35 V overdrive at 25 uA, square law holds
-xnb pg na nr VSS sg13_hv_nmos w=20u l=2u ng=4        ; K = 4
-xrs nr VSS VSS rppd w=2u l=57.5u                      ; sets 25 uA, same sheet as the 1 kohm output
-xpa na pg VDD VDD sg13_hv_pmos w=10u l=2u ng=1
-xpb pg pg pgs VDD sg13_hv_pmos w=10u l=2u ng=1
-xpbs pgs ENB VDD VDD sg13_hv_pmos w=10u l=0.5u ng=1  ; opens the diode branch in power-down
+* full-scale gate voltage: a twentieth of the string currents at code 63
+* (offset share into VFS, unit cells here) into twenty string resistances
+xpu vus IBIAS VDD VDD sg13_hv_pmos w=11.2u l=1.25u ng=4  ; 4 DAC unit cells, 80 of the main string's units over 20
+xpus VFS ENB vus VDD sg13_hv_pmos w=2u l=0.5u ng=1
+xrs1 VFS rs1 VSS rppd w=1u l=74.8u                         ; 5 x 20 kohm, twenty string lengths; narrow for little capacitance
+xrs2 rs1 rs2 VSS rppd w=1u l=74.8u
+xrs3 rs2 rs3 VSS rppd w=1u l=74.8u
+xrs4 rs3 rs4 VSS rppd w=1u l=74.8u
+xrs5 rs4 VLOWREF VSS rppd w=1u l=74.8u
+xsd VFS ENB VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
 
-* output mirror, 4 x 25 uA into 1 kohm
-xpo0 po pg pos VDD sg13_hv_pmos w=10u l=2u ng=1
-xpo1 po pg pos VDD sg13_hv_pmos w=10u l=2u ng=1
-xpo2 po pg pos VDD sg13_hv_pmos w=10u l=2u ng=1
-xpo3 po pg pos VDD sg13_hv_pmos w=10u l=2u ng=1
-xpos pos ENB VDD VDD sg13_hv_pmos w=20u l=0.5u ng=2
-rpo po VLOW 10                                       ; estimated wire load
-xrl VLOW VLOWREF VSS rppd w=2u l=7.4u                ; 1 kohm, returned to M1's source sense
-xcf VLOW VLOWREF cap_cmim w=110u l=110u              ; 18 pF, tau 18 ns
-
-* power-down: pull the mirror gates up and the core down
-xoffp pg EN VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1
-xoffn na ENB VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1
-
-* start-up: pulls pg down while na is low
-xsu pg sg VSS VSS sg13_hv_nmos w=1u l=8u ng=1         ; weak, so it can never hold the mirror gate down
-xsp sg ENB VDD VDD sg13_hv_pmos w=0.5u l=20u ng=1    ; weak pull-up, about 1 uA while running
-xsn sg na VSS VSS sg13_hv_nmos w=4u l=1u ng=1        ; shuts the start-up off once the core runs
-xsd sg ENB VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
+* replica: carries a fixed multiple of the unit current at the full-scale
+* gate, so VLOW settles where the M1 group sinks full scale at this corner
+xrep VLOW VFS VLOWREF VSS sg13_hv_nmos w=3.58u l=1u ng=1    ; M1's length, sets full scale at tt
+xpr vrs IBIAS VDD VDD sg13_hv_pmos w=67.2u l=1.25u ng=24  ; 24 DAC unit cells, 74 uA
+xprs VLOW ENB vrs VDD sg13_hv_pmos w=10u l=0.5u ng=2
+xcf VLOW VLOWREF cap_cmim w=50u l=50u                      ; 3.8 pF, tau about 5 ns with the replica's 1.3 kohm
+xvd VLOW ENB VLOWREF VSS sg13_hv_nmos w=1u l=0.5u ng=1
 
 .ends vlow
