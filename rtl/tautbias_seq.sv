@@ -1,15 +1,24 @@
 // Power sequencer of the tautbias current sink. After PD is released it
 // turns on the bias, then the OTA, then the output drive, holding each step
-// for a fixed number of clock cycles, and raises READY once the drive has
-// settled. On PD the enables fall in reverse order one cycle apart, and a
-// shutdown once begun always runs through OFF before a new wake starts.
+// for a set number of clock cycles, and raises READY once the output current
+// has settled. On PD the enables fall in reverse order one cycle apart, and
+// a shutdown once begun always runs through OFF before a new wake starts.
 
 `timescale 1ns / 1ps
 
+// Step lengths in cycles of the 155.52 MHz clock (6.43 ns), each at least 1.
+// EN_BIAS rises 2 to 3 cycles after PD falls, depending on where the release
+// falls in the cycle, and the wake of the output moves with it, so READY is
+// counted in whole cycles from EN_DRIVE and its margin over the wake does not
+// depend on that phase. READY_CYCLES puts READY about one cycle after the
+// slowest wake measured (185.8 ns from release on the second wake at
+// slow_cold, burst bench, schematic, margin 6.9 ns). It must be set again
+// from the bench's ready_margin_ns whenever the wake or BIAS_CYCLES and
+// OTA_CYCLES change.
 module tautbias_seq #(
-    parameter int BIAS_CYCLES  = 3,
-    parameter int OTA_CYCLES   = 2,
-    parameter int READY_CYCLES = 16
+    parameter int BIAS_CYCLES  = 3,     // EN_BIAS to EN_OTA
+    parameter int OTA_CYCLES   = 2,     // EN_OTA to EN_DRIVE
+    parameter int READY_CYCLES = 22     // EN_DRIVE to READY
 ) (
     input  logic       CLK,
     input  logic       RST_N,
@@ -26,6 +35,10 @@ module tautbias_seq #(
                            ? ((BIAS_CYCLES > READY_CYCLES) ? BIAS_CYCLES : READY_CYCLES)
                            : ((OTA_CYCLES > READY_CYCLES) ? OTA_CYCLES : READY_CYCLES);
     localparam int COUNT_BITS = $clog2(LONGEST + 1);
+
+    if (BIAS_CYCLES < 1 || OTA_CYCLES < 1 || READY_CYCLES < 1) begin : bad_count
+        $error("tautbias_seq: every step count must be at least 1");
+    end
 
     // state encoding
     localparam logic [2:0] OFF        = 3'd0;

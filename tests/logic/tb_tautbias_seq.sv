@@ -1,12 +1,16 @@
-// Self-checking Icarus bench for tautbias_seq, run with two parameter sets.
+// Self-checking Icarus bench for tautbias_seq, run with the module's own step
+// counts and two other sets.
 
 `timescale 1ns / 1ps
 
-// One sequencer with its own reference model and checks
+// One sequencer with its own reference model and checks. With MODULE_COUNTS
+// set, the sequencer keeps its own parameter values and the model reads them
+// from it, so the bench follows any new count in the RTL.
 module seq_check #(
-    parameter int BIAS_CYCLES  = 3,
-    parameter int OTA_CYCLES   = 2,
-    parameter int READY_CYCLES = 16
+    parameter bit MODULE_COUNTS = 1'b0,
+    parameter int BIAS_CYCLES   = 1,
+    parameter int OTA_CYCLES    = 1,
+    parameter int READY_CYCLES  = 1
 ) (
     input logic       CLK,
     input logic       RST_N,
@@ -21,21 +25,48 @@ module seq_check #(
     logic       en_bias, en_ota, en_drive, ready;
     logic [5:0] code_q;
 
-    tautbias_seq #(
-        .BIAS_CYCLES (BIAS_CYCLES),
-        .OTA_CYCLES  (OTA_CYCLES),
-        .READY_CYCLES(READY_CYCLES)
-    ) dut (
-        .CLK     (CLK),
-        .RST_N   (RST_N),
-        .PD      (PD),
-        .CODE    (CODE),
-        .EN_BIAS (en_bias),
-        .EN_OTA  (en_ota),
-        .EN_DRIVE(en_drive),
-        .CODE_Q  (code_q),
-        .READY   (ready)
-    );
+    if (MODULE_COUNTS) begin : counts
+        tautbias_seq dut (
+            .CLK     (CLK),
+            .RST_N   (RST_N),
+            .PD      (PD),
+            .CODE    (CODE),
+            .EN_BIAS (en_bias),
+            .EN_OTA  (en_ota),
+            .EN_DRIVE(en_drive),
+            .CODE_Q  (code_q),
+            .READY   (ready)
+        );
+    end else begin : counts
+        tautbias_seq #(
+            .BIAS_CYCLES (BIAS_CYCLES),
+            .OTA_CYCLES  (OTA_CYCLES),
+            .READY_CYCLES(READY_CYCLES)
+        ) dut (
+            .CLK     (CLK),
+            .RST_N   (RST_N),
+            .PD      (PD),
+            .CODE    (CODE),
+            .EN_BIAS (en_bias),
+            .EN_OTA  (en_ota),
+            .EN_DRIVE(en_drive),
+            .CODE_Q  (code_q),
+            .READY   (ready)
+        );
+    end
+
+    int bias_cycles, ota_cycles, ready_cycles;
+
+    initial begin
+        bias_cycles  = counts.dut.BIAS_CYCLES;
+        ota_cycles   = counts.dut.OTA_CYCLES;
+        ready_cycles = counts.dut.READY_CYCLES;
+    end
+
+    // cycles from PD low to READY: two synchroniser stages, EN_BIAS, the steps
+    function automatic int wake_cycles();
+        return 3 + bias_cycles + ota_cycles + ready_cycles;
+    endfunction
 
     int failures = 0;
     int cycle = 0;
@@ -44,7 +75,7 @@ module seq_check #(
         failures++;
         if (failures <= MAX_MESSAGES)
             $display("FAIL %0t ns [%0d/%0d/%0d]: %s", $time,
-                     BIAS_CYCLES, OTA_CYCLES, READY_CYCLES, what);
+                     bias_cycles, ota_cycles, ready_cycles, what);
     endtask
 
     // reference model
@@ -61,6 +92,7 @@ module seq_check #(
     bit reset_seen   [PHASES];
     bit pd_rise_seen [PHASES];
     bit pd_fall_seen [PHASES];
+    bit pd_mid_seen  [PHASES];
 
     function automatic int classify();
         if (m_stopping)   return m_ota ? DROP_DRIVE : DROP_OTA;
@@ -69,6 +101,15 @@ module seq_check #(
         if (!m_drive)     return OTA;
         if (!m_ready)     return DRIVE;
         return LIVE;
+    endfunction
+
+    function automatic int step_cycles(input int of_phase);
+        case (of_phase)
+            BIAS:    return bias_cycles;
+            OTA:     return ota_cycles;
+            DRIVE:   return ready_cycles;
+            default: return 0;
+        endcase
     endfunction
 
     always @(posedge CLK or negedge RST_N) begin
@@ -108,19 +149,19 @@ module seq_check #(
                     m_bias = 1'b1;
                     age    = 1;
                 end else if (!m_ota) begin
-                    if (age == BIAS_CYCLES) begin
+                    if (age == bias_cycles) begin
                         m_ota = 1'b1;
                         age   = 1;
                     end else
                         age++;
                 end else if (!m_drive) begin
-                    if (age == OTA_CYCLES) begin
+                    if (age == ota_cycles) begin
                         m_drive = 1'b1;
                         age     = 1;
                     end else
                         age++;
                 end else if (!m_ready) begin
-                    if (age == READY_CYCLES)
+                    if (age == ready_cycles)
                         m_ready = 1'b1;
                     else
                         age++;
@@ -140,6 +181,8 @@ module seq_check #(
         if (RST_N === 1'b1 && phase >= 0) begin
             if (PD === 1'b1) pd_rise_seen[phase] = 1'b1;
             if (PD === 1'b0) pd_fall_seen[phase] = 1'b1;
+            if (PD === 1'b1 && age > 1 && age < step_cycles(phase))
+                pd_mid_seen[phase] = 1'b1;
         end
     end
 
@@ -175,16 +218,16 @@ module seq_check #(
             if (en_bias && !last_bias)
                 bias_rise_at = cycle;
             if (en_ota && !last_ota) begin
-                if (cycle - bias_rise_at != BIAS_CYCLES)
+                if (cycle - bias_rise_at != bias_cycles)
                     fail($sformatf("EN_OTA rose %0d cycles after EN_BIAS", cycle - bias_rise_at));
                 ota_rise_at = cycle;
             end
             if (en_drive && !last_drive) begin
-                if (cycle - ota_rise_at != OTA_CYCLES)
+                if (cycle - ota_rise_at != ota_cycles)
                     fail($sformatf("EN_DRIVE rose %0d cycles after EN_OTA", cycle - ota_rise_at));
                 drive_rise_at = cycle;
             end
-            if (ready && !last_ready && cycle - drive_rise_at != READY_CYCLES)
+            if (ready && !last_ready && cycle - drive_rise_at != ready_cycles)
                 fail($sformatf("READY rose %0d cycles after EN_DRIVE", cycle - drive_rise_at));
 
             // shutdown one cycle apart
@@ -224,6 +267,10 @@ module seq_check #(
             if (!reset_seen[p])   begin holes++; $display("HOLE no reset in %s", names[p]); end
             if (!pd_rise_seen[p]) begin holes++; $display("HOLE no PD rise in %s", names[p]); end
             if (!pd_fall_seen[p]) begin holes++; $display("HOLE no PD fall in %s", names[p]); end
+            if (step_cycles(p) >= 3 && !pd_mid_seen[p]) begin
+                holes++;
+                $display("HOLE no PD rise inside the step %s", names[p]);
+            end
         end
         return holes;
     endfunction
@@ -242,11 +289,15 @@ module tb_tautbias_seq;
     logic [5:0] code;
     int         reset_unknowns = 0;
     bit         clock_on = 1'b0;
+    int         wake;       // longest PD-low-to-READY of the three, in cycles
 
-    seq_check #(.BIAS_CYCLES(3), .OTA_CYCLES(2), .READY_CYCLES(16)) check_main (
+    seq_check #(.MODULE_COUNTS(1'b1)) check_main (
         .CLK(clk), .RST_N(rst_n), .PD(pd), .CODE(code));
 
     seq_check #(.BIAS_CYCLES(1), .OTA_CYCLES(4), .READY_CYCLES(5)) check_alt (
+        .CLK(clk), .RST_N(rst_n), .PD(pd), .CODE(code));
+
+    seq_check #(.BIAS_CYCLES(6), .OTA_CYCLES(3), .READY_CYCLES(28)) check_long (
         .CLK(clk), .RST_N(rst_n), .PD(pd), .CODE(code));
 
     // clock
@@ -273,7 +324,8 @@ module tb_tautbias_seq;
     endtask
 
     task automatic count_unknowns();
-        reset_unknowns += check_main.unknown_outputs() + check_alt.unknown_outputs();
+        reset_unknowns += check_main.unknown_outputs() + check_alt.unknown_outputs()
+                        + check_long.unknown_outputs();
     endtask
 
     // full shutdown and a few cycles in OFF
@@ -284,7 +336,7 @@ module tb_tautbias_seq;
 
     task automatic wake_and_park();
         set_pd(1'b0);
-        cycles(40);
+        cycles(wake + 8);
         park();
     endtask
 
@@ -316,6 +368,9 @@ module tb_tautbias_seq;
         rst_n = 1'b0;
         #3;
         count_unknowns();
+        wake = check_main.wake_cycles();
+        if (check_alt.wake_cycles() > wake)  wake = check_alt.wake_cycles();
+        if (check_long.wake_cycles() > wake) wake = check_long.wake_cycles();
 
         // clock running, inputs still unknown
         clock_on = 1'b1;
@@ -332,24 +387,20 @@ module tb_tautbias_seq;
         count_unknowns();
 
         // plain wake and shutdown
-        set_pd(1'b0);
-        cycles(40);
-        park();
+        wake_and_park();
 
         // PD pulse of every length at every point of the wake
-        for (int start = 0; start < 32; start++)
+        for (int start = 0; start <= wake; start++)
             for (int width = 1; width <= 6; width++) begin
                 set_pd(1'b0);
                 cycles(start);
                 set_pd(1'b1);
                 cycles(width);
-                set_pd(1'b0);
-                cycles(30);
-                park();
+                wake_and_park();
             end
 
         // PD low again while the shutdown runs
-        for (int start = 0; start < 32; start++)
+        for (int start = 0; start <= wake; start++)
             for (int gap = 0; gap < 4; gap++) begin
                 set_pd(1'b0);
                 cycles(start);
@@ -359,48 +410,43 @@ module tb_tautbias_seq;
                 cycles(gap);
                 set_pd(1'b1);
                 cycles(1);
-                set_pd(1'b0);
-                cycles(30);
-                park();
+                wake_and_park();
             end
 
         // glitches shorter than a cycle, between edges and across an edge
-        for (int start = 0; start < 32; start++) begin
+        for (int start = 0; start <= wake; start++) begin
             set_pd(1'b0);
             cycles(start);
             pd_glitch(1'b1, 0.5, 1.5);
             cycles(1);
             pd_glitch(1'b1, PERIOD - SETTLE - 1.0, 2.0);
-            cycles(30);
+            cycles(wake + 8);
             park();
             pd_glitch(1'b0, 0.5, 1.5);
             cycles(1);
             pd_glitch(1'b0, PERIOD - SETTLE - 1.0, 2.0);
             cycles(1);
             pd_glitch(1'b0, PERIOD - SETTLE - 1.0, 2.0);
-            cycles(30);
+            cycles(wake + 8);
             park();
         end
 
         // reset at every point of the wake
-        for (int start = 0; start < 32; start++) begin
+        for (int start = 0; start <= wake; start++) begin
             set_pd(1'b0);
             cycles(start);
             reset_pulse(2);
-            cycles(40);
-            park();
+            wake_and_park();
         end
 
         // reset at every point of the shutdown
         for (int start = 0; start < 5; start++) begin
             set_pd(1'b0);
-            cycles(40);
+            cycles(wake + 8);
             set_pd(1'b1);
             cycles(start);
             reset_pulse(1);
-            set_pd(1'b0);
-            cycles(40);
-            park();
+            wake_and_park();
         end
 
         // random PD and reset
@@ -415,7 +461,7 @@ module tb_tautbias_seq;
                 join
             else if (choice < 60)
                 set_pd(~pd);
-            cycles($urandom_range(1, 25));
+            cycles($urandom_range(1, wake));
         end
         wake_and_park();
 
@@ -424,8 +470,9 @@ module tb_tautbias_seq;
 
     task automatic report();
         int failures;
-        failures = check_main.failures + check_alt.failures
-                 + check_main.coverage_holes() + check_alt.coverage_holes();
+        failures = check_main.failures + check_alt.failures + check_long.failures
+                 + check_main.coverage_holes() + check_alt.coverage_holes()
+                 + check_long.coverage_holes();
         $display("failures = %0d", failures);
         $display("reset_unknowns = %0d", reset_unknowns);
         $finish;
@@ -435,7 +482,8 @@ module tb_tautbias_seq;
     initial begin
         #5ms;
         $display("FAIL watchdog expired");
-        $display("failures = %0d", check_main.failures + check_alt.failures + 1);
+        $display("failures = %0d",
+                 check_main.failures + check_alt.failures + check_long.failures + 1);
         $display("reset_unknowns = %0d", reset_unknowns);
         $finish;
     end
