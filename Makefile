@@ -14,7 +14,7 @@ setup:
 test: setup
 	$(PYTHON) -m pytest -q
 
-# the main job: one wake at typical, with a plot of it
+# the main job: two wakes at typical, with a plot of both
 burst: setup
 	$(SIGNOFF) sim $(CONFIG) burst --corner tt
 	mkdir -p build

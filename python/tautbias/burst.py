@@ -1,4 +1,4 @@
-"""Wake time, overshoot and settled full scale after power-down release."""
+"""Wake time, overshoot, READY margin and settled full scale after each power-down release."""
 
 import sys
 
@@ -7,6 +7,8 @@ import numpy as np
 from . import cli
 
 MINIMUM_WINDOW_SAMPLES = 10
+CURRENT_VECTORS = ["time", "iout", "pd"]
+LOGIC_VECTORS = ["ready", "hdrive", "vlow_sense", "bias_line"]
 
 
 def crossing_time(time, signal, level, index):
@@ -18,53 +20,59 @@ def crossing_time(time, signal, level, index):
     return time[index - 1] + fraction * (time[index] - time[index - 1])
 
 
-def release_and_end(time, pd):
-    """Release (first fall of pd after it has been high) and the following rise."""
-    low, high = pd.min(), pd.max()
+def midpoint(name, signal):
+    low, high = signal.min(), signal.max()
     if high - low <= 1e-3 * max(abs(high), abs(low), 1.0):
-        raise cli.MeasurementError(f"pd does not switch (stays between {low:g} V and {high:g} V)")
-    middle = 0.5 * (low + high)
+        raise cli.MeasurementError(f"{name} does not switch (stays between {low:g} V and {high:g} V)")
+    return 0.5 * (low + high)
+
+
+def bursts(time, pd):
+    """(release, end) of every burst: each fall of pd after it has been high, and the next rise or the end."""
+    middle = midpoint("pd", pd)
     above = pd > middle
-
     falls = np.flatnonzero(above[:-1] & ~above[1:]) + 1
-    if not len(falls):
-        raise cli.MeasurementError("pd never falls through its midpoint after being high, so no release is found")
-    fall = falls[0]
-    release = crossing_time(time, pd, middle, fall)
-
     rises = np.flatnonzero(~above[:-1] & above[1:]) + 1
-    rises = rises[rises > fall]
-    if len(rises):
-        end = crossing_time(time, pd, middle, rises[0])
-    else:
-        end = time[-1]
-    return release, end
+    spans = []
+    for fall in falls:
+        release = crossing_time(time, pd, middle, fall)
+        later = rises[rises > fall]
+        end = crossing_time(time, pd, middle, later[0]) if len(later) else time[-1]
+        spans.append((release, end))
+    return spans
 
 
-def measure(path, window_ns=100.0, tolerance_pct=1.0):
-    if not window_ns > 0:
-        raise cli.MeasurementError("--window-ns must be positive")
-    if not tolerance_pct > 0:
-        raise cli.MeasurementError("--tol-pct must be positive")
-    _, data = cli.vectors(path, ["time", "iout", "pd"], minimum_points=MINIMUM_WINDOW_SAMPLES)
-    time, current, pd = data["time"], data["iout"], data["pd"]
-    if np.any(np.diff(time) < 0):
-        raise cli.MeasurementError("time is not monotonic")
+def first_rise(name, time, signal, release, end, number):
+    """Time of the first rise of signal through its midpoint between release and end."""
+    middle = midpoint(name, signal)
+    if np.interp(release, time, signal) > middle:
+        raise cli.MeasurementError(f"{name} is already high at release {number} ({release * 1e9:.1f} ns)")
+    rises = np.flatnonzero((signal[:-1] <= middle) & (signal[1:] > middle)) + 1
+    for index in rises:
+        crossing = crossing_time(time, signal, middle, index)
+        if release <= crossing <= end:
+            return crossing
+    raise cli.MeasurementError(
+        f"{name} never rises between release {number} at {release * 1e9:.1f} ns and the end of its burst "
+        f"at {end * 1e9:.1f} ns")
 
-    release, end = release_and_end(time, pd)
+
+def settle(time, current, release, end, window_ns, tolerance_pct, number):
+    """Settled current of one burst, its 1% band and the wake and overshoot against it."""
     window_start = end - window_ns * 1e-9
     if window_start < release:
         raise cli.MeasurementError(
-            f"settling window of {window_ns:g} ns does not fit between release and the end "
-            f"({(end - release) * 1e9:.1f} ns)")
+            f"settling window of {window_ns:g} ns does not fit in burst {number} "
+            f"({(end - release) * 1e9:.1f} ns from release to its end)")
     in_window = (time >= window_start) & (time <= end)
     samples = int(in_window.sum())
     if samples < MINIMUM_WINDOW_SAMPLES:
         raise cli.MeasurementError(
-            f"settling window holds {samples} samples, at least {MINIMUM_WINDOW_SAMPLES} needed (shorten the time step)")
+            f"settling window of burst {number} holds {samples} samples, at least {MINIMUM_WINDOW_SAMPLES} "
+            f"needed (shorten the time step)")
     settled = float(np.mean(current[in_window]))
     if not settled > 0:
-        raise cli.MeasurementError(f"settled current {settled:g} A is not positive")
+        raise cli.MeasurementError(f"settled current {settled:g} A of burst {number} is not positive")
 
     band = settled * tolerance_pct / 100
     lower, upper = settled - band, settled + band
@@ -72,8 +80,8 @@ def measure(path, window_ns=100.0, tolerance_pct=1.0):
     if np.any(outside & in_window):
         spread = np.max(np.abs(current[in_window] - settled)) / settled * 100
         raise cli.MeasurementError(
-            f"iout has not settled: it strays {spread:.3g}% from its mean inside the last {window_ns:g} ns "
-            f"before {end * 1e9:.1f} ns, beyond the {tolerance_pct:g}% band")
+            f"iout has not settled in burst {number}: it strays {spread:.3g}% from its mean inside the last "
+            f"{window_ns:g} ns before {end * 1e9:.1f} ns, beyond the {tolerance_pct:g}% band")
 
     after = np.flatnonzero((time >= release) & (time <= end))
     strays = after[outside[after]]
@@ -83,44 +91,115 @@ def measure(path, window_ns=100.0, tolerance_pct=1.0):
         wake = crossing_time(time, current, edge, last + 1) - release
     else:
         wake = 0.0
-
     peak = float(np.max(current[after]))
+    return {"release": release, "end": end, "window_start": window_start, "in_window": in_window,
+            "settled": settled, "lower": lower, "upper": upper, "wake": wake,
+            "overshoot_pct": max(0.0, (peak - settled) / settled * 100)}
+
+
+def largest_magnitude(values):
+    return max(values, key=abs)
+
+
+def measure(path, window_ns=100.0, tolerance_pct=1.0, wakes=2, current_only=False):
+    if not window_ns > 0:
+        raise cli.MeasurementError("--window-ns must be positive")
+    if not tolerance_pct > 0:
+        raise cli.MeasurementError("--tol-pct must be positive")
+    if wakes < 1:
+        raise cli.MeasurementError("--wakes must be at least 1")
+    names = CURRENT_VECTORS if current_only else CURRENT_VECTORS + LOGIC_VECTORS
+    _, data = cli.vectors(path, names, minimum_points=MINIMUM_WINDOW_SAMPLES)
+    time, current = data["time"], data["iout"]
+    if np.any(np.diff(time) < 0):
+        raise cli.MeasurementError("time is not monotonic")
+
+    spans = bursts(time, data["pd"])
+    if not spans:
+        raise cli.MeasurementError("pd never falls through its midpoint after being high, so no release is found")
+    if len(spans) != wakes:
+        found = ", ".join(f"{release * 1e9:.1f}" for release, _ in spans)
+        raise cli.MeasurementError(f"{wakes} releases of pd expected, {len(spans)} found (at {found} ns)")
+
+    traces = []
+    for number, (release, end) in enumerate(spans, start=1):
+        trace = settle(time, current, release, end, window_ns, tolerance_pct, number)
+        if not current_only:
+            drive = first_rise("hdrive", time, data["hdrive"], release, end, number)
+            ready = first_rise("ready", time, data["ready"], release, end, number)
+            in_window = trace["in_window"]
+            trace["drive"] = drive - release
+            trace["ready"] = ready - release
+            trace["vlow_err"] = (np.interp(drive, time, data["vlow_sense"])
+                                 - np.mean(data["vlow_sense"][in_window]))
+            trace["bias_err"] = (np.interp(drive, time, data["bias_line"])
+                                 - np.mean(data["bias_line"][in_window]))
+        traces.append(trace)
+
+    # worse of the wakes first, then each wake
     figures = {
-        "wake_ns": wake * 1e9,
-        "overshoot_pct": max(0.0, (peak - settled) / settled * 100),
-        "fs_ma": settled * 1e3,
-        "release_ns": release * 1e9,
+        "wake_ns": max(trace["wake"] for trace in traces) * 1e9,
+        "overshoot_pct": max(trace["overshoot_pct"] for trace in traces),
+        "fs_ma": traces[-1]["settled"] * 1e3,
     }
-    trace = {"time": time, "current": current, "release": release, "end": end,
-             "lower": lower, "upper": upper, "wake": wake}
-    return figures, trace
+    if not current_only:
+        figures["ready_margin_ns"] = min(trace["ready"] - trace["wake"] for trace in traces) * 1e9
+        figures["vlow_err_mv"] = largest_magnitude([trace["vlow_err"] for trace in traces]) * 1e3
+        figures["bias_line_err_mv"] = largest_magnitude([trace["bias_err"] for trace in traces]) * 1e3
+    for number, trace in enumerate(traces, start=1):
+        figures[f"release{number}_ns"] = trace["release"] * 1e9
+        figures[f"wake{number}_ns"] = trace["wake"] * 1e9
+        figures[f"overshoot{number}_pct"] = trace["overshoot_pct"]
+        figures[f"fs{number}_ma"] = trace["settled"] * 1e3
+        if not current_only:
+            figures[f"drive{number}_ns"] = trace["drive"] * 1e9
+            figures[f"ready{number}_ns"] = trace["ready"] * 1e9
+            figures[f"ready_margin{number}_ns"] = (trace["ready"] - trace["wake"]) * 1e9
+            figures[f"vlow_err{number}_mv"] = trace["vlow_err"] * 1e3
+            figures[f"bias_line_err{number}_mv"] = trace["bias_err"] * 1e3
+    return figures, {"time": time, "current": current, "wakes": traces}
 
 
 def plot(trace, path):
-    figure, (axis,) = cli.new_figure()
-    shown = (trace["time"] >= trace["release"]) & (trace["time"] <= trace["end"])
-    after_ns = (trace["time"][shown] - trace["release"]) * 1e9
-    axis.plot(after_ns, trace["current"][shown] * 1e3, label="iout")
-    axis.axhspan(trace["lower"] * 1e3, trace["upper"] * 1e3, color="tab:green", alpha=0.2, label="settling band")
-    axis.axvline(trace["wake"] * 1e9, color="tab:red", linestyle="--", label="wake")
-    axis.set_xlabel("time after release (ns)")
-    axis.set_ylabel("iout (mA)")
-    axis.grid(True, alpha=0.3)
-    axis.legend(fontsize="small")
+    figure, axes = cli.new_figure(rows=len(trace["wakes"]))
+    for number, (axis, wake) in enumerate(zip(axes, trace["wakes"]), start=1):
+        shown = (trace["time"] >= wake["release"]) & (trace["time"] <= wake["end"])
+        after_ns = (trace["time"][shown] - wake["release"]) * 1e9
+        axis.plot(after_ns, trace["current"][shown] * 1e3, label="iout")
+        axis.axhspan(wake["lower"] * 1e3, wake["upper"] * 1e3, color="tab:green", alpha=0.2,
+                     label="settling band")
+        axis.axvline(wake["wake"] * 1e9, color="tab:red", linestyle="--", label="wake")
+        if "ready" in wake:
+            axis.axvline(wake["drive"] * 1e9, color="tab:gray", linestyle=":", label="EN_DRIVE")
+            axis.axvline(wake["ready"] * 1e9, color="tab:purple", linestyle="-.", label="READY")
+        axis.set_title(f"wake {number}, released at {wake['release'] * 1e9:.1f} ns", fontsize="small")
+        axis.set_ylabel("iout (mA)")
+        axis.grid(True, alpha=0.3)
+        axis.legend(fontsize="small", loc="lower right")
+    axes[-1].set_xlabel("time after release (ns)")
     cli.save_figure(figure, path)
 
 
 def main(argv=None):
-    parser = cli.parser("burst", "Wake time and overshoot from a transient raw file holding time, iout and pd.")
-    parser.add_argument("raw", help="transient raw file with vectors time, iout (A) and pd (V)")
+    parser = cli.parser(
+        "burst",
+        "Wake time, overshoot, READY margin and full scale of every burst in a transient raw file. "
+        "The first three are the worse over the bursts, and full scale is taken from the last burst.")
+    parser.add_argument("raw", help="transient raw file with vectors time, iout (A), pd, ready, hdrive, "
+                                    "vlow_sense and bias_line (V)")
+    parser.add_argument("--wakes", type=int, default=2,
+                        help="number of power-down releases the file must hold (default 2)")
+    parser.add_argument("--current-only", action="store_true",
+                        help="read only time, iout and pd, and leave out READY, EN_DRIVE, VLOW and the bias line")
     parser.add_argument("--window-ns", type=float, default=100.0,
-                        help="settled value is the mean over this window before the end (default 100)")
+                        help="settled value is the mean over this window before the end of each burst (default 100)")
     parser.add_argument("--tol-pct", type=float, default=1.0, help="settling band in percent (default 1)")
-    parser.add_argument("--plot", metavar="PNG", help="write the wake waveform")
+    parser.add_argument("--plot", metavar="PNG", help="write the wake waveforms, one panel a wake")
     arguments = parser.parse_args(argv)
 
     def body():
-        figures, trace = measure(arguments.raw, arguments.window_ns, arguments.tol_pct)
+        figures, trace = measure(arguments.raw, arguments.window_ns, arguments.tol_pct,
+                                 arguments.wakes, arguments.current_only)
         if arguments.plot:
             plot(trace, arguments.plot)
         cli.print_figures(figures)
