@@ -35,9 +35,11 @@ vpd pd 0 pwl(0 {vddd} {release1} {vddd} {release1 + edge} 0 {release1 + burst} 0
 + {release2} {vddd} {release2 + edge} 0 {release2 + burst} 0 {release2 + burst + edge} {vddd})
 vcode code 0 {vddd}
 
+* The sequencer's outputs come 0.5 ns after the clock edge, the transient's
+* largest step, so that d_cosim never has to cut a step (see sequencer.sp).
 xseq clk rst_n pd code code code code code code vddd 0
 + en_bias en_biasb en_ota en_otab en_drive en_driveb
-+ q0 qb0 q1 qb1 q2 qb2 q3 qb3 q4 qb4 q5 qb5 ready sequencer
++ q0 qb0 q1 qb1 q2 qb2 q3 qb3 q4 qb4 q5 qb5 ready sequencer output_delay=0.5n
 
 xdut out iref vdd 0 vddd
 + en_bias en_biasb en_ota en_otab en_drive en_driveb

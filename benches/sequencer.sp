@@ -5,7 +5,7 @@
 .subckt sequencer CLK RST_N PD CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 VDDD VSS
 + EN_BIAS EN_BIASB EN_OTA EN_OTAB EN_DRIVE EN_DRIVEB
 + CODE_Q0 CODE_QB0 CODE_Q1 CODE_QB1 CODE_Q2 CODE_QB2 CODE_Q3 CODE_QB3 CODE_Q4 CODE_QB4 CODE_Q5 CODE_QB5
-+ READY
++ READY params: output_delay=1p
 
 * inputs and outputs in the module's declaration order, vectors MSB first
 ain [CLK RST_N PD CODE5 CODE4 CODE3 CODE2 CODE1 CODE0]
@@ -18,15 +18,13 @@ aout [bias_on ota_on drive_on code_out5 code_out4 code_out3 code_out2 code_out1 
 
 * The bridges default to 1 ns delays and edges, a sixth of a clock period,
 * so they are set to 100 ps here.
-* Icarus cannot step back. With an output delay shorter than the analog time
-* step, d_cosim cuts the step back to each output change, and when the
-* solver then stops short of that point Icarus is already ahead and the run
-* ends in a time reversal (burst bench, EN_DRIVE edge of the first wake at
-* tt). An output delay of 0.5 ns, no shorter than the benches' largest
-* step around a wake, lets every output go out without cutting the step. It
-* stands in for the clock-to-output delay of the synthesized block.
+* Icarus cannot step back. When an output changes inside an analog step
+* longer than output_delay, d_cosim cuts the step back to that change, and if
+* the solver then stops short of it the run ends in a time reversal (burst
+* bench, EN_DRIVE of the first wake at tt, with 1 ps). A bench whose largest
+* step is no longer than output_delay never has its steps cut.
 .model sequencer_input adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=100p fall_delay=100p
-.model sequencer_rtl d_cosim simulation="ivlng" sim_args=["seq.vvp"] delay=0.5n
+.model sequencer_rtl d_cosim simulation="ivlng" sim_args=["seq.vvp"] delay={output_delay}
 .model sequencer_output dac_bridge out_low=0 out_high={vddd} t_rise=100p t_fall=100p
 
 * output buffers on VDDD, as the synthesized block drives the level shifters
