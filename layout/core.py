@@ -1,0 +1,403 @@
+# sink and ota of tautbias, drawn with the kit's PCells
+# klayout -zz -r layout/core.py  (KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout)
+
+import math
+import os
+
+import pya
+
+# OTA sizes from cells/ota.sp: total width, length, fingers (um)
+OTA = {
+    "p0": (10, 2, 1), "pts": (10, 0.5, 1), "pt": (30, 2, 3), "keep": (2, 0.5, 1),
+    "p1": (240, 1.5, 20), "p2": (240, 1.5, 20),
+    "na": (44, 2, 4), "nb": (44, 2, 4), "nas": (10, 0.5, 1), "nbs": (10, 0.5, 1),
+    "nca": (20, 1, 2), "ncb": (20, 1, 2),
+    "pa": (30, 2, 3), "pb": (30, 2, 3), "pca": (20, 0.5, 2), "pcb": (20, 0.5, 2),
+    "pbn": (5, 2, 1), "nbn": (10, 2, 1), "pcns": (4, 0.5, 1), "pcn": (10, 2, 1), "ncn": (10, 0.5, 1),
+    "pcp": (2.4, 1, 1), "ncp": (20, 2, 1), "ncps": (4, 0.5, 1),
+}
+OTA_RES = {"ra": (2, 70, 2), "rb": (2, 70, 2), "rbn": (0.5, 77, 2), "rcn": (1, 188, 4), "rcp": (1, 77, 2)}  # w, l, segments
+OTA_CAP = 44.7  # cmim side
+
+OUT_DIR = os.environ.get("GDS_DIR", "build/gds")
+
+# kit layers (GDS layer, datatype)
+L = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0), "tgo": (44, 0),
+    "sub": (40, 0), "m1": (8, 0), "v1": (19, 0), "m2": (10, 0), "v2": (29, 0), "m3": (30, 0),
+    "v3": (49, 0), "m4": (50, 0), "v4": (66, 0), "m5": (67, 0), "tv1": (125, 0), "tm1": (126, 0),
+}
+PIN = {"m1": (8, 2), "m2": (10, 2), "m3": (30, 2), "m4": (50, 2), "m5": (67, 2), "tm1": (126, 2)}
+METALS = ["m1", "m2", "m3", "m4", "m5"]
+VIAS = {"v1": ("m1", "m2"), "v2": ("m2", "m3"), "v3": ("m3", "m4"), "v4": ("m4", "m5")}
+
+# sheet and via resistance, libs.tech/parasitics/itf/sg13g2_typ.itf (RPSQ, RPV)
+SHEET = {"m1": 0.110, "m2": 0.088, "m3": 0.088, "m4": 0.088, "m5": 0.088, "tm1": 0.018}
+VIA_OHM = {"cont": 17.0, "v1": 9.0, "v2": 9.0, "v3": 9.0, "v4": 9.0, "tv1": 2.2}
+
+# current density, libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef (DCCURRENTDENSITY AVERAGE)
+J_MA_UM = {"m1": 1.0, "m2": 2.0, "m3": 2.0, "m4": 2.0, "m5": 2.0, "tm1": 15.0}
+VIA_MA = 0.4
+
+GRID = 0.005
+LINE = 0.5   # width of a plain signal strap
+GAP = 0.4    # strap to strap
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+class Block:
+    def __init__(self, name):
+        self.layout = pya.Layout()
+        self.layout.dbu = 0.001
+        self.layout.technology_name = "sg13g2"
+        self.name = name
+        self.top = self.layout.create_cell(name)
+        self.variants = {}
+        self.lines = {}   # net -> list of (layer, box) straps that a trunk may land on
+
+    def box(self, layer, x1, y1, x2, y2):
+        lay = self.layout.layer(*L[layer]) if layer in L else self.layout.layer(*layer)
+        box = pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
+        self.top.shapes(lay).insert(box)
+        return box
+
+    def pcell(self, name, x, y, **params):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.variants:
+            self.variants[key] = self.layout.create_cell(name, "SG13_dev", params)
+        cell = self.variants[key]
+        self.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(snap(x), snap(y))))
+        return cell
+
+    def cuts(self, via, x1, y1, x2, y2, size=0.19, space=0.29, margin=0.05):
+        """An array of cuts inside the box, its outer cuts margin from the edge."""
+        cuts = []
+        nx = max(1, int((x2 - x1 - 2 * margin + space) // (size + space)))
+        ny = max(1, int((y2 - y1 - 2 * margin + space) // (size + space)))
+        x0 = (x1 + x2) / 2 - (nx * size + (nx - 1) * space) / 2
+        y0 = (y1 + y2) / 2 - (ny * size + (ny - 1) * space) / 2
+        for i in range(nx):
+            for j in range(ny):
+                x, y = x0 + i * (size + space), y0 + j * (size + space)
+                cuts.append(self.box(via, x, y, x + size, y + size))
+        return len(cuts)
+
+    def stack(self, lower, upper, x1, y1, x2, y2):
+        """Vias from metal lower to metal upper over one box, with a pad on each metal between."""
+        first, last = METALS.index(lower), METALS.index(upper)
+        count = None
+        for level in range(first, last):
+            via = "v%d" % (level + 1)
+            n = self.cuts(via, x1, y1, x2, y2)
+            count = n if count is None else min(count, n)
+            if level > first:
+                self.box(METALS[level], x1, y1, x2, y2)
+        return count
+
+    def label(self, metal, net, box):
+        self.box(PIN[metal], box.left, box.bottom, box.right, box.top)
+        lay = self.layout.layer(*PIN[metal])
+        self.top.shapes(lay).insert(pya.DText(net, pya.DTrans(box.center().x, box.center().y)))
+
+    def write(self):
+        os.makedirs(OUT_DIR, exist_ok=True)
+        path = os.path.join(OUT_DIR, self.name + ".gds")
+        self.layout.write(path)
+        return path
+
+
+class Row:
+    """Devices side by side on one baseline. Gates and resistor tops come out upwards on
+    Metal1 to Metal2 straps above the row, diffusion and resistor feet downwards on Metal2
+    to Metal3 straps below it."""
+
+    def __init__(self, block, y, x=0.0):
+        self.block, self.y, self.x = block, y, x
+        self.up, self.down = [], []       # (x1, x2, net, y_top of the terminal)
+        self.height = 0.0
+        self.left = x
+        self.wells = []
+
+    def skip(self, distance):
+        self.x += distance
+
+    def fingers(self, model, w, l, gates, nets):
+        """One diffusion of single-finger PCells at the PCell's own pitch; nets[i] and
+        nets[i + 1] are the diffusions either side of gates[i]."""
+        b, y = self.block, self.y
+        pitch = l + 0.38
+        x0 = self.x
+        for i, gate in enumerate(gates):
+            b.pcell(model, x0 + i * pitch, y, w="%gu" % w, l="%gu" % l, ng="1")
+            gx = x0 + i * pitch + 0.34
+            b.box("poly", gx, y + w, gx + l, y + w + 0.6)
+            count = max(1, int((l - 0.14 + 0.18) // 0.34))
+            cx = gx + l / 2 - (count * 0.16 + (count - 1) * 0.18) / 2
+            for k in range(count):
+                b.box("cont", cx + k * 0.34, y + w + 0.37, cx + k * 0.34 + 0.16, y + w + 0.53)
+            b.box("m1", gx, y + w + 0.32, gx + l, y + w + 0.58)
+            self.up.append((gx + l / 2 - 0.15, gx + l / 2 + 0.15, gate, y + w + 0.32))
+        for j, net in enumerate(nets):
+            sx = x0 + j * pitch + 0.15
+            b.box("m1", sx - 0.13, y, sx + 0.13, y + w)
+            self.down.append((sx - 0.13, sx + 0.13, net, y + w, "m1"))
+        x1 = x0 + (len(gates) - 1) * pitch + l + 0.68
+        self.wells.append((x0, x1, w, model))
+        self.height = max(self.height, w + 0.6)
+        self.x = x1 + 1.0
+        return x0, x1
+
+    def tap(self, net, w, well):
+        """Substrate or well tie: one column of contacts."""
+        b, y, x0 = self.block, self.y, self.x
+        b.box("activ", x0, y, x0 + 0.5, y + w)
+        if not well:
+            b.box("psd", x0 - 0.18, y - 0.18, x0 + 0.68, y + w + 0.18)
+            b.box("sub", x0, y, x0 + 0.5, y + w)
+        ny = max(1, int((w - 0.14 + 0.18) // 0.34))
+        cy = y + w / 2 - (ny * 0.16 + (ny - 1) * 0.18) / 2
+        for k in range(ny):
+            b.box("cont", x0 + 0.17, cy + k * 0.34, x0 + 0.33, cy + k * 0.34 + 0.16)
+        b.box("m1", x0 + 0.12, y + 0.02, x0 + 0.38, y + w - 0.02)
+        self.down.append((x0 + 0.12, x0 + 0.38, net, y + w - 0.02, "m1"))
+        self.wells.append((x0, x0 + 0.5, w, "tap"))
+        self.height = max(self.height, w)
+        self.x = x0 + 1.5
+
+    def resistor(self, w, l, bottom, top):
+        b, y, x0 = self.block, self.y, self.x
+        b.pcell("rppd", x0, y + 0.43, w="%gu" % w, l="%gu" % l, b="0")
+        foot = b.box("m1", x0 + 0.02, y, x0 + w - 0.02, y + 0.3)
+        head = b.box("m1", x0 + 0.02, y + l + 0.56, x0 + w - 0.02, y + l + 0.86)
+        cx = x0 + w / 2
+        self.down.append((cx - 0.13, cx + 0.13, bottom, y + 0.3, "m1"))
+        self.up.append((cx - 0.15, cx + 0.15, top, y + l + 0.56))
+        self.height = max(self.height, l + 0.86)
+        self.x = x0 + w + 1.2
+
+    def straps(self, up_nets, down_nets, widths=None, channel=None):
+        """Horizontal straps: Metal2 above the row for up_nets, Metal3 below for down_nets.
+        Each terminal joins its strap with a vertical stub and vias."""
+        b = self.block
+        widths = widths or {}
+        top = self.y + self.height + 0.8
+        y = top
+        placed = {}
+        for net in up_nets:
+            wd = widths.get(net, LINE)
+            placed[net] = ("m2", y, y + wd)
+            y += wd + GAP
+        self.top_edge = y
+        y = self.y - 0.8
+        for net in down_nets:
+            wd = widths.get(net, LINE)
+            placed[("down", net)] = ("m3", y - wd, y)
+            y -= wd + GAP
+        self.bottom_edge = y
+        spans = {}
+        for x1, x2, net, yt in self.up:
+            _, ly1, ly2 = placed[net]
+            b.box("m1", x1, yt, x2, ly2)
+            b.cuts("v1", x1, ly1, x2, ly2, margin=0.05)
+            spans.setdefault(("m2", net, ly1, ly2), []).extend([x1, x2])
+        for x1, x2, net, yt, _ in self.down:
+            _, ly1, ly2 = placed[("down", net)]
+            b.cuts("v1", x1, self.y + 0.05 if yt - self.y > 0.4 else yt - 0.29, x2, yt - 0.05, margin=0.05)
+            b.box("m2", x1, ly1, x2, yt - 0.0)
+            b.cuts("v2", x1, ly1, x2, ly2, margin=0.05)
+            spans.setdefault(("m3", net, ly1, ly2), []).extend([x1, x2])
+        for (metal, net, ly1, ly2), xs in spans.items():
+            x2 = max(xs) if channel is None or net not in channel else max(max(xs), channel[net] + 1.0)
+            strap = b.box(metal, min(xs) - 0.1, ly1, x2, ly2)
+            b.lines.setdefault(net, []).append((metal, strap))
+        return placed
+
+    def cover(self, nwell):
+        """Thick oxide over the row; a pMOS row also gets its well and a tie along its foot,
+        so that no P+ diffusion lies more than 20 um from a well tie (LU.a)."""
+        b, y = self.block, self.y
+        x1 = min(a for a, _, _, _ in self.wells) - 1.0
+        x2 = max(a for _, a, _, _ in self.wells) + 1.0
+        top = max(w for _, _, w, _ in self.wells)
+        foot = y - 1.0
+        if nwell:
+            taps = [(a, c) for a, c, _, kind in self.wells if kind == "tap"]
+            left, right = taps[0][0], taps[-1][1]
+            b.box("activ", left, y - 1.2, right, y - 0.7)
+            b.box("m1", left + 0.12, y - 1.2, right - 0.12, y - 0.7)
+            b.cuts("cont", left + 0.5, y - 1.2, right - 0.5, y - 0.7, size=0.16, space=0.34, margin=0.17)
+            for a, c in taps:
+                b.box("activ", a, y - 1.2, c, y)
+                b.box("m1", a + 0.12, y - 1.2, c - 0.12, y + 0.02)
+            foot = y - 2.0
+            b.box("nwell", x1, foot, x2, y + top + 1.0)
+        b.box("tgo", x1, foot, x2, y + top + 1.0)
+
+
+def trunk(block, net, x, width=0.6, extra=()):
+    """Vertical Metal4 strap over every strap of the net."""
+    boxes = [s for _, s in block.lines[net]] + list(extra)
+    y1, y2 = min(s.bottom for s in boxes), max(s.top for s in boxes)
+    y2 = max(y2, y1 + 3.0)
+    t = block.box("m4", x, y1, x + width, y2)
+    for metal, s in block.lines[net]:
+        block.stack(metal, "m4", x, s.bottom, x + width, s.top)
+    return t
+
+
+def strap_depth(nets):
+    return len(nets) * (LINE + GAP) + 0.8
+
+
+def place_trunks(block, rows, x, ports, order=None):
+    """One Metal4 trunk for every net on more than one strap and for every port."""
+    nets = [n for n, s in block.lines.items() if len(s) > 1 or n in ports]
+    nets = sorted(nets, key=lambda n: (order or []).index(n) if n in (order or []) else -1)
+    return {net: x + i * (0.6 + GAP) for i, net in enumerate(nets)}
+
+
+def pins(block, trunks, ports):
+    for net in ports:
+        t = trunks[net]
+        block.label("m4", net, pya.DBox(t.left, t.top - 2.0, t.right, t.top))
+
+
+def build_ota():
+    b = Block("ota")
+
+    def finger(name, draw=None):
+        w, l, ng = OTA[name]
+        ng = draw or ng
+        return w / ng, l
+
+    rows = []
+    up_n = ["vbn", "sa", "EN", "vcn", "ENB"]
+    down_n = ["VSS", "sa", "sb", "fa", "fb", "qa", "qb", "xa", "OUT", "tail", "vbn", "sbn", "vcn", "scn", "scp", "vcp", "qcp"]
+    y = strap_depth(down_n)
+    n = Row(b, y)
+    wa, la = finger("na")
+    n.tap("VSS", wa, False)
+    # folding sinks: A B B A, shorted dummies at the ends
+    n.fingers("nmosHV", wa, la, ["sa", "vbn", "vbn"], ["sa", "sa", "fa", "sa"])
+    n.fingers("nmosHV", wa, la, ["vbn"] * 4, ["sb", "fb", "sb", "fb", "sb"])
+    n.fingers("nmosHV", wa, la, ["vbn", "vbn", "sa"], ["sa", "fa", "sa", "sa"])
+    n.tap("VSS", wa, False)
+    n.fingers("nmosHV", *finger("nas"), ["EN", "EN"], ["qa", "VSS", "qb"])
+    n.fingers("nmosHV", *finger("nca"), ["vcn", "vcn"], ["fa", "xa", "fa"])
+    n.fingers("nmosHV", *finger("ncb"), ["vcn", "vcn"], ["fb", "OUT", "fb"])
+    n.fingers("nmosHV", *finger("keep"), ["ENB"], ["tail", "vbn"])
+    n.fingers("nmosHV", *finger("nbn"), ["vbn"], ["vbn", "sbn"])
+    n.fingers("nmosHV", *finger("ncn"), ["vcn"], ["vcn", "scn"])
+    # two 10 um fingers in parallel for the 20 um device
+    n.fingers("nmosHV", *finger("ncp", 2), ["vbn", "vbn"], ["scp", "vcp", "scp"])
+    n.fingers("nmosHV", *finger("ncps"), ["EN"], ["qcp", "VSS"])
+    n.tap("VSS", wa, False)
+    n.cover(False)
+    rows.append((n, up_n, down_n))
+
+    # resistors, split into equal straight segments in series
+    up_r = ["ra_m", "rb_m", "rbn_m", "rcp_m", "rcn_1", "rcn_3"]
+    down_r = ["sa", "sb", "qa", "qb", "sbn", "VSS", "scp", "qcp", "scn", "rcn_2"]
+    y = n.y + n.height + strap_depth(up_n) + 2.0 + strap_depth(down_r)
+    r = Row(b, y)
+    w, l, k = OTA_RES["ra"]
+    for bottom, top in (("sa", "ra_m"), ("sb", "rb_m"), ("qb", "rb_m"), ("qa", "ra_m")):
+        r.resistor(w, l / k, bottom, top)
+    w, l, k = OTA_RES["rbn"]
+    r.resistor(w, l / k, "sbn", "rbn_m")
+    r.resistor(w, l / k, "VSS", "rbn_m")
+    w, l, k = OTA_RES["rcp"]
+    r.resistor(w, l / k, "scp", "rcp_m")
+    r.resistor(w, l / k, "qcp", "rcp_m")
+    w, l, k = OTA_RES["rcn"]
+    for bottom, top in (("scn", "rcn_1"), ("rcn_2", "rcn_1"), ("rcn_2", "rcn_3"), ("VSS", "rcn_3")):
+        r.resistor(w, l / k, bottom, top)
+    rows.append((r, up_r, down_r))
+
+    up_p = ["IBIAS", "ENB", "xa", "pa", "pb", "vcp"]
+    down_p = ["VDD", "IBIAS", "vbn", "tails", "tail", "pa", "pb", "xa", "OUT", "pcns", "vcn", "vcp"]
+    y = r.y + r.height + strap_depth(up_r) + 2.0 + strap_depth(down_p)
+    p = Row(b, y)
+    wm, lm = finger("pa")
+    p.tap("VDD", wm, True)
+    p.fingers("pmosHV", *finger("p0"), ["IBIAS"], ["VDD", "IBIAS"])
+    p.fingers("pmosHV", *finger("pbn"), ["IBIAS"], ["VDD", "vbn"])
+    p.fingers("pmosHV", *finger("pts"), ["ENB"], ["VDD", "tails"])
+    p.fingers("pmosHV", *finger("pt"), ["IBIAS"] * 3, ["tails", "tail", "tails", "tail"])
+    # top mirror: A B B A A B, shorted dummies at the ends
+    p.fingers("pmosHV", wm, lm, ["pa"] + ["xa"] * 6 + ["pb"], ["pa", "pa", "VDD", "pb", "VDD", "pa", "VDD", "pb", "pb"])
+    p.fingers("pmosHV", *finger("pca"), ["vcp", "vcp"], ["pa", "xa", "pa"])
+    p.fingers("pmosHV", *finger("pcb"), ["vcp", "vcp"], ["pb", "OUT", "pb"])
+    p.fingers("pmosHV", *finger("pcns"), ["ENB"], ["VDD", "pcns"])
+    p.fingers("pmosHV", *finger("pcn"), ["IBIAS"], ["pcns", "vcn"])
+    p.fingers("pmosHV", *finger("pcp"), ["vcp"], ["VDD", "vcp"])
+    p.tap("VDD", wm, True)
+    p.cover(True)
+    rows.append((p, up_p, down_p))
+
+    # input pair: two rows in common centroid, in a well of its own on the tail
+    up_i = ["INP", "INM", "tail"]
+    down_i = ["tail", "fa", "fb"]
+    wi, li = finger("p1")
+    y = p.y + p.height + strap_depth(up_p) + 3.0 + strap_depth(down_i)
+    for pattern in ("ABBAABBAAB", "BAABBAABBA"):
+        q = Row(b, y)
+        q.tap("tail", wi, True)
+        gates, nets = ["tail"], ["tail", "tail"]
+        for unit in pattern:
+            gates += ["INP" if unit == "A" else "INM"] * 2
+            nets += ["fa" if unit == "A" else "fb", "tail"]
+        gates.append("tail")
+        nets.append("tail")
+        q.fingers("pmosHV", wi, li, gates, nets)
+        q.tap("tail", wi, True)
+        q.cover(True)
+        rows.append((q, up_i, down_i))
+        y = q.y + q.height + strap_depth(up_i) + 1.0 + strap_depth(down_i)
+
+    ports = ["INP", "INM", "OUT", "IBIAS", "EN", "ENB", "VDD", "VSS"]
+    right = max(row.x for row, _, _ in rows) + 2.0
+    # the nets of each strap are known before they are drawn
+    for row, up, down in rows:
+        for net in up + down:
+            b.lines.setdefault(net, [])
+    counts = {}
+    for row, up, down in rows:
+        for net in up + down:
+            counts[net] = counts.get(net, 0) + 1
+    order = ["OUT", "INM", "INP", "IBIAS", "EN", "ENB", "VSS", "VDD", "tail"]
+    shared = sorted([n for n in counts if counts[n] > 1 or n in ports], key=lambda n: (n in order, order.index(n) if n in order else 0, n))
+    xs = {net: right + i * (0.6 + GAP) for i, net in enumerate(shared)}
+    for row, up, down in rows:
+        row.straps(up, down, channel=xs)
+
+    # tail capacitor right of the trunks: bottom plate (Metal5) on VDD, top plate on tail
+    side = OTA_CAP
+    cx = max(xs.values()) + 4.0
+    cy = rows[-1][0].y - side / 2
+    b.pcell("cmim", cx, cy, w="%gu" % side, l="%gu" % side)
+    vdd_tap = b.box("m5", xs["VDD"], cy - 0.6, cx, cy + 4.0)
+    tail_pad = b.box("m5", xs["tail"] - 1.0, cy + side - 4.0, xs["tail"] + 1.6, cy + side + 1.5)
+    b.box("tm1", xs["tail"] - 1.0, cy + side - 2.0, cx + 2.0, cy + side + 1.5)
+    b.cuts("tv1", xs["tail"] - 1.0, cy + side - 2.0, xs["tail"] + 1.6, cy + side + 1.5, size=0.42, space=0.42, margin=0.42)
+    b.box("m4", xs["VDD"], vdd_tap.bottom, xs["VDD"] + 0.6, vdd_tap.top)
+    b.cuts("v4", xs["VDD"], vdd_tap.bottom, xs["VDD"] + 0.6, vdd_tap.top)
+    b.box("m4", xs["tail"], tail_pad.bottom, xs["tail"] + 0.6, tail_pad.top)
+    b.cuts("v4", xs["tail"], tail_pad.bottom, xs["tail"] + 0.6, tail_pad.top)
+    extra = {"VDD": [vdd_tap], "tail": [tail_pad]}
+
+    trunks = {net: trunk(b, net, x, extra=extra.get(net, ())) for net, x in xs.items()}
+    pins(b, trunks, ports)
+    return b
+
+
+def main():
+    for build in (build_ota,):
+        block = build()
+        print("wrote", block.write())
+
+
+main()
