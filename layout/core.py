@@ -6,6 +6,19 @@ import os
 
 import pya
 
+# sink sizes from cells/sink.sp: total width, length, fingers (um)
+SINK = {
+    "m1": (131, 1, 14), "m1a": (93.6, 1, 10), "m1b": (74.9, 1, 8), "m1c": (65.5, 1, 7),
+    "m2": (450, 0.5, 45), "m3": (450, 0.5, 45),
+    "cl0": (4, 0.5, 1), "cl1": (1, 0.5, 1), "cl2": (1, 0.5, 1), "cl3": (1, 0.5, 1), "pre": (4, 0.5, 1),
+    "ka1": (20, 0.5, 2), "ka2": (20, 0.5, 2),
+}
+SINK_RES = {"rka": (1, 7.4)}
+SINK_GATES = {"m1": "VSINK", "m1a": "TAP1", "m1b": "TAP2", "m1c": "TAP3"}
+SINK_AMPS = 6e-3   # full scale that the source, drain and output metal carry
+BUS = 6.0          # width of those buses, Metal3 and Metal4 together
+KELVIN = 2.0       # width of the SOURCE strap, Metal3 and Metal4
+
 # OTA sizes from cells/ota.sp: total width, length, fingers (um)
 OTA = {
     "p0": (10, 2, 1), "pts": (10, 0.5, 1), "pt": (30, 2, 3), "keep": (2, 0.5, 1),
@@ -110,23 +123,25 @@ class Block:
 
 
 class Row:
-    """Devices side by side on one baseline. Gates and resistor tops come out upwards on
-    Metal1 to Metal2 straps above the row, diffusion and resistor feet downwards on Metal2
-    to Metal3 straps below it."""
+    """Devices side by side on one baseline. Gates and resistor heads come out upwards on
+    Metal1 to Metal2 straps above the row, diffusions, ties and resistor feet downwards on
+    Metal2 to Metal3 straps below it. A terminal joins every strap named after its net,
+    and a strap named NET.kind only the terminals that name it in full."""
 
     def __init__(self, block, y, x=0.0):
         self.block, self.y, self.x = block, y, x
-        self.up, self.down = [], []       # (x1, x2, net, y_top of the terminal)
+        self.up, self.down = [], []
         self.height = 0.0
-        self.left = x
-        self.wells = []
+        self.parts = []
+        self.links = {}
 
     def skip(self, distance):
         self.x += distance
 
     def fingers(self, model, w, l, gates, nets):
-        """One diffusion of single-finger PCells at the PCell's own pitch; nets[i] and
-        nets[i + 1] are the diffusions either side of gates[i]."""
+        """Single-finger PCells sharing one diffusion at the PCell's pitch: nets[i] and
+        nets[i + 1] lie either side of gates[i]. A gate named "tie" is a dummy strapped
+        to the diffusion outside it."""
         b, y = self.block, self.y
         pitch = l + 0.38
         x0 = self.x
@@ -139,13 +154,18 @@ class Row:
             for k in range(count):
                 b.box("cont", cx + k * 0.34, y + w + 0.37, cx + k * 0.34 + 0.16, y + w + 0.53)
             b.box("m1", gx, y + w + 0.32, gx + l, y + w + 0.58)
-            self.up.append((gx + l / 2 - 0.15, gx + l / 2 + 0.15, gate, y + w + 0.32))
+            if gate == "tie":
+                sx = x0 + (0 if i == 0 else i + 1) * pitch + 0.15
+                b.box("m1", min(sx - 0.13, gx), y + w + 0.32, max(sx + 0.13, gx + l), y + w + 0.58)
+                b.box("m1", sx - 0.13, y + w - 0.1, sx + 0.13, y + w + 0.58)
+            else:
+                self.up.append((gx + l / 2 - 0.15, gx + l / 2 + 0.15, gate, y + w + 0.32))
         for j, net in enumerate(nets):
             sx = x0 + j * pitch + 0.15
             b.box("m1", sx - 0.13, y, sx + 0.13, y + w)
-            self.down.append((sx - 0.13, sx + 0.13, net, y + w, "m1"))
+            self.down.append((sx - 0.13, sx + 0.13, net, y + w, pitch - 0.3))
         x1 = x0 + (len(gates) - 1) * pitch + l + 0.68
-        self.wells.append((x0, x1, w, model))
+        self.parts.append((x0, x1, w, "mos"))
         self.height = max(self.height, w + 0.6)
         self.x = x1 + 1.0
         return x0, x1
@@ -157,84 +177,97 @@ class Row:
         if not well:
             b.box("psd", x0 - 0.18, y - 0.18, x0 + 0.68, y + w + 0.18)
             b.box("sub", x0, y, x0 + 0.5, y + w)
-        ny = max(1, int((w - 0.14 + 0.18) // 0.34))
-        cy = y + w / 2 - (ny * 0.16 + (ny - 1) * 0.18) / 2
-        for k in range(ny):
-            b.box("cont", x0 + 0.17, cy + k * 0.34, x0 + 0.33, cy + k * 0.34 + 0.16)
+        b.cuts("cont", x0, y, x0 + 0.5, y + w, size=0.16, space=0.18, margin=0.17)
         b.box("m1", x0 + 0.12, y + 0.02, x0 + 0.38, y + w - 0.02)
-        self.down.append((x0 + 0.12, x0 + 0.38, net, y + w - 0.02, "m1"))
-        self.wells.append((x0, x0 + 0.5, w, "tap"))
+        self.down.append((x0 + 0.12, x0 + 0.38, net, y + w - 0.02, 0.8))
+        self.parts.append((x0, x0 + 0.5, w, "tap"))
         self.height = max(self.height, w)
         self.x = x0 + 1.5
 
     def resistor(self, w, l, bottom, top):
         b, y, x0 = self.block, self.y, self.x
         b.pcell("rppd", x0, y + 0.43, w="%gu" % w, l="%gu" % l, b="0")
-        foot = b.box("m1", x0 + 0.02, y, x0 + w - 0.02, y + 0.3)
-        head = b.box("m1", x0 + 0.02, y + l + 0.56, x0 + w - 0.02, y + l + 0.86)
+        b.box("m1", x0 + 0.02, y, x0 + w - 0.02, y + 0.3)
+        b.box("m1", x0 + 0.02, y + l + 0.56, x0 + w - 0.02, y + l + 0.86)
         cx = x0 + w / 2
-        self.down.append((cx - 0.13, cx + 0.13, bottom, y + 0.3, "m1"))
+        self.down.append((cx - 0.13, cx + 0.13, bottom, y + 0.3, 0.26))
         self.up.append((cx - 0.15, cx + 0.15, top, y + l + 0.56))
         self.height = max(self.height, l + 0.86)
         self.x = x0 + w + 1.2
 
-    def straps(self, up_nets, down_nets, widths=None, channel=None):
-        """Horizontal straps: Metal2 above the row for up_nets, Metal3 below for down_nets.
-        Each terminal joins its strap with a vertical stub and vias."""
+    def straps(self, up, down, widths=None, channel=None, stub=0.26, double=()):
+        """Metal2 straps above the row, Metal3 straps below it (Metal4 on top too for
+        those in double), each running over the terminals that it joins."""
         b = self.block
-        widths = widths or {}
-        top = self.y + self.height + 0.8
-        y = top
-        placed = {}
-        for net in up_nets:
-            wd = widths.get(net, LINE)
-            placed[net] = ("m2", y, y + wd)
-            y += wd + GAP
+        widths, channel = widths or {}, channel or {}
+        place = {}
+        y = self.y + self.height + 0.8
+        for name in up:
+            place["up", name] = (y, y + widths.get(name, LINE))
+            y += widths.get(name, LINE) + GAP
         self.top_edge = y
         y = self.y - 0.8
-        for net in down_nets:
-            wd = widths.get(net, LINE)
-            placed[("down", net)] = ("m3", y - wd, y)
-            y -= wd + GAP
+        for name in down:
+            place["down", name] = (y - widths.get(name, LINE), y)
+            y -= widths.get(name, LINE) + GAP
         self.bottom_edge = y
+
+        def joined(net, names):
+            return [n for n in names if n == net or n.split(".")[0] == net]
+
         spans = {}
         for x1, x2, net, yt in self.up:
-            _, ly1, ly2 = placed[net]
-            b.box("m1", x1, yt, x2, ly2)
-            b.cuts("v1", x1, ly1, x2, ly2, margin=0.05)
-            spans.setdefault(("m2", net, ly1, ly2), []).extend([x1, x2])
-        for x1, x2, net, yt, _ in self.down:
-            _, ly1, ly2 = placed[("down", net)]
-            b.cuts("v1", x1, self.y + 0.05 if yt - self.y > 0.4 else yt - 0.29, x2, yt - 0.05, margin=0.05)
-            b.box("m2", x1, ly1, x2, yt - 0.0)
-            b.cuts("v2", x1, ly1, x2, ly2, margin=0.05)
-            spans.setdefault(("m3", net, ly1, ly2), []).extend([x1, x2])
-        for (metal, net, ly1, ly2), xs in spans.items():
-            x2 = max(xs) if channel is None or net not in channel else max(max(xs), channel[net] + 1.0)
-            strap = b.box(metal, min(xs) - 0.1, ly1, x2, ly2)
-            b.lines.setdefault(net, []).append((metal, strap))
-        return placed
+            hits = joined(net, up)
+            b.box("m1", x1, yt, x2, max(place["up", n][1] for n in hits))
+            for n in hits:
+                ly1, ly2 = place["up", n]
+                b.cuts("v1", x1, ly1, x2, ly2)
+                spans.setdefault(("m2", n), []).extend([x1, x2])
+        for x1, x2, net, yt, room in self.down:
+            hits = joined(net, down)
+            cx, half = (x1 + x2) / 2, max(x2 - x1, min(stub, room)) / 2
+            bottom = self.y + 0.05 if yt - self.y > 0.4 else yt - 0.29
+            v1 = b.cuts("v1", x1, bottom, x2, yt - 0.05)
+            b.box("m2", cx - half, min(place["down", n][0] for n in hits), cx + half, yt)
+            for n in hits:
+                ly1, ly2 = place["down", n]
+                v2 = b.cuts("v2", cx - half, ly1, cx + half, ly2)
+                spans.setdefault(("m3", n), []).extend([cx - half, cx + half])
+                self.links.setdefault(n, []).append(
+                    {"x": cx, "v1": v1, "v2": v2, "stub": yt - (ly1 + ly2) / 2, "width": 2 * half})
+        for (metal, name), xs in spans.items():
+            x2 = max(max(xs), channel[name] + 1.0) if name in channel else max(xs)
+            strap = b.box(metal, min(xs) - 0.1, place["up" if metal == "m2" else "down", name][0], x2,
+                          place["up" if metal == "m2" else "down", name][1])
+            if name in double:
+                b.box("m4", strap.left, strap.bottom, strap.right, strap.top)
+                b.cuts("v3", strap.left, strap.bottom, strap.right, strap.top)
+            b.lines.setdefault(name, []).append((metal, strap))
+        return place
 
     def cover(self, nwell):
-        """Thick oxide over the row; a pMOS row also gets its well and a tie along its foot,
-        so that no P+ diffusion lies more than 20 um from a well tie (LU.a)."""
+        """Thick oxide over the row, and a tie along its foot, so that no diffusion lies
+        more than 20 um from a tie (LU.a, LU.b). A pMOS row also gets its well."""
         b, y = self.block, self.y
-        x1 = min(a for a, _, _, _ in self.wells) - 1.0
-        x2 = max(a for _, a, _, _ in self.wells) + 1.0
-        top = max(w for _, _, w, _ in self.wells)
-        foot = y - 1.0
+        x1 = min(a for a, _, _, _ in self.parts) - 1.0
+        x2 = max(a for _, a, _, _ in self.parts) + 1.0
+        top = max(w for _, _, w, _ in self.parts)
+        taps = [(a, c) for a, c, _, kind in self.parts if kind == "tap"]
+        left, right = taps[0][0], taps[-1][1]
+        b.box("activ", left, y - 1.5, right, y - 1.0)
+        b.box("m1", left + 0.12, y - 1.5, right - 0.12, y - 1.0)
+        b.cuts("cont", left + 0.5, y - 1.5, right - 0.5, y - 1.0, size=0.16, space=0.34, margin=0.17)
+        for a, c in taps:
+            b.box("activ", a, y - 1.5, c, y)
+            b.box("m1", a + 0.12, y - 1.5, c - 0.12, y + 0.02)
         if nwell:
-            taps = [(a, c) for a, c, _, kind in self.wells if kind == "tap"]
-            left, right = taps[0][0], taps[-1][1]
-            b.box("activ", left, y - 1.2, right, y - 0.7)
-            b.box("m1", left + 0.12, y - 1.2, right - 0.12, y - 0.7)
-            b.cuts("cont", left + 0.5, y - 1.2, right - 0.5, y - 0.7, size=0.16, space=0.34, margin=0.17)
+            b.box("nwell", x1, y - 2.2, x2, y + top + 1.0)
+        else:
+            b.box("psd", left - 0.18, y - 1.68, right + 0.18, y - 0.82)
+            b.box("sub", left, y - 1.5, right, y - 1.0)
             for a, c in taps:
-                b.box("activ", a, y - 1.2, c, y)
-                b.box("m1", a + 0.12, y - 1.2, c - 0.12, y + 0.02)
-            foot = y - 2.0
-            b.box("nwell", x1, foot, x2, y + top + 1.0)
-        b.box("tgo", x1, foot, x2, y + top + 1.0)
+                b.box("psd", a - 0.18, y - 1.68, c + 0.18, y)
+        b.box("tgo", x1, y - 2.2, x2, y + top + 1.0)
 
 
 def trunk(block, net, x, width=0.6, extra=()):
@@ -250,13 +283,6 @@ def trunk(block, net, x, width=0.6, extra=()):
 
 def strap_depth(nets):
     return len(nets) * (LINE + GAP) + 0.8
-
-
-def place_trunks(block, rows, x, ports, order=None):
-    """One Metal4 trunk for every net on more than one strap and for every port."""
-    nets = [n for n, s in block.lines.items() if len(s) > 1 or n in ports]
-    nets = sorted(nets, key=lambda n: (order or []).index(n) if n in (order or []) else -1)
-    return {net: x + i * (0.6 + GAP) for i, net in enumerate(nets)}
 
 
 def pins(block, trunks, ports):
@@ -394,8 +420,142 @@ def build_ota():
     return b
 
 
+def interleave(counts):
+    """Finger order for devices sharing one row: each half spread evenly, the right half
+    the mirror of the left, odd fingers in the middle, so every centroid sits at the centre."""
+    half = {d: n // 2 for d, n in counts.items()}
+    total = sum(half.values())
+    placed = {d: 0 for d in counts}
+    left = []
+    for k in range(total):
+        d = max(half, key=lambda d: (half[d] * (k + 1) / total - placed[d], half[d]))
+        placed[d] += 1
+        left.append(d)
+    middle = [d for d, n in counts.items() if n % 2]
+    return left + middle + left[::-1]
+
+
+def bus_ohm(metal_sheet, width, taps, exits):
+    """Mean drop over the taps, per amp, of a strap that collects equal currents at taps
+    (x positions) and delivers them to exits (x positions, equal shares)."""
+    points = sorted([(x, 1.0 / len(taps)) for x in taps] + [(x, -1.0 / len(exits)) for x in exits])
+    volts, current, last, at = 0.0, 0.0, points[0][0], {}
+    for x, share in points:
+        volts += current * metal_sheet * (x - last) / width
+        at.setdefault(x, volts)
+        current += share
+        last = x
+    return abs(sum(at[x] for x in taps) / len(taps) - sum(at[x] for x in exits) / len(exits))
+
+
+def riser_ohm(links, contacts):
+    """Contacts, Via1, Metal2 stub and Via2 of each diffusion, all in parallel."""
+    one = [VIA_OHM["cont"] / contacts + VIA_OHM["v1"] / k["v1"] + SHEET["m2"] * k["stub"] / k["width"]
+           + VIA_OHM["v2"] / k["v2"] for k in links]
+    return 1.0 / sum(1.0 / r for r in one)
+
+
+def build_sink():
+    b = Block("sink")
+    widths = {d: SINK[d][0] / SINK[d][2] for d in SINK_GATES}
+    finger = round(sum(widths.values()) / len(widths), 2)
+    if max(abs(w / finger - 1) for w in widths.values()) > 0.005:
+        raise SystemExit("M1 and M1A..C need one finger width for the shared row: %s" % widths)
+    length = SINK["m1"][1]
+
+    up = ["VSINK", "TAP1", "TAP2", "TAP3", "VPASS", "VCAS", "EN_DRIVEB", "EN_OTA", "EN_OTAB", "VSS"]
+    down = ["DRAIN", "SOURCE", "mid", "DRAIN.bus", "SOURCE.bus", "OUT",
+            "VSS", "VSINK", "TAP1", "TAP2", "TAP3", "VPASS", "VPRE", "ka1", "ka2"]
+    # The VLOW resistor and the DAC string return through the SOURCE strap, so it is
+    # wide and doubled on Metal4, and its port sits at its middle.
+    wide = {"DRAIN.bus": BUS, "SOURCE.bus": BUS, "OUT": BUS, "SOURCE": KELVIN}
+    row = Row(b, sum(wide.get(n, LINE) + GAP for n in down) + 0.8)
+    row.tap("VSS", finger, False)
+
+    # M1 with its linearizers in one diffusion, sources and drains alternating
+    order = interleave({d: SINK[d][2] for d in SINK_GATES})
+    gates = ["tie"] + [SINK_GATES[d] for d in order] + ["tie"]
+    nets = ["SOURCE" if j % 2 == 0 else "DRAIN" for j in range(len(order) + 1)]
+    nets = [nets[0]] + nets + [nets[-1]]
+    m1_left, m1_right = row.fingers("nmosHV", finger, length, gates, nets)
+    row.tap("VSS", finger, False)
+
+    # M2 and M3 in series, sharing the diffusion between them
+    w2, l2, n2 = SINK["m2"]
+    cycle_nets, cycle_gates = ["DRAIN.bus", "mid", "OUT", "mid"], ["VPASS", "VCAS", "VCAS", "VPASS"]
+    gates = [cycle_gates[i % 4] for i in range(2 * n2)]
+    nets = [cycle_nets[j % 4] for j in range(2 * n2 + 1)]
+    m2_left, m2_right = row.fingers("nmosHV", w2 / n2, l2, ["tie"] + gates + ["tie"], [nets[0]] + nets + [nets[-1]])
+    row.tap("VSS", finger, False)
+
+    # clamps, precharge and keep-alive
+    row.fingers("nmosHV", SINK["cl1"][0], SINK["cl1"][1], ["EN_DRIVEB"] * 2, ["TAP1", "VSS", "TAP2"])
+    row.fingers("nmosHV", SINK["cl3"][0], SINK["cl3"][1], ["EN_DRIVEB"], ["TAP3", "VSS"])
+    row.fingers("nmosHV", SINK["cl0"][0], SINK["cl0"][1], ["EN_DRIVEB"], ["VSINK", "VSS"])
+    row.fingers("nmosHV", SINK["pre"][0], SINK["pre"][1], ["EN_OTAB"], ["VPASS", "VPRE"])
+    wk, lk, nk = SINK["ka1"]
+    row.fingers("nmosHV", wk / nk, lk, ["EN_OTA"] * 2 + ["EN_DRIVEB"] * 2, ["ka1", "DRAIN.bus", "ka1", "ka2", "ka1"])
+    row.tap("VSS", finger, False)
+    row.cover(False)
+    row.skip(1.5)
+    row.resistor(*SINK_RES["rka"], "ka2", "VSS")
+
+    channel_x = row.x + 1.0
+    shared = ["VSINK", "TAP1", "TAP2", "TAP3", "VPASS", "VSS"]
+    xs = {net: channel_x + i * (0.6 + GAP) for i, net in enumerate(shared)}
+    row.straps(up, down, widths=wide, channel=xs, stub=0.8, double=wide)
+    print("sink: M1 row, left to right:", " ".join(order))
+    for net, x in xs.items():
+        trunk(b, net, x)
+
+    # ports: the Kelvin straps carry DRAIN and SOURCE, the output bus OUT at its far end
+    def strap(name):
+        return b.lines[name][0]
+
+    for name in ["DRAIN", "SOURCE"]:
+        metal, box = strap(name)
+        middle = (m1_left + m1_right) / 2
+        b.label(metal, name, pya.DBox(middle - 1.0, box.bottom, middle + 1.0, box.top))
+    for name in ["VCAS", "VPRE", "EN_DRIVEB", "EN_OTA", "EN_OTAB", "OUT"]:
+        metal, box = strap(name)
+        b.label(metal, name.split(".")[0], pya.DBox(max(box.left, box.right - 2.0), box.bottom, box.right, box.top))
+    for net in shared:
+        metal, box = strap(net)
+        b.label(metal, net, pya.DBox(box.left, box.bottom, min(box.right, box.left + 2.0), box.top))
+
+    # EN_DRIVE is a port of the schematic that no device inside uses
+    spare = b.box("m2", channel_x - 3.0, row.top_edge + 0.5, channel_x - 1.0, row.top_edge + 1.0)
+    b.label("m2", "EN_DRIVE", spare)
+
+    # metal resistance of the drawn buses, outside the Kelvin taps
+    contacts = sum(1 for _ in b.variants[("nmosHV", tuple(sorted({"w": "%gu" % finger, "l": "%gu" % length, "ng": "1"}.items())))]
+                   .begin_shapes_rec(b.layout.layer(*L["cont"]))) // 2
+    contacts2 = sum(1 for _ in b.variants[("nmosHV", tuple(sorted({"w": "%gu" % (w2 / n2), "l": "%gu" % l2, "ng": "1"}.items())))]
+                    .begin_shapes_rec(b.layout.layer(*L["cont"]))) // 2
+    sheet = 1.0 / (1.0 / SHEET["m3"] + 1.0 / SHEET["m4"])
+    m1_src = [k for k in row.links["SOURCE.bus"]]
+    m1_drn = [k for k in row.links["DRAIN.bus"] if m1_left <= k["x"] <= m1_right]
+    m2_drn = [k for k in row.links["DRAIN.bus"] if m2_left <= k["x"] <= m2_right]
+    m3_out = row.links["OUT"]
+    src_box, out_box = strap("SOURCE.bus")[1], strap("OUT")[1]
+    figures = {
+        "source": riser_ohm(m1_src, contacts) + bus_ohm(sheet, BUS, [k["x"] for k in m1_src], [src_box.left]),
+        "drain": riser_ohm(m1_drn, contacts) + riser_ohm(m2_drn, contacts2)
+        + bus_ohm(sheet, BUS, [k["x"] for k in m1_drn], [k["x"] for k in m2_drn]),
+        "output": riser_ohm(m3_out, contacts2) + bus_ohm(sheet, BUS, [k["x"] for k in m3_out], [out_box.right - 1.0]),
+        "SOURCE strap": bus_ohm(sheet, KELVIN, [k["x"] for k in row.links["SOURCE"]], [(m1_left + m1_right) / 2])
+        + riser_ohm(row.links["SOURCE"], contacts),
+        "DRAIN strap": SHEET["m3"] * strap("DRAIN")[1].width() / LINE,
+    }
+    print("sink metal at %.0f mA: buses %.0f um of Metal3 and Metal4 (%.1f mA/um each), risers of Metal2"
+          % (SINK_AMPS * 1e3, BUS, SINK_AMPS * 1e3 / BUS / 2))
+    for name, ohm in figures.items():
+        print("  %-20s %.3f ohm" % (name, ohm))
+    return b
+
+
 def main():
-    for build in (build_ota,):
+    for build in (build_ota, build_sink):
         block = build()
         print("wrote", block.write())
 
