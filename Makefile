@@ -6,7 +6,7 @@ CONFIG := signoff/tautbias.toml
 CORNER ?= tt
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: setup test burst sim sink-sweep signoff clean
+.PHONY: setup test burst sim sink-sweep signoff layout clean
 
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -28,6 +28,10 @@ sim:
 # low-code step of the sink (current against gate voltage at VDS = VLOW), recorded in doc/design_review.rst
 sink-sweep:
 	for corner in tt slow_cold fast_hot; do $(SIGNOFF) sim $(CONFIG) sinksweep --corner $$corner | head -n 1; done
+
+# drawn sink and OTA: GDS in build/gds, pictures in doc/
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
 
 signoff: setup
 	$(SIGNOFF) run $(CONFIG)

@@ -33,6 +33,7 @@ OTA_RES = {"ra": (2, 70, 2), "rb": (2, 70, 2), "rbn": (0.5, 77, 2), "rcn": (1, 1
 OTA_CAP = 44.7  # cmim side
 
 OUT_DIR = os.environ.get("GDS_DIR", "build/gds")
+PNG_DIR = os.environ.get("PNG_DIR", "doc")
 
 # kit layers (GDS layer, datatype)
 L = {
@@ -554,10 +555,25 @@ def build_sink():
     return b
 
 
+def picture(gds, name):
+    view = pya.LayoutView()
+    view.load_layout(gds, True)
+    view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    box = view.cellview(0).cell.dbbox()
+    width = 1200
+    height = int(width * box.height() / box.width()) + 40
+    path = os.path.join(PNG_DIR, "layout_%s.png" % name)
+    view.save_image(path, width, min(height, 1200))
+    return path
+
+
 def main():
     for build in (build_ota, build_sink):
         block = build()
-        print("wrote", block.write())
+        gds = block.write()
+        print("wrote", gds, "and", picture(gds, block.name))
 
 
 main()
