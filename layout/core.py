@@ -1,7 +1,6 @@
 # sink and ota of tautbias, drawn with the kit's PCells
 # klayout -zz -r layout/core.py  (KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout)
 
-import math
 import os
 
 import pya
@@ -43,7 +42,6 @@ L = {
 }
 PIN = {"m1": (8, 2), "m2": (10, 2), "m3": (30, 2), "m4": (50, 2), "m5": (67, 2), "tm1": (126, 2)}
 METALS = ["m1", "m2", "m3", "m4", "m5"]
-VIAS = {"v1": ("m1", "m2"), "v2": ("m2", "m3"), "v3": ("m3", "m4"), "v4": ("m4", "m5")}
 
 # sheet and via resistance, libs.tech/parasitics/itf/sg13g2_typ.itf (RPSQ, RPV)
 SHEET = {"m1": 0.110, "m2": 0.088, "m3": 0.088, "m4": 0.088, "m5": 0.088, "tm1": 0.018}
@@ -147,7 +145,7 @@ class Row:
         pitch = l + 0.38
         x0 = self.x
         for i, gate in enumerate(gates):
-            b.pcell(model, x0 + i * pitch, y, w="%gu" % w, l="%gu" % l, ng="1")
+            cell = b.pcell(model, x0 + i * pitch, y, w="%gu" % w, l="%gu" % l, ng="1")
             gx = x0 + i * pitch + 0.34
             b.box("poly", gx, y + w, gx + l, y + w + 0.6)
             count = max(1, int((l - 0.14 + 0.18) // 0.34))
@@ -161,10 +159,11 @@ class Row:
                 b.box("m1", sx - 0.13, y + w - 0.1, sx + 0.13, y + w + 0.58)
             else:
                 self.up.append((gx + l / 2 - 0.15, gx + l / 2 + 0.15, gate, y + w + 0.32))
+        contacts = sum(1 for _ in cell.begin_shapes_rec(b.layout.layer(*L["cont"]))) // 2
         for j, net in enumerate(nets):
             sx = x0 + j * pitch + 0.15
             b.box("m1", sx - 0.13, y, sx + 0.13, y + w)
-            self.down.append((sx - 0.13, sx + 0.13, net, y + w, pitch - 0.3))
+            self.down.append((sx - 0.13, sx + 0.13, net, y + w, pitch - 0.3, contacts))
         x1 = x0 + (len(gates) - 1) * pitch + l + 0.68
         self.parts.append((x0, x1, w, "mos"))
         self.height = max(self.height, w + 0.6)
@@ -180,7 +179,7 @@ class Row:
             b.box("sub", x0, y, x0 + 0.5, y + w)
         b.cuts("cont", x0, y, x0 + 0.5, y + w, size=0.16, space=0.18, margin=0.17)
         b.box("m1", x0 + 0.12, y + 0.02, x0 + 0.38, y + w - 0.02)
-        self.down.append((x0 + 0.12, x0 + 0.38, net, y + w - 0.02, 0.8))
+        self.down.append((x0 + 0.12, x0 + 0.38, net, y + w - 0.02, 0.8, 0))
         self.parts.append((x0, x0 + 0.5, w, "tap"))
         self.height = max(self.height, w)
         self.x = x0 + 1.5
@@ -191,7 +190,7 @@ class Row:
         b.box("m1", x0 + 0.02, y, x0 + w - 0.02, y + 0.3)
         b.box("m1", x0 + 0.02, y + l + 0.56, x0 + w - 0.02, y + l + 0.86)
         cx = x0 + w / 2
-        self.down.append((cx - 0.13, cx + 0.13, bottom, y + 0.3, 0.26))
+        self.down.append((cx - 0.13, cx + 0.13, bottom, y + 0.3, 0.26, 0))
         self.up.append((cx - 0.15, cx + 0.15, top, y + l + 0.56))
         self.height = max(self.height, l + 0.86)
         self.x = x0 + w + 1.2
@@ -224,7 +223,7 @@ class Row:
                 ly1, ly2 = place["up", n]
                 b.cuts("v1", x1, ly1, x2, ly2)
                 spans.setdefault(("m2", n), []).extend([x1, x2])
-        for x1, x2, net, yt, room in self.down:
+        for x1, x2, net, yt, room, contacts in self.down:
             hits = joined(net, down)
             cx, half = (x1 + x2) / 2, max(x2 - x1, min(stub, room)) / 2
             bottom = self.y + 0.05 if yt - self.y > 0.4 else yt - 0.29
@@ -235,7 +234,7 @@ class Row:
                 v2 = b.cuts("v2", cx - half, ly1, cx + half, ly2)
                 spans.setdefault(("m3", n), []).extend([cx - half, cx + half])
                 self.links.setdefault(n, []).append(
-                    {"x": cx, "v1": v1, "v2": v2, "stub": yt - (ly1 + ly2) / 2, "width": 2 * half})
+                    {"x": cx, "contacts": contacts, "v1": v1, "v2": v2, "stub": yt - (ly1 + ly2) / 2, "width": 2 * half})
         for (metal, name), xs in spans.items():
             x2 = max(max(xs), channel[name] + 1.0) if name in channel else max(xs)
             strap = b.box(metal, min(xs) - 0.1, place["up" if metal == "m2" else "down", name][0], x2,
@@ -244,7 +243,6 @@ class Row:
                 b.box("m4", strap.left, strap.bottom, strap.right, strap.top)
                 b.cuts("v3", strap.left, strap.bottom, strap.right, strap.top)
             b.lines.setdefault(name, []).append((metal, strap))
-        return place
 
     def cover(self, nwell):
         """Thick oxide over the row, and a tie along its foot, so that no diffusion lies
@@ -449,11 +447,27 @@ def bus_ohm(metal_sheet, width, taps, exits):
     return abs(sum(at[x] for x in taps) / len(taps) - sum(at[x] for x in exits) / len(exits))
 
 
-def riser_ohm(links, contacts):
+def riser_ohm(links):
     """Contacts, Via1, Metal2 stub and Via2 of each diffusion, all in parallel."""
-    one = [VIA_OHM["cont"] / contacts + VIA_OHM["v1"] / k["v1"] + SHEET["m2"] * k["stub"] / k["width"]
+    one = [VIA_OHM["cont"] / k["contacts"] + VIA_OHM["v1"] / k["v1"] + SHEET["m2"] * k["stub"] / k["width"]
            + VIA_OHM["v2"] / k["v2"] for k in links]
     return 1.0 / sum(1.0 / r for r in one)
+
+
+def density(name, links, amps, width, layers):
+    """Worst use of the kit's current limits on one bus: its straps and each riser, taking
+    a diffusion inside the row to carry twice the share of one at the end."""
+    share = amps * 1e3 / (len(links) - 0.5)
+    use = {
+        "bus": amps * 1e3 / layers / width / J_MA_UM["m3"],
+        "Metal2 riser": max(share / k["width"] / J_MA_UM["m2"] for k in links),
+        "Via1": max(share / k["v1"] / VIA_MA for k in links),
+        "Via2": max(share / k["v2"] / VIA_MA for k in links),
+    }
+    worst = max(use, key=use.get)
+    print("  %-12s %4.0f%% of the limit, at the %s" % (name, 100 * use[worst], worst))
+    if use[worst] > 1:
+        raise SystemExit("%s carries more than the kit allows" % name)
 
 
 def build_sink():
@@ -529,29 +543,29 @@ def build_sink():
     b.label("m2", "EN_DRIVE", spare)
 
     # metal resistance of the drawn buses, outside the Kelvin taps
-    contacts = sum(1 for _ in b.variants[("nmosHV", tuple(sorted({"w": "%gu" % finger, "l": "%gu" % length, "ng": "1"}.items())))]
-                   .begin_shapes_rec(b.layout.layer(*L["cont"]))) // 2
-    contacts2 = sum(1 for _ in b.variants[("nmosHV", tuple(sorted({"w": "%gu" % (w2 / n2), "l": "%gu" % l2, "ng": "1"}.items())))]
-                    .begin_shapes_rec(b.layout.layer(*L["cont"]))) // 2
     sheet = 1.0 / (1.0 / SHEET["m3"] + 1.0 / SHEET["m4"])
-    m1_src = [k for k in row.links["SOURCE.bus"]]
-    m1_drn = [k for k in row.links["DRAIN.bus"] if m1_left <= k["x"] <= m1_right]
-    m2_drn = [k for k in row.links["DRAIN.bus"] if m2_left <= k["x"] <= m2_right]
-    m3_out = row.links["OUT"]
-    src_box, out_box = strap("SOURCE.bus")[1], strap("OUT")[1]
+    m1_source = row.links["SOURCE.bus"]
+    m1_drain = [k for k in row.links["DRAIN.bus"] if m1_left <= k["x"] <= m1_right]
+    m2_source = [k for k in row.links["DRAIN.bus"] if m2_left <= k["x"] <= m2_right]
+    m3_drain = row.links["OUT"]
+    kelvin = row.links["SOURCE"]
+    source_end, out_end = strap("SOURCE.bus")[1].left, strap("OUT")[1].right - 1.0
+    middle = (m1_left + m1_right) / 2
     figures = {
-        "source": riser_ohm(m1_src, contacts) + bus_ohm(sheet, BUS, [k["x"] for k in m1_src], [src_box.left]),
-        "drain": riser_ohm(m1_drn, contacts) + riser_ohm(m2_drn, contacts2)
-        + bus_ohm(sheet, BUS, [k["x"] for k in m1_drn], [k["x"] for k in m2_drn]),
-        "output": riser_ohm(m3_out, contacts2) + bus_ohm(sheet, BUS, [k["x"] for k in m3_out], [out_box.right - 1.0]),
-        "SOURCE strap": bus_ohm(sheet, KELVIN, [k["x"] for k in row.links["SOURCE"]], [(m1_left + m1_right) / 2])
-        + riser_ohm(row.links["SOURCE"], contacts),
+        "source bus": riser_ohm(m1_source) + bus_ohm(sheet, BUS, [k["x"] for k in m1_source], [source_end]),
+        "drain bus": riser_ohm(m1_drain) + riser_ohm(m2_source)
+        + bus_ohm(sheet, BUS, [k["x"] for k in m1_drain], [k["x"] for k in m2_source]),
+        "output bus": riser_ohm(m3_drain) + bus_ohm(sheet, BUS, [k["x"] for k in m3_drain], [out_end]),
+        "SOURCE strap": riser_ohm(kelvin) + bus_ohm(sheet, KELVIN, [k["x"] for k in kelvin], [middle]),
         "DRAIN strap": SHEET["m3"] * strap("DRAIN")[1].width() / LINE,
     }
-    print("sink metal at %.0f mA: buses %.0f um of Metal3 and Metal4 (%.1f mA/um each), risers of Metal2"
-          % (SINK_AMPS * 1e3, BUS, SINK_AMPS * 1e3 / BUS / 2))
+    print("sink metal, mean drop per amp from the fingers (ohm):")
     for name, ohm in figures.items():
-        print("  %-20s %.3f ohm" % (name, ohm))
+        print("  %-12s %.3f" % (name, ohm))
+    print("sink metal at %.0f mA:" % (SINK_AMPS * 1e3))
+    density("source bus", m1_source, SINK_AMPS, BUS, 2)
+    density("drain bus", m1_drain, SINK_AMPS, BUS, 2)
+    density("output bus", m3_drain, SINK_AMPS, BUS, 2)
     return b
 
 
