@@ -20,7 +20,7 @@ cpb IBIAS VDD 400f            ; estimated wire load, gate line to the DAC, offse
 
 rioff IOFF VSINK 1            ; estimated wire load, offset current into the string top
 
-* pedestal, 17 units through one switch
+* pedestal, 21 units through one switch
 xped0 ped IBIAS VDD VDD sg13_hv_pmos w=2.8u l=1.25u ng=1
 xped1 ped IBIAS VDD VDD sg13_hv_pmos w=2.8u l=1.25u ng=1
 xped2 ped IBIAS VDD VDD sg13_hv_pmos w=2.8u l=1.25u ng=1
@@ -38,6 +38,10 @@ xped13 ped IBIAS VDD VDD sg13_hv_pmos w=2.8u l=1.25u ng=1
 xped14 ped IBIAS VDD VDD sg13_hv_pmos w=2.8u l=1.25u ng=1
 xped15 ped IBIAS VDD VDD sg13_hv_pmos w=2.8u l=1.25u ng=1
 xped16 ped IBIAS VDD VDD sg13_hv_pmos w=2.8u l=1.25u ng=1
+xped17 ped IBIAS VDD VDD sg13_hv_pmos w=2.8u l=1.25u ng=1
+xped18 ped IBIAS VDD VDD sg13_hv_pmos w=2.8u l=1.25u ng=1
+xped19 ped IBIAS VDD VDD sg13_hv_pmos w=2.8u l=1.25u ng=1
+xped20 ped IBIAS VDD VDD sg13_hv_pmos w=2.8u l=1.25u ng=1
 xpeds VSINK EN_BIASB ped VDD sg13_hv_pmos w=8u l=0.5u ng=1   ; 60 uA at a few mV
 
 * coded units, bit k steers 2^k units
@@ -113,11 +117,11 @@ xu5_31 IBIAS BB5 B5 VSINK dump VDD dac_unit
 * dump, opened in power-down
 xdump dump EN_BIAS VSS VSS sg13_hv_nmos w=10u l=0.5u ng=1
 
-* string, 5 kohm with taps at 0.40, 0.74 and 0.83 of VSINK
-xr4 VSINK TAP3 VSS rppd w=2u l=6.2u      ; 840 ohm
-xr3 TAP3 TAP2 VSS rppd w=2u l=3.1u       ; 440 ohm
-xr2 TAP2 TAP1 VSS rppd w=2u l=12.9u      ; 1715 ohm
-xr1 TAP1 FOOT VSS rppd w=2u l=15.2u      ; 2005 ohm, foot at M1's source sense
+* string, 4.07 kohm with taps at 0.430, 0.822 and 0.934 of VSINK
+xr4 VSINK TAP3 VSS rppd w=2u l=1.82u     ; 270 ohm
+xr3 TAP3 TAP2 VSS rppd w=2u l=3.27u      ; 457 ohm
+xr2 TAP2 TAP1 VSS rppd w=2u l=12.05u     ; 1592 ohm
+xr1 TAP1 FOOT VSS rppd w=2u l=13.29u     ; 1752 ohm, foot at M1's source sense
 cvsink VSINK VSS 50f        ; estimated wire load
 ctap1 TAP1 VSS 30f          ; estimated wire load
 ctap2 TAP2 VSS 30f          ; estimated wire load

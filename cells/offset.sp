@@ -14,24 +14,24 @@ xfol pg nb na VSS sg13_hv_nmos w=16u l=1u ng=2        ; low impedance at na keep
 xcc nb VSS cap_cmim w=12u l=12u                       ; 0.2 pF, dominant pole of the follower loop
 
 * four copies of the DAC string, so IOFF = 4 VGS / R4 gives the replica VGS across the string
-xr1a na s1b VSS rppd w=2u l=6.2u
-xr1b s1b s1c VSS rppd w=2u l=3.1u
-xr1c s1c s1d VSS rppd w=2u l=12.9u
-xr1d s1d s1 VSS rppd w=2u l=15.2u
-xr2a s1 s2b VSS rppd w=2u l=6.2u
-xr2b s2b s2c VSS rppd w=2u l=3.1u
-xr2c s2c s2d VSS rppd w=2u l=12.9u
-xr2d s2d s2 VSS rppd w=2u l=15.2u
-xr3a s2 s3b VSS rppd w=2u l=6.2u
-xr3b s3b s3c VSS rppd w=2u l=3.1u
-xr3c s3c s3d VSS rppd w=2u l=12.9u
-xr3d s3d s3 VSS rppd w=2u l=15.2u
-xr4a s3 s4b VSS rppd w=2u l=6.2u
-xr4b s4b s4c VSS rppd w=2u l=3.1u
-xr4c s4c s4d VSS rppd w=2u l=12.9u
-xr4d s4d VSS VSS rppd w=2u l=15.2u
+xr1a na s1b VSS rppd w=2u l=1.82u
+xr1b s1b s1c VSS rppd w=2u l=3.27u
+xr1c s1c s1d VSS rppd w=2u l=12.05u
+xr1d s1d s1 VSS rppd w=2u l=13.29u
+xr2a s1 s2b VSS rppd w=2u l=1.82u
+xr2b s2b s2c VSS rppd w=2u l=3.27u
+xr2c s2c s2d VSS rppd w=2u l=12.05u
+xr2d s2d s2 VSS rppd w=2u l=13.29u
+xr3a s2 s3b VSS rppd w=2u l=1.82u
+xr3b s3b s3c VSS rppd w=2u l=3.27u
+xr3c s3c s3d VSS rppd w=2u l=12.05u
+xr3d s3d s3 VSS rppd w=2u l=13.29u
+xr4a s3 s4b VSS rppd w=2u l=1.82u
+xr4b s4b s4c VSS rppd w=2u l=3.27u
+xr4c s4c s4d VSS rppd w=2u l=12.05u
+xr4d s4d VSS VSS rppd w=2u l=13.29u
 
-* follower current mirrored out, 4:1 into the string and 1:5 into the VLOW replica string
+* follower current mirrored out, 4:1 into the string and 4:21 into the VLOW replica string
 xpg pg pg pgs VDD sg13_hv_pmos w=20u l=2u ng=2
 xpgs pgs ENB VDD VDD sg13_hv_pmos w=20u l=0.5u ng=2
 xpo0 IOFF pg pos VDD sg13_hv_pmos w=20u l=2u ng=2
@@ -39,7 +39,7 @@ xpo1 IOFF pg pos VDD sg13_hv_pmos w=20u l=2u ng=2
 xpo2 IOFF pg pos VDD sg13_hv_pmos w=20u l=2u ng=2
 xpo3 IOFF pg pos VDD sg13_hv_pmos w=20u l=2u ng=2
 xpos pos ENB VDD VDD sg13_hv_pmos w=40u l=0.5u ng=4
-xpor IOFFR pg posr VDD sg13_hv_pmos w=4u l=2u ng=1      ; a twentieth of IOFF
+xpor IOFFR pg posr VDD sg13_hv_pmos w=3.81u l=2u ng=1   ; a twenty-first of IOFF
 xposr posr ENB VDD VDD sg13_hv_pmos w=4u l=0.5u ng=1
 
 * power-down

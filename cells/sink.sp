@@ -7,10 +7,12 @@
 * output metal, modelled outside this block, stay out of the 100 mV.
 
 * triode sink and linearizers, gates from the DAC string
-xm1  DRAIN VSINK SOURCE VSS sg13_hv_nmos w=131u l=1u ng=14  ; 6.0 mA at code 63 with the linearizers, tt
-xm1a DRAIN TAP1  SOURCE VSS sg13_hv_nmos w=93.6u l=1u ng=10 ; 0.72 of M1, TAP1 at 0.40 of VSINK
-xm1b DRAIN TAP2  SOURCE VSS sg13_hv_nmos w=74.9u l=1u ng=8  ; 0.57 of M1, TAP2 at 0.74 of VSINK
-xm1c DRAIN TAP3  SOURCE VSS sg13_hv_nmos w=65.5u l=1u ng=7  ; 0.50 of M1, TAP3 at 0.83 of VSINK
+* Sizes and tap fractions were fitted to the sink sweeps of the three corners
+* and five crossings together, with VLOW from the replica.
+xm1  DRAIN VSINK SOURCE VSS sg13_hv_nmos w=131u l=1u ng=14    ; 14 fingers of 9.36 um, VLOW near 95 mV at tt
+xm1a DRAIN TAP1  SOURCE VSS sg13_hv_nmos w=131u l=1u ng=14    ; TAP1 at 0.430 of VSINK, saturated above code 35
+xm1b DRAIN TAP2  SOURCE VSS sg13_hv_nmos w=46.8u l=1u ng=5    ; TAP2 at 0.822, lifts the low codes
+xm1c DRAIN TAP3  SOURCE VSS sg13_hv_nmos w=140.4u l=1u ng=15  ; TAP3 at 0.934, triode like M1 with a later onset
 
 * regulated cascode and shield
 xm2 mid VPASS DRAIN VSS sg13_hv_nmos w=450u l=0.5u ng=45   ; 0.2 V across it at 6 mA, slow_cold, 0.35 V out
