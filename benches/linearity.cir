@@ -2,7 +2,7 @@
 .include $ROOT/cells/tautbias.sp
 .include $ROOT/benches/parts.sp
 
-.param hold=200n edge=100p lag=1n skew=25p start=400n maxstep=20n rsource=0.2
+.param hold=200n edge=100p lag=1n skew=25p start=400n maxstep=20n rsource=0.42
 .csparam hold={hold}
 .csparam maxstep={maxstep}
 .csparam start={start}

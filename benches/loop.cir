@@ -38,9 +38,9 @@ xoffset ioff ioffr ibdac hbias hbiasb vdd 0 offset
 xdac hb0 hb1 hb2 hb3 hb4 hb5 hbb0 hbb1 hbb2 hbb3 hbb4 hbb5 hbias hbiasb ibdac ioff vsink tap1 tap2 tap3 ssense vdd 0 dac
 xota vlow drain vdrive ibota hota hotab vdd 0 ota
 xsink sinkout drain ssense vpass vcas vpre vsink tap1 tap2 tap3 hdrive hdriveb hota hotab 0 sink
-rsource ssense 0 0.2  ; metal outside the sink, as in the top level
-rout sinkout out 1
-cdrain drain 0 300f
+rsource ssense 0 0.42  ; metal outside the sink, as in the top level
+rout sinkout out 1.136
+cdrain drain 0 100f
 cvpass vpass 0 100f
 
 * loop probe between the OTA output (vdrive) and M2's gate (vpass): a voltage

@@ -3,7 +3,7 @@
 .subckt tautbias OUT IREF VDD VSS VDDD
 + EN_BIAS EN_BIASB EN_OTA EN_OTAB EN_DRIVE EN_DRIVEB
 + CODE_Q0 CODE_QB0 CODE_Q1 CODE_QB1 CODE_Q2 CODE_QB2 CODE_Q3 CODE_QB3 CODE_Q4 CODE_QB4 CODE_Q5 CODE_QB5
-+ params: rsource=0.2
++ params: rsource=0.42
 
 * level shifters, 1.2 V logic to VDD
 xlsb EN_BIAS EN_BIASB hbias hbiasb VDDD VDD VSS lshift
@@ -29,11 +29,13 @@ xota vlow drain vpass ibota hota hotab VDD VSS ota
 xsink sinkout drain ssense vpass vcas vpre vsink tap1 tap2 tap3 hdrive hdriveb hota hotab VSS sink
 
 * metal of the sink outside its Kelvin taps
-* The drain bus between M1 and M2 carries the output current too, so its
-* resistance is lumped with the output metal: both only eat headroom.
-rsource ssense VSS {rsource}  ; estimated wire load, source bus to the ground pad
-rout sinkout OUT 1            ; estimated wire load, drain bus and output metal
-cdrain drain VSS 300f         ; estimated wire load
-cvpass vpass VSS 100f         ; estimated wire load
+* Extraction of the drawn sink gives capacitance only, so the resistance of
+* its buses, as printed by layout/core.py, is placed here. The drain bus
+* between M1 and M2 carries the output current too, so it is lumped with the
+* output metal: both only eat headroom.
+rsource ssense VSS {rsource}  ; source bus 0.318 ohm drawn, 0.1 ohm estimated to the ground pad
+rout sinkout OUT 1.136        ; drain bus 0.697 ohm and output bus 0.439 ohm, drawn
+cdrain drain VSS 100f         ; estimated wire load, sense route from the sink to the OTA
+cvpass vpass VSS 100f         ; estimated wire load, VPASS route from the OTA to the sink
 
 .ends tautbias
