@@ -15,7 +15,7 @@ xoff DUMP OFF x VDD sg13_hv_pmos w=1u l=0.5u ng=1
 * it back with a time constant of about 12 ns.
 xpm IBIAS IBIAS pms VDD sg13_hv_pmos w=33.6u l=1.25u ng=12         ; twelve unit cells, so the unit current tracks IREF
 xpms pms EN_BIASB VDD VDD sg13_hv_pmos w=20u l=0.5u ng=2
-xpmk IBIAS IBIAS VDD VDD sg13_hv_pmos w=2.8u l=7.2u ng=1           ; trickle at the running density, W/L from a transient
+xpmk IBIAS IBIAS VDD VDD sg13_hv_pmos w=2.8u l=7.8u ng=1           ; trickle at the running density, W/L from a transient
 cpb IBIAS VDD 400f            ; estimated wire load, gate line to the DAC, offset and VLOW cells
 
 rioff IOFF VSINK 1            ; estimated wire load, offset current into the string top

@@ -32,14 +32,16 @@ xr4c s4c s4d VSS rppd w=2u l=12.05u
 xr4d s4d VSS VSS rppd w=2u l=13.29u
 
 * follower current mirrored out, 4:1 into the string and 4:21 into the VLOW replica string
-xpg pg pg pgs VDD sg13_hv_pmos w=20u l=2u ng=2
+* Short mirror devices keep the gate line small, so IOFF follows the core
+* within about 10 ns of EN.
+xpg pg pg pgs VDD sg13_hv_pmos w=10u l=1u ng=1
 xpgs pgs ENB VDD VDD sg13_hv_pmos w=20u l=0.5u ng=2
-xpo0 IOFF pg pos VDD sg13_hv_pmos w=20u l=2u ng=2
-xpo1 IOFF pg pos VDD sg13_hv_pmos w=20u l=2u ng=2
-xpo2 IOFF pg pos VDD sg13_hv_pmos w=20u l=2u ng=2
-xpo3 IOFF pg pos VDD sg13_hv_pmos w=20u l=2u ng=2
+xpo0 IOFF pg pos VDD sg13_hv_pmos w=10u l=1u ng=1
+xpo1 IOFF pg pos VDD sg13_hv_pmos w=10u l=1u ng=1
+xpo2 IOFF pg pos VDD sg13_hv_pmos w=10u l=1u ng=1
+xpo3 IOFF pg pos VDD sg13_hv_pmos w=10u l=1u ng=1
 xpos pos ENB VDD VDD sg13_hv_pmos w=40u l=0.5u ng=4
-xpor IOFFR pg posr VDD sg13_hv_pmos w=3.81u l=2u ng=1   ; a twenty-first of IOFF
+xpor IOFFR pg posr VDD sg13_hv_pmos w=1.9u l=1u ng=1    ; a twenty-first of IOFF
 xposr posr ENB VDD VDD sg13_hv_pmos w=4u l=0.5u ng=1
 
 * power-down

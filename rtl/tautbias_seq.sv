@@ -16,7 +16,7 @@
 // from the bench's ready_margin_ns whenever the wake or BIAS_CYCLES and
 // OTA_CYCLES change.
 module tautbias_seq #(
-    parameter int BIAS_CYCLES  = 3,     // EN_BIAS to EN_OTA
+    parameter int BIAS_CYCLES  = 4,     // EN_BIAS to EN_OTA
     parameter int OTA_CYCLES   = 2,     // EN_OTA to EN_DRIVE
     parameter int READY_CYCLES = 22     // EN_DRIVE to READY
 ) (
