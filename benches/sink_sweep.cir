@@ -25,11 +25,12 @@ xvlow vlow 0 ibdac ioffr en enb vdd 0 vlow
 xoffset ioff ioffr ibdac en enb vdd 0 offset
 xdac b0 b1 b2 b3 b4 b5 bb0 bb1 bb2 bb3 bb4 bb5 en enb ibdac ioff vsink tap1 tap2 tap3 0 vdd 0 dac
 
-* sink alone: gate and taps forced at the string ratios, drain at VLOW, M2 off
+* sink alone: gate and taps forced at the string ratios of cells/dac.sp, drain at
+* VLOW, M2 off
 vgate gate 0 1
-etap1 gtap1 0 gate 0 0.401
-etap2 gtap2 0 gate 0 0.744
-etap3 gtap3 0 gate 0 0.832
+etap1 gtap1 0 gate 0 0.4303
+etap2 gtap2 0 gate 0 0.8213
+etap3 gtap3 0 gate 0 0.9337
 vdrain drain 0 0.1
 xsink out drain 0 off vcas vpre gate gtap1 gtap2 gtap3 vdd 0 0 vdd 0 sink
 vout out 0 1.5
