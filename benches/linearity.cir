@@ -2,7 +2,7 @@
 .include $ROOT/cells/tautbias.sp
 .include $ROOT/benches/parts.sp
 
-.param hold=200n edge=100p lag=1n skew=25p start=400n maxstep=20n rsource=0.42
+.param hold=200n edge=100p lag=1n skew=25p start=400n maxstep=20n rsource=0.42 irefscale=1
 .csparam hold={hold}
 .csparam maxstep={maxstep}
 .csparam start={start}
@@ -10,7 +10,7 @@
 
 x1 out iref vdd 0 vddd on off on off on off
 + q0 qb0 q1 qb1 q2 qb2 q3 qb3 q4 qb4 q5 qb5 tautbias rsource={rsource}
-xiref iref 0 iref_source
+xiref iref 0 iref_source scale={irefscale}
 vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}
 vout out 0 1.5

@@ -1,9 +1,10 @@
 * Bench parts outside the IP: reference current source and VCSEL load
 
 * IREF from the chip's bias generator: 1.2 V over 120 kohm of rppd, copied into
-* the pin through the generator's output impedance (10 Mohm parallel to 1 pF)
-.subckt iref_source IREF VSS
-vbg bg VSS 1.2
+* the pin through the generator's output impedance (10 Mohm parallel to 1 pF);
+* scale moves IREF for the reference-error runs
+.subckt iref_source IREF VSS params: scale=1
+vbg bg VSS {1.2*scale}
 xrref bg sense VSS rppd w=1u l=464u
 vsense sense VSS 0
 fcopy VSS IREF vsense 1
