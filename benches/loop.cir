@@ -58,11 +58,11 @@ op
 let m1_ma = -i(vld)*1e3
 let vsink_v = v(vsink)
 let sense_mv = (v(drain) - v(vlow))*1e3
-let expected_ma = 1 + 5*code/63
+let expected_ma = 1.4 + 4.6*code/63
 echo "m1_ma = $&m1_ma"
 echo "vsink_v = $&vsink_v"
 echo "sense_mv = $&sense_mv"
-if m1_ma < 0.6*expected_ma | m1_ma > 1.4*expected_ma | vsink_v < 0.6 | vsink_v > 2.8 | abs(sense_mv) > 10
+if m1_ma < 0.7*expected_ma | m1_ma > 1.3*expected_ma | vsink_v < 0.6 | vsink_v > 2.8 | abs(sense_mv) > 10
   echo "loop: operating point outside its sane range (M1 current, VSINK or SENSE - VLOW)"
   quit 1
 end
