@@ -33,6 +33,14 @@ Gain at fast_hot
   gain at 64 dB (loop bench, fast_hot, schematic). Less sink degeneration and
   a lower VCN give about 70 mV of margin and 71 dB or more.
 
+No faster VPASS slew from more OTA current
+  The wake spends about 50 ns after EN_DRIVE slewing VPASS from the
+  keep-alive level (about 0.42 V) to the full-scale level (about 1.1 V).
+  Doubling the OTA's master current in bias.sp made the loop lose regulation
+  (SENSE 94 mV above VLOW at code 1, loop bench, fast_hot, schematic),
+  because the OTA's cascode biases are diodes over rppd sized for 10 uA.
+  The change was taken back; the slew stays the largest part of the wake.
+
 Level shifter
 -------------
 
@@ -46,6 +54,71 @@ Output high during the supply ramp
   the keeper. The keeper on the OUT side is now 2u/0.45u, and the current
   sunk during the ramp is at most 0.27 uA (startup bench, every corner,
   schematic).
+
+References and wake
+-------------------
+
+Full scale spread with the first replica VLOW
+  With VLOW taken from a replica of M1 at the full-scale gate voltage, full
+  scale still ran from 4.9 to 7.8 mA over the corners and crossings (loop
+  bench operating point, schematic). The replica held full scale to its
+  reference current within 3%, but the unit cell current moved 12% against
+  IREF with temperature, because the DAC master had been split into
+  0.46 um fingers for a kept trickle finger, and their narrow-width
+  threshold shift does not track the 2.8 um cells. The master is now twelve
+  unit cells, and the trickle goes through one long device (2.8/7.8 um).
+  Full scale then runs from 5.35 to 6.85 mA, following IREF.
+
+Replica string left open
+  The first vlow netlist named the offset's share of the replica string
+  current as a port but did not connect it, and full scale came out at
+  11.4 mA. The loop bench's new operating-point check stopped the run
+  (M1 current outside its range), which is the case it was added for.
+
+VLOW overshoot at every wake
+  VLOW rose to 0.24 V after EN_BIAS and was still 30 mV high at EN_DRIVE
+  (burst bench, tt, schematic), because the replica's current source charges
+  the VLOW capacitor before the replica's gate voltage is up. That gate came
+  from 100 kohm of 2 um rppd (20 ns) and from the offset mirror, whose 2 um
+  long devices made a slow gate line. The replica string is now 1 um rppd,
+  the offset mirror is 1 um long, and the BIAS step is four cycles: VLOW is
+  within 0.9% of its settled value at EN_DRIVE at every corner.
+
+Slow tail of the DAC gate line
+  After the dip at EN_BIAS the DAC gate line returned with a 26 ns time
+  constant, while its own master gives about 10 ns. The IREF line, with
+  2 um mirrors and the generator's 1 pF, took the kick of the switched
+  mirrors and recovered slowly. With 1 um mirrors on IREF the line is within
+  1.5 mV of its settled value at EN_DRIVE (burst bench, every corner,
+  schematic).
+
+Sink sweep at stale tap ratios
+  After the string was refitted, the sink sweep bench still forced the taps
+  at the old ratios and gave a step ratio of 0.85 to 0.89. The bench now
+  uses the ratios of cells/dac.sp (0.4303, 0.8213, 0.9337) and gives 0.91
+  to 0.93.
+
+Loop bench range after the pedestal grew
+  The operating-point range assumed 1 mA at code 0. With 21 pedestal units
+  code 1 sinks 1.78 mA at fast_hot, which the check flagged. The range is
+  now centred on 1.4 mA at code 0 and 6 mA at code 63, within 30%.
+
+Sequencer harness
+-----------------
+
+Time reversal in the co-simulation
+  The two-wake burst bench stopped with "time reversal in Icarus Shim VPI"
+  at the EN_DRIVE edge of the first wake at tt. Icarus cannot step back, and
+  d_cosim cut the analog step back to the output change after Icarus had
+  moved on. The sequencer's output delay is now a parameter, 0.5 ns in the
+  burst bench (its largest time step), so no step is cut. With that delay in
+  every bench the startup bench stopped with "timestep too small" at tt, so
+  the other benches keep 1 ps.
+
+READY before the wake
+  With READY 16 cycles after EN_DRIVE, the second wake at slow_cold settled
+  31.7 ns after READY (burst bench, schematic). The count is set from the
+  bench's ready_margin_ns.
 
 Benches
 -------
@@ -104,3 +177,34 @@ Offset start-up deadlock
   off and VSINK rose to 2.82 V (7.9 mA at code 47). The weak start-up device
   (1u/8u) leaves that state within about 100 ns at every corner (scratch
   runs, schematic).
+
+Layout
+------
+
+Latch-up rule LU.a in the OTA
+  P+ diffusion lay more than 20 um from an n-well tie, because ties sat only
+  at the row ends. A tie strip now runs along the foot of every row.
+
+TopVia1 enclosure
+  The cuts of the tail capacitor's TopVia1 were too close to the TopMetal1
+  edge (TV1.d). They now sit 0.42 um inside the pad.
+
+Labels off their metal
+  LVS found EN, VPRE and EN_OTAB unconnected because the labels were wider
+  than their short straps and their centres fell off the metal. Trunks are
+  at least 3 um long and labels are clipped to their metal.
+
+Resistor segments
+  rcn came out at 150.4 um against 188 um because the segment count in the
+  parameters differed from the one drawn. The count is set in one place.
+
+SOURCE strap
+  The VLOW replica and the DAC string return through the SOURCE strap. Drawn
+  0.5 um wide with the label at one end it would add a few ohm to the VLOW
+  reference, so it is 2 um of Metal3 and Metal4 with the label in the middle
+  (0.268 ohm from the fingers).
+
+Undrawn blocks in the analog configurations
+  Listing the undrawn blocks as cells made the rows of the sink and OTA
+  configurations fail with "has no layout yet". Their schematics are now
+  included as part of the testbench.

@@ -11,10 +11,10 @@
 // falls in the cycle, and the wake of the output moves with it, so READY is
 // counted in whole cycles from EN_DRIVE and its margin over the wake does not
 // depend on that phase. READY_CYCLES puts READY about one cycle after the
-// slowest wake measured (185.8 ns from release on the second wake at
-// slow_cold, burst bench, schematic, margin 6.9 ns). It must be set again
-// from the bench's ready_margin_ns whenever the wake or BIAS_CYCLES and
-// OTA_CYCLES change.
+// slowest wake measured (186.2 ns from release, first wake at slow
+// transistors, 85 C and 3.0 V, burst bench of the crossings, schematic,
+// margin 8.4 ns). It must be set again from the bench's ready_margin_ns
+// whenever the wake or BIAS_CYCLES and OTA_CYCLES change.
 module tautbias_seq #(
     parameter int BIAS_CYCLES  = 4,     // EN_BIAS to EN_OTA
     parameter int OTA_CYCLES   = 2,     // EN_OTA to EN_DRIVE
