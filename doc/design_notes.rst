@@ -44,8 +44,44 @@ Output high during the supply ramp
   2.5 mA from the laser at VDD = 2.2 V, because the standard cells on a VDDD
   below about 0.35 V leave IN and INB near VDDD/2 and the input leakage beat
   the keeper. The keeper on the OUT side is now 2u/0.45u, and the current
-  sunk during the ramp is at most 0.27 uA (startup bench, every corner,
+  sunk during the ramp is at most 0.30 uA (startup bench, every corner,
   schematic).
+
+Laser left on after a VDDD loss
+  With both inputs at 0 V the full latch kept its last state, so when VDDD
+  was lost during a burst the output still sank 6.03 mA 1 us after VDDD
+  reached 0 V (supply bench, tt, schematic, previous shifter). The keeper
+  xkb now reaches VSS through xkv, whose gate is VDDD, and a weak pMOS xpu
+  (0.3u/40u) pulls b up whenever INB is low. Without VDDD the latch turns
+  over to OUT low about 100 ns after VDDD starts to fall, and 1 us after
+  VDDD reaches 0 V the output carries 0.059 to 0.077 uA (supply bench, every
+  corner, schematic). xpu conducts only while OUT is high, so the power-down
+  current is unchanged and the quiescent current at code 63 rises by 6.7 uA
+  (supply bench, tt, schematic).
+
+Keeper removed outright
+  Deleting xkb rather than gating it also removed its gate capacitance,
+  which holds a low on a 10 us supply ramp. In a one-shifter scratch run at
+  slow_cold, a then sat above b and OUT reached 1.19 V at VDD = 1.12 V
+  (schematic). xkb stays, in series with xkv.
+
+Pull-up gated by VDDD
+  With its gate on VDDD, the channel of xpu loaded b on the wake edge and
+  the wake grew by 41 ps at tt and 71 ps at slow_cold (burst bench,
+  schematic). INB falls as b falls, so with the gate on INB the channel
+  charge moves with b, and the wake is within 0.02 ns of the previous
+  shifter (burst bench, every corner, schematic). INB now carries 12 um2 of
+  extra gate.
+
+Supply bench stopped at the VDDD loss
+  All nine shifters turn over together and every block shuts down at once,
+  between source breakpoints. With second-order gear the run stopped with
+  "timestep too small" at a latch node or the VCSEL junction in 4 of 12
+  trials (supply bench, three corners, maximum steps of 4 to 10 ns,
+  schematic). A 1 pS node shunt, a 10 aF node capacitor and trapezoidal
+  integration each still failed some trials. The supply deck now integrates
+  with backward Euler, which finished all 12 trials and moves pd_ua by
+  10 pA.
 
 Benches
 -------
