@@ -204,7 +204,7 @@ Findings on the whole circuit
      - Every shifter must fall to its power-down state without VDDD.
      - supply bench case with VDDD falling to 0 V at code 63, the project's
        row vddd_loss (at most 10 uA after 1 us)
-     - VDDD_LOSS_STATUS
+     - holds: the keeper on the OUT side returns to VSS through a device gated by VDDD, and a weak pMOS gated by INB pulls the latch over to OUT low without VDDD; 1 us after VDDD reaches 0 V the output carries 0.063 to 0.078 uA (supply, every corner, extracted sink and OTA); power-down current unchanged, quiescent current up by 6.7 uA
    * - R20
      - INL has no room for mismatch or reference error (0.98 LSB nominal at
        slow_cold, 1.18 LSB with IREF 3% high).

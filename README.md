@@ -53,7 +53,7 @@ falls.
 | wake to 1 %, worse of two wakes | at most 200 ns | 160.3 ns | burst, slow_cold |
 | wake overshoot | under 5 % | 2.43 % | burst, slow_cold |
 | power-down VDD current | at most 5 uA | 3.68 uA | supply, fast_hot |
-| quiescent VDD current, code 63 | at most 1.2 mA | 0.853 mA | supply, tt |
+| quiescent VDD current, code 63 | at most 1.2 mA | 0.859 mA | supply, tt |
 | full scale after a wake, typical | 5.82 to 6.18 mA | 6.050 mA | burst, tt |
 | full scale after a wake, corners | 4.5 to 7.5 mA | 5.38 to 6.85 mA | burst, slow_cold and fast_hot |
 | phase margin, codes 1, 32, 63 | at least 55 deg | 62.2 deg | loop, fast_hot, code 1 |
@@ -64,6 +64,7 @@ falls.
 | full scale with 1 Ohm of source metal (project row) | 5.82 to 6.18 mA | 6.04 mA | linearity, tt |
 | INL over 20 mismatch samples (project row) | at most 1 LSB | 0.695 LSB | linearity, tt, sample 8 |
 | READY after the wake (project row) | at least 0 ns | 34.2 ns | burst, slow_cold |
+| output 1 us after VDDD is lost at code 63 (project row) | at most 10 uA | 0.078 uA | supply, fast_hot |
 
 The drawn blocks pass their own configurations: signoff/tautbias_sink.toml
 (DRC, LVS, output resistance 1.68 to 9.0 MOhm on the extracted sink) and
