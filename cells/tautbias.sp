@@ -5,16 +5,17 @@
 + CODE_Q0 CODE_QB0 CODE_Q1 CODE_QB1 CODE_Q2 CODE_QB2 CODE_Q3 CODE_QB3 CODE_Q4 CODE_QB4 CODE_Q5 CODE_QB5
 + params: rsource=0.42
 
-* level shifters, 1.2 V logic to VDD
-xlsb EN_BIAS EN_BIASB hbias hbiasb VDDD VDD VSS lshift
-xlso EN_OTA EN_OTAB hota hotab VDDD VDD VSS lshift
-xlsd EN_DRIVE EN_DRIVEB hdrive hdriveb VDDD VDD VSS lshift
-xls0 CODE_Q0 CODE_QB0 hb0 hbb0 VDDD VDD VSS lshift
-xls1 CODE_Q1 CODE_QB1 hb1 hbb1 VDDD VDD VSS lshift
-xls2 CODE_Q2 CODE_QB2 hb2 hbb2 VDDD VDD VSS lshift
-xls3 CODE_Q3 CODE_QB3 hb3 hbb3 VDDD VDD VSS lshift
-xls4 CODE_Q4 CODE_QB4 hb4 hbb4 VDDD VDD VSS lshift
-xls5 CODE_Q5 CODE_QB5 hb5 hbb5 VDDD VDD VSS lshift
+* level shifters, 1.2 V logic to VDD, and their VDDD detector
+xlost lost VDDD VDD VSS lost
+xlsb EN_BIAS EN_BIASB hbias hbiasb lost VDDD VDD VSS lshift
+xlso EN_OTA EN_OTAB hota hotab lost VDDD VDD VSS lshift
+xlsd EN_DRIVE EN_DRIVEB hdrive hdriveb lost VDDD VDD VSS lshift
+xls0 CODE_Q0 CODE_QB0 hb0 hbb0 lost VDDD VDD VSS lshift
+xls1 CODE_Q1 CODE_QB1 hb1 hbb1 lost VDDD VDD VSS lshift
+xls2 CODE_Q2 CODE_QB2 hb2 hbb2 lost VDDD VDD VSS lshift
+xls3 CODE_Q3 CODE_QB3 hb3 hbb3 lost VDDD VDD VSS lshift
+xls4 CODE_Q4 CODE_QB4 hb4 hbb4 lost VDDD VDD VSS lshift
+xls5 CODE_Q5 CODE_QB5 hb5 hbb5 lost VDDD VDD VSS lshift
 
 * references
 xbias IREF hbias hbiasb ibdac ibota vcas vpre VDD VSS bias

@@ -58,38 +58,34 @@ Output high during the supply ramp
 Laser left on after a VDDD loss
   With both inputs at 0 V the full latch kept its last state, so when VDDD
   was lost during a burst the output still sank 6.03 mA 1 us after VDDD
-  reached 0 V (supply bench, tt, schematic, previous shifter). The keeper
-  xkb now reaches VSS through xkv, whose gate is VDDD, and a weak pMOS xpu
-  (0.3u/40u) pulls b up whenever INB is low. Without VDDD the latch turns
-  over to OUT low about 100 ns after VDDD starts to fall, and 1 us after
-  VDDD reaches 0 V the output carries 0.059 to 0.077 uA (supply bench, every
-  corner, schematic). xpu conducts only while OUT is high, so the power-down
-  current is unchanged and the quiescent current at code 63 rises by 6.7 uA
-  (supply bench, tt, schematic).
+  reached 0 V (supply bench, tt, schematic). A first fix gated the OUT-side
+  keeper by VDDD and added a weak pull-up on b gated by INB. It met the
+  supply, startup and burst benches, but every linearity run stopped with
+  "timestep too small" at node a of the bit-0 shifter on a lone bit-0 edge
+  (tt and fast_hot_3v0, whole sign-off run). Moving the gate of the pull-up
+  to VDDD, swapping the keeper and its switch, 2 fF on the latch nodes,
+  backward Euler, kit cells in front of the shifters and 500 ps edges each
+  still stopped (scratch runs, schematic). The latch is now the earlier one,
+  and a small VDDD detector on VDD (cells/lost.sp) raises LOST while VDDD is
+  absent, which pulls node a of every shifter low through one nMOS. 1 us
+  after VDDD reaches 0 V the output carries 0.063 to 0.077 uA (supply bench,
+  every corner, extracted sink and OTA); the detector adds 0.54 uA in
+  power-down (4.22 uA at fast_hot).
 
 Keeper removed outright
-  Deleting xkb rather than gating it also removed its gate capacitance,
-  which holds a low on a 10 us supply ramp. In a one-shifter scratch run at
-  slow_cold, a then sat above b and OUT reached 1.19 V at VDD = 1.12 V
-  (schematic). xkb stays, in series with xkv.
-
-Pull-up gated by VDDD
-  With its gate on VDDD, the channel of xpu loaded b on the wake edge and
-  the wake grew by 41 ps at tt and 71 ps at slow_cold (burst bench,
-  schematic). INB falls as b falls, so with the gate on INB the channel
-  charge moves with b, and the wake is within 0.02 ns of the previous
-  shifter (burst bench, every corner, schematic). INB now carries 12 um2 of
-  extra gate.
+  Deleting the keeper xkb rather than gating it also removed its gate
+  capacitance, which holds a low on a 10 us supply ramp. In a one-shifter
+  scratch run at slow_cold node a then sat above b and OUT reached 1.19 V
+  at VDD = 1.12 V (schematic). The detector keeps node a low during the
+  ramp instead.
 
 Supply bench stopped at the VDDD loss
   All nine shifters turn over together and every block shuts down at once,
   between source breakpoints. With second-order gear the run stopped with
   "timestep too small" at a latch node or the VCSEL junction in 4 of 12
   trials (supply bench, three corners, maximum steps of 4 to 10 ns,
-  schematic). A 1 pS node shunt, a 10 aF node capacitor and trapezoidal
-  integration each still failed some trials. The supply deck now integrates
-  with backward Euler, which finished all 12 trials and moves pd_ua by
-  10 pA.
+  schematic). The supply deck integrates with backward Euler, which finished
+  all 12 trials and moves pd_ua by 10 pA.
 
 References and wake
 -------------------

@@ -67,7 +67,7 @@ Findings on the plan
      - major
      - Branches open in series, gate lines stay biased by a trickle.
      - burst bench at slow_cold (wake_time), supply bench at fast_hot
-     - holds for the wake (160.3 ns at slow_cold, burst, extracted sink and OTA); power-down current 3.68 uA (supply, fast_hot, extracted sink and OTA)
+     - holds for the wake (160.3 ns at slow_cold, burst, extracted sink and OTA); power-down current 4.22 uA (supply, fast_hot, extracted sink and OTA)
    * - R6
      - At EN_OTA the drain floats above VLOW with M1 off, so the OTA drives
        VPASS to its floor and slews back.
@@ -204,7 +204,7 @@ Findings on the whole circuit
      - Every shifter must fall to its power-down state without VDDD.
      - supply bench case with VDDD falling to 0 V at code 63, the project's
        row vddd_loss (at most 10 uA after 1 us)
-     - holds: the keeper on the OUT side returns to VSS through a device gated by VDDD, and a weak pMOS gated by INB pulls the latch over to OUT low without VDDD; 1 us after VDDD reaches 0 V the output carries 0.063 to 0.078 uA (supply, every corner, extracted sink and OTA); power-down current unchanged, quiescent current up by 6.7 uA
+     - holds: a VDDD detector on VDD (cells/lost.sp) pulls every shifter's latch to OUT low while VDDD is absent; 1 us after VDDD reaches 0 V the output carries 0.063 to 0.077 uA (supply, every corner, extracted sink and OTA); the detector adds 0.54 uA in power-down
    * - R20
      - INL has no room for mismatch or reference error (0.98 LSB nominal at
        slow_cold, 1.18 LSB with IREF 3% high).

@@ -33,6 +33,7 @@ switches in order when a burst starts.
                 │                     └► vlow (replica string and replica current)
                 └► ota bias, VCAS, VPRE
    CLK, RST_N, PD, CODE[5:0] ─► tautbias_seq (1.2 V) ─► lshift x9 ─► enables and code (VDD)
+   VDDD ─► lost ─► lshift x9 (power-down state while VDDD is absent)
 ```
 
 ## Results
@@ -52,8 +53,8 @@ falls.
 | DNL, 20 mismatch samples | at most 0.7 LSB | 0.203 LSB | linearity, tt |
 | wake to 1 %, worse of two wakes | at most 200 ns | 160.3 ns | burst, slow_cold |
 | wake overshoot | under 5 % | 2.43 % | burst, slow_cold |
-| power-down VDD current | at most 5 uA | 3.68 uA | supply, fast_hot |
-| quiescent VDD current, code 63 | at most 1.2 mA | 0.859 mA | supply, tt |
+| power-down VDD current | at most 5 uA | 4.22 uA | supply, fast_hot |
+| quiescent VDD current, code 63 | at most 1.2 mA | 0.853 mA | supply, tt |
 | full scale after a wake, typical | 5.82 to 6.18 mA | 6.050 mA | burst, tt |
 | full scale after a wake, corners | 4.5 to 7.5 mA | 5.38 to 6.85 mA | burst, slow_cold and fast_hot |
 | phase margin, codes 1, 32, 63 | at least 55 deg | 62.2 deg | loop, fast_hot, code 1 |
@@ -64,7 +65,7 @@ falls.
 | full scale with 1 Ohm of source metal (project row) | 5.82 to 6.18 mA | 6.04 mA | linearity, tt |
 | INL over 20 mismatch samples (project row) | at most 1 LSB | 0.695 LSB | linearity, tt, sample 8 |
 | READY after the wake (project row) | at least 0 ns | 34.2 ns | burst, slow_cold |
-| output 1 us after VDDD is lost at code 63 (project row) | at most 10 uA | 0.078 uA | supply, fast_hot |
+| output 1 us after VDDD is lost at code 63 (project row) | at most 10 uA | 0.077 uA | supply, fast_hot |
 
 The drawn blocks pass their own configurations: signoff/tautbias_sink.toml
 (DRC, LVS, output resistance 1.68 to 9.0 MOhm on the extracted sink) and
@@ -111,6 +112,7 @@ and the datasheet.
 | vlow | cells/vlow.sp | replica of M1 at the full-scale gate voltage carrying 24 unit currents, returned to M1's source sense |
 | bias | cells/bias.sp | IREF input, switched mirrors with a power-down trickle, VCAS and VPRE |
 | lshift | cells/lshift.sp | 1.2 V to VDD level shifter, nine of them |
+| lost | cells/lost.sp | VDDD detector that holds the level shifters in power-down while VDDD is absent |
 | tautbias | cells/tautbias.sp | top level, wires the blocks and the drawn bus resistances of the sink |
 | tautbias_seq | rtl/tautbias_seq.sv | power sequencer with PD synchroniser and registered code |
 
