@@ -88,7 +88,7 @@ Findings on the plan
      - Start-up ramps with CLK still and RST_N low, then at most 2 us
        clocked; burst at most 3 us.
      - CI prints the time of the whole signoff run
-     - partly: the whole signoff run of signoff/tautbias.toml took 28.5 min of spec checks plus the faults on 8 cores with the drawn sink (152 extracted devices) in every linearity run; CI runs the crossings beside it and prints each configuration's time
+     - missed: CI took 41 min 39 s on 8 cores (printed by .ci/run), the whole signoff run of signoff/tautbias.toml 40 min 49 s beside the crossings (16 min 19 s); most of it is the 23 linearity runs with the drawn sink's 152 extracted devices
    * - R9
      - Output noise at code 63 of 2.2 to 3.6 uA rms against the 1.2 uA
        stretch row.

@@ -68,8 +68,8 @@ falls.
 | output 1 us after VDDD is lost at code 63 (project row) | at most 10 uA | 0.077 uA | supply, fast_hot |
 
 The drawn blocks pass their own configurations: signoff/tautbias_sink.toml
-(DRC, LVS, output resistance 1.68 to 9.0 MOhm on the extracted sink) and
-signoff/tautbias_ota.toml (DRC, LVS, phase margin at least 60.8 degrees on the
+(DRC, LVS, output resistance 1.72 to 8.9 MOhm on the extracted sink) and
+signoff/tautbias_ota.toml (DRC, LVS, phase margin at least 61.5 degrees on the
 extracted OTA).
 
 The crossings of the specification's ranges run in
@@ -140,9 +140,12 @@ build/gds and is never committed). Other targets: `make sim BENCH=output
 CORNER=slow_cold` runs one bench at one corner, `make sink-sweep` runs the
 low-code step check at the three corners, `make iref-error` runs the
 linearity at slow_cold with IREF 3% low and 3% high, `make crossings` runs the
-crossings configuration, and `make signoff` runs the whole sign-off (about
-35 minutes on 8 cores). CI (.ci/run) runs the tests and then all four
-configurations, and prints the time of each.
+crossings configuration, and `make signoff` runs the whole sign-off. CI
+(.ci/run) runs the tests and then all four configurations, and prints the
+time of each: on 8 cores the whole sign-off took about 41 minutes beside the
+crossings (16 minutes), so CI takes about 42 minutes against the 30 it aims
+at. Most of it is the 23 linearity runs with the drawn sink's 152 extracted
+devices.
 
 ## Documents
 
