@@ -1,6 +1,7 @@
 # tautbias: benches through signoff, measurement tests, records
 
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIG := signoff/tautbias.toml
 CORNER ?= tt
@@ -8,8 +9,14 @@ export PYTHONPATH := $(CURDIR)/python
 
 .PHONY: setup test burst sim sink-sweep iref-error crossings signoff layout clean
 
-setup:
+# A fresh machine's system Python refuses a root pip install, so every
+# target runs the project's own virtual environment.
+setup: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 test: setup
 	$(PYTHON) -m pytest -q
@@ -22,15 +29,15 @@ burst: setup layout
 	@echo "wake plot: build/burst_tt.png"
 
 # one bench at one corner: make sim BENCH=output CORNER=slow_cold
-sim: layout
+sim: setup layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # low-code step of the sink (current against gate voltage at VDS = VLOW), recorded in doc/design_review.rst
-sink-sweep: layout
+sink-sweep: setup layout
 	for corner in tt slow_cold fast_hot; do $(SIGNOFF) sim $(CONFIG) sinksweep --corner $$corner | head -n 1; done
 
 # INL at slow_cold with IREF 3% low and 3% high, recorded in doc/design_review.rst
-iref-error: layout
+iref-error: setup layout
 	$(SIGNOFF) sim $(CONFIG) linearity --corner slow_cold --samples 0 --at irefscale=0.97,1.03 | grep -E '^linearity|^row inl'
 
 # the specification's crossings that the sign-off corners do not pair

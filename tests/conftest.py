@@ -57,7 +57,7 @@ def simulate(tmp_path_factory):
 
 
 def run_module(module, *arguments):
-    """Run python3 -m tautbias.MODULE from the project root, as the sign-off does."""
+    """Run tautbias.MODULE from the project root, as the sign-off does."""
     environment = dict(os.environ, PYTHONPATH=str(ROOT / "python"), MPLBACKEND="Agg")
     return subprocess.run([sys.executable, "-m", f"tautbias.{module}", *map(str, arguments)],
                           cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)

@@ -120,7 +120,10 @@ and the datasheet.
 
 The project needs the machine's ngspice 45 (with XSPICE and d_cosim), Icarus
 Verilog, KLayout, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT`,
-Python 3 with pip, and the sign-off command `signoff`. Only a last line of `SIGNOFF PASS` from
+Python 3 with its venv module, and the sign-off command `signoff`. `make setup`,
+which the other targets call, installs numpy, scipy, matplotlib and pytest into
+a virtual environment under build/venv, because a fresh machine's system Python
+refuses a root pip install, and the benches' scripts run from there. Only a last line of `SIGNOFF PASS` from
 `signoff run signoff/tautbias.toml` is signed off; `SIGNOFF OPEN` means that
 every failing item is on the list in signoff/pending.
 
