@@ -2,10 +2,11 @@
 .include $ROOT/cells/tautbias.sp
 .include $ROOT/benches/parts.sp
 
-.param hold=200n edge=100p lag=1n skew=25p start=400n maxstep=20n rsource=0.42 irefscale=1
+.param hold=200n edge=100p lag=1n skew=25p start=400n maxstep=20n rsource=0.42 irefscale=1 passes=2
 .csparam hold={hold}
 .csparam maxstep={maxstep}
 .csparam start={start}
+.csparam passes={passes}
 .csparam vddd={vddd}
 
 x1 out iref vdd 0 vddd on off on off on off
@@ -65,14 +66,14 @@ save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) i(vout) i(vdd) v(x1.vsink)
 * A step of at most a tenth of the hold keeps the step ratio moderate at each
 * edge. With steps up to the whole hold, the lone bit-0 edges of the down pass
 * sometimes stopped the run with "timestep too small".
-let stop = start + 128*hold
+let stop = start + 64*passes*hold
 tran $&hold $&stop 0 $&maxstep
 linearize
 set sampled = $curplot
 
 * sample each code at the end of its hold
 let first = floor($&start/$&hold + 1.5)
-let last = first + 127
+let last = first + 64*passes - 1
 let code = 0
 let weight = 1
 foreach bit 0 1 2 3 4 5

@@ -1,0 +1,52 @@
+* model block sweep: M1 group against gate voltage at VDS = VLOW, and M2
+
+.include $ROOT/benches/parts.sp
+
+* cascode bias from the bias block
+xiref iref 0 iref_source
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+venb enb 0 0
+xbias iref en enb ibdac ibota vcas vpre vdd 0 bias
+* the DAC, all bits off, loads the bias block's DAC output
+vzero zero 0 0
+xdac zero zero zero zero zero zero vdd vdd vdd vdd vdd vdd en enb ibdac ioff vsink tap1 tap2 tap3 0 vdd 0 dac
+
+* gate and taps at the string ratios of the DAC sweep
+vgate gate 0 1
+etap1 gtap1 0 gate 0 {ratio1}
+etap2 gtap2 0 gate 0 {ratio2}
+etap3 gtap3 0 gate 0 {ratio3}
+vdrain drain 0 {drainlevel}
+vpass pass 0 0
+vout out 0 1.5
+xsink out drain 0 pass vcas vpre gate gtap1 gtap2 gtap3 vdd 0 vdd 0 0 sink
+
+.csparam drainlevel={drainlevel}
+.csparam gatefs={gatefs}
+
+.control
+set num_threads=1
+set filetype=binary
+
+* M1 group, M2 off, at VLOW and 2 mV below it
+dc vgate 0 2.6 0.005
+let vgate = v(gate)
+let isink = -i(vdrain)
+write model_sink_vlow.raw vgate isink
+let below = drainlevel - 2m
+alter vdrain dc = $&below
+dc vgate 0 2.6 0.005
+let vgate = v(gate)
+let isink = -i(vdrain)
+write model_sink_below.raw vgate isink
+
+* M2 against its gate, drain held at VLOW, M1 group at full scale
+alter vdrain dc = $&drainlevel
+alter vgate dc = $&gatefs
+dc vpass 0.2 2.4 0.002
+let vpass = v(pass)
+let ipass = -i(vout)
+write model_pass.raw vpass ipass
+.endc
+.end

@@ -1,0 +1,479 @@
+"""Code-to-current model of the sink, built from block sweeps at one corner."""
+
+import csv
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import cli, linearity
+
+CODES = linearity.CODES
+FULL_SCALE = linearity.FULL_SCALE
+CODE = np.arange(CODES)
+
+TARGET_FS = 6e-3              # specification's full scale, A
+DIES = 200
+DIE_SEED = 20261222
+PEDESTAL_UNITS = 21           # cells/dac.sp
+MASTER_UNITS = 12             # cells/dac.sp
+DRAIN_STEP = 2e-3             # V, sink sweep below VLOW for the drain conductance
+NOISE_BAND = (10e3, 100e6)    # Hz
+
+# mismatch run copies, one draw each
+UNIT_COPIES = 64
+SINK_COPIES = 16
+REFERENCE_COPIES = 16
+
+ROOT = Path(__file__).resolve().parents[2]
+DECKS = ROOT / "benches" / "model"
+
+
+# --- the equations -------------------------------------------------------
+
+def tap_ratios(dac):
+    """String ratios TAPn/VSINK, constant over codes because no current leaves the string at a tap."""
+    ratios = []
+    for tap in ("tap1", "tap2", "tap3"):
+        ratio = dac[tap] / dac["vsink"]
+        if np.ptp(ratio[8:]) > 1e-3:
+            raise cli.MeasurementError(f"{tap}/VSINK moves by {np.ptp(ratio[8:]):.2g} over the codes; the string is loaded")
+        ratios.append(float(np.median(ratio)))
+    return ratios
+
+
+def drain_voltage(current, pass_sweep, ota_sweep):
+    """Drain voltage that the loop settles at: M2's gate for this current, then the OTA's input for that gate."""
+    vpass = interpolate(current, pass_sweep["ipass"], pass_sweep["vpass"], "M2 current")
+    return interpolate(vpass, ota_sweep["vpass"][::-1], ota_sweep["vsense"][::-1], "OTA output")
+
+
+def sink_current(gate, drain, vlow, sink_vlow, sink_below):
+    """M1 group current at gate voltage and drain voltage, linear in the drain around VLOW."""
+    at_vlow = np.interp(gate, sink_vlow["vgate"], sink_vlow["isink"])
+    below = np.interp(gate, sink_below["vgate"], sink_below["isink"])
+    conductance = (at_vlow - below) / DRAIN_STEP
+    return at_vlow + conductance * (drain - vlow), conductance
+
+
+def code_current(gate, vlow, sweeps, iterations=3):
+    """Current at each code: the sink at its gate voltage, with the drain error of the loop."""
+    drain = np.full_like(gate, vlow)
+    for _ in range(iterations):
+        current, conductance = sink_current(gate, drain, vlow, sweeps["sink_vlow"], sweeps["sink_below"])
+        drain = drain_voltage(current, sweeps["pass"], sweeps["ota"])
+    current, conductance = sink_current(gate, drain, vlow, sweeps["sink_vlow"], sweeps["sink_below"])
+    return current, conductance, drain
+
+
+def inl_dnl(current):
+    """Endpoint INL (codes 0..63) and DNL (codes 1..63) in LSB."""
+    current = np.asarray(current, dtype=float)
+    if current.shape != (CODES,):
+        raise cli.MeasurementError(f"a code sweep needs {CODES} currents, got {current.shape}")
+    _, inl, dnl = linearity.endpoint_linearity(current)
+    return inl, dnl
+
+
+def worst_difference(first, second):
+    """Largest absolute difference of two curves and the code where it falls."""
+    difference = np.abs(np.asarray(first) - np.asarray(second))
+    code = int(np.argmax(difference))
+    return float(difference[code]), code
+
+
+def die_gates(gate, sigma, generator, dies):
+    """Gate voltage at each code for each die, from unit, master and offset mismatch."""
+    step = (gate[FULL_SCALE] - gate[0]) / FULL_SCALE
+    offset_part = gate[0] - PEDESTAL_UNITS * step
+    bits = (CODE[:, None] >> np.arange(6)) & 1
+    gates = np.empty((dies, CODES))
+    for die in range(dies):
+        units = generator.normal(0, sigma["unit"], FULL_SCALE)
+        groups = np.array([units[(1 << bit) - 1:(2 << bit) - 1].sum() for bit in range(6)])
+        pedestal = generator.normal(0, sigma["unit"], PEDESTAL_UNITS).sum()
+        master = generator.normal(0, sigma["unit"] / np.sqrt(MASTER_UNITS))
+        offset = generator.normal(0, sigma["offset"])
+        gates[die] = (gate + step * (bits @ groups + pedestal + (PEDESTAL_UNITS + CODE) * master)
+                      + offset_part * offset)
+    return gates
+
+
+def die_currents(gate, vlow, sweeps, sigma, dies=DIES, seed=DIE_SEED):
+    """Current at each code for each die: DAC and offset mismatch at the gate, then sink and VLOW mismatch."""
+    generator = np.random.default_rng(seed)
+    gates = die_gates(gate, sigma, generator, dies)
+    currents = np.empty((dies, CODES))
+    for die in range(dies):
+        current, conductance, _ = code_current(gates[die], vlow, sweeps)
+        sink = generator.normal(0, sigma["sink"])
+        drain_shift = vlow * generator.normal(0, sigma["vlow"])
+        currents[die] = current * (1 + sink) + conductance * drain_shift
+    return currents
+
+
+def band_rms(frequency, density, band=NOISE_BAND):
+    """RMS over the band of a noise density (unit/sqrt(Hz)), each interval integrated as a power law."""
+    frequency = np.asarray(frequency, dtype=float)
+    power = np.asarray(density, dtype=float) ** 2
+    if len(frequency) < 2 or np.any(np.diff(frequency) <= 0):
+        raise cli.MeasurementError("a noise spectrum needs at least two rising frequencies")
+    if frequency[0] > band[0] * (1 + 1e-6) or frequency[-1] < band[1] * (1 - 1e-6):
+        raise cli.MeasurementError(
+            f"the spectrum runs from {frequency[0]:.4g} to {frequency[-1]:.4g} Hz, short of the band "
+            f"{band[0]:.4g} to {band[1]:.4g} Hz")
+    total = 0.0
+    for low, high, power_low, power_high in zip(frequency[:-1], frequency[1:], power[:-1], power[1:]):
+        start, stop = max(low, band[0]), min(high, band[1])
+        if stop <= start:
+            continue
+        if power_low <= 0 or power_high <= 0:
+            total += 0.5 * (power_low + power_high) * (stop - start)
+            continue
+        slope = np.log(power_high / power_low) / np.log(high / low)
+        at_start = power_low * (start / low) ** slope
+        if abs(slope + 1) < 1e-9:
+            total += at_start * start * np.log(stop / start)
+        else:
+            total += at_start * start / (slope + 1) * ((stop / start) ** (slope + 1) - 1)
+    return float(np.sqrt(total))
+
+
+NOISE_LINE = re.compile(r"^onoise_total(?:_(\S.*?))?\s*=\s*(\S+)\s*$")
+
+
+def noise_contributions(path):
+    """Integrated output noise, total and by leaf contribution, from ngspice's printed noise2 plot.
+
+    With OSDI devices ngspice prints a per-device line that is not the sum of
+    that device's own contributions, so only leaf lines (no longer line names
+    them as a prefix) are kept, and they must add up to the total.
+    """
+    if not Path(path).is_file():
+        raise cli.MeasurementError(f"{path}: no integrated noise was printed")
+    total = None
+    entries = []
+    for line in Path(path).read_text().splitlines():
+        match = NOISE_LINE.match(line.strip())
+        if not match:
+            continue
+        value = float(match.group(2))
+        if match.group(1) is None:
+            total = value
+        else:
+            entries.append((match.group(1), value))
+    if total is None or not entries:
+        raise cli.MeasurementError(f"{path}: no onoise_total lines")
+    names = [name for name, _ in entries]
+    leaves = [(name, value) for name, value in entries
+              if not any(other != name and other.startswith(name + "_") for other in names)
+              and not any(other != name and other.startswith(name + " ") for other in names)]
+    summed = np.sqrt(sum(value ** 2 for _, value in leaves))
+    if not total > 0 or abs(summed / total - 1) > 0.02:
+        raise cli.MeasurementError(
+            f"{path}: the leaf contributions add up to {summed:.4g}, the total is {total:.4g}")
+    return total, leaves
+
+
+def block_of(name):
+    """Block of a noise contribution: the instance under the top cell x1, or the bench."""
+    path = name.split(".")
+    if len(path) < 3 or path[1] != "x1":
+        return "bench"
+    instance = path[2]
+    if not instance.startswith("x"):
+        return "metal"
+    if instance.startswith("xls"):
+        return "lshift"
+    return instance[1:]
+
+
+def noise_by_block(leaves):
+    blocks = {}
+    for name, value in leaves:
+        blocks[block_of(name)] = blocks.get(block_of(name), 0.0) + value ** 2
+    return {block: np.sqrt(power) for block, power in sorted(blocks.items())}
+
+
+# --- the block runs ------------------------------------------------------
+
+def read_sweep(path, names, points):
+    _, data = cli.vectors(path, names, minimum_points=points)
+    for name in names:
+        if len(data[name]) != points:
+            raise cli.MeasurementError(f"{path}: {name} has {len(data[name])} points, the sweep has {points}")
+    return data
+
+
+def mismatch_header(text):
+    """The corner's header with the kit's mismatch sections of the same corner."""
+    out, count = re.subn(r"(?m)^(\.lib \S+corner(?:MOSlv|MOShv)\.lib mos_[a-z]+)\s*$", r"\1_mismatch", text)
+    if count != 2:
+        raise cli.MeasurementError(f"the header names {count} MOS corner sections, two were expected")
+    out, count = re.subn(r"(?m)^(\.lib \S+cornerRES\.lib res_[a-z]+)\s*$", r"\1_mismatch", out)
+    if count != 1:
+        raise cli.MeasurementError("the header names no resistor corner section")
+    return out
+
+
+class Runner:
+    def __init__(self, folder, header, netlist):
+        self.folder = Path(folder)
+        self.header = Path(header)
+        self.netlist = Path(netlist)
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise cli.MeasurementError(f"{path} is missing")
+        pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+        lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+        for model in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
+            if not (pdk / model).is_file():
+                raise cli.MeasurementError(f"{pdk / model} is missing")
+            lines.append(f"osdi {pdk / model}")
+        (self.folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+    def run(self, name, body, params=None, header=None):
+        """Run one deck with the corner's header and cells; fail on any ngspice error."""
+        lines = body.splitlines()
+        deck = [lines[0], f".include {header or self.header}", f".include {self.netlist}"]
+        deck += [f".param {key}={value:.9g}" for key, value in (params or {}).items()]
+        deck += [line.replace("$ROOT", str(ROOT)) for line in lines[1:]]
+        path = self.folder / f"{name}.cir"
+        path.write_text("\n".join(deck) + "\n")
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, capture_output=True, text=True)
+        log = result.stdout + result.stderr
+        (self.folder / f"{name}.log").write_text(log)
+        if result.returncode != 0 or re.search(r"(?im)^\s*error|simulation\(s\) aborted|timestep too small", log):
+            tail = "\n".join(log.splitlines()[-15:])
+            raise cli.MeasurementError(f"ngspice failed on {name}:\n{tail}")
+
+    def deck(self, name):
+        return (DECKS / f"{name}.cir").read_text()
+
+
+def block_sweeps(runner):
+    """DAC, sink, M2 and OTA sweeps at the corner."""
+    runner.run("dac", runner.deck("dac"))
+    dac = read_sweep(runner.folder / "model_dac.raw", ["code", "vsink", "tap1", "tap2", "tap3", "vlow"], CODES)
+    if not np.allclose(dac["code"], CODE, atol=0.01):
+        raise cli.MeasurementError("model_dac.raw does not hold codes 0 to 63 in order")
+    ratios = tap_ratios(dac)
+    vlow = float(np.median(dac["vlow"]))
+    gate = dac["vsink"]
+
+    params = {"ratio1": ratios[0], "ratio2": ratios[1], "ratio3": ratios[2], "drainlevel": vlow, "gatefs": gate[FULL_SCALE]}
+    runner.run("sink", runner.deck("sink"), params)
+    sweeps = {
+        "sink_vlow": read_sweep(runner.folder / "model_sink_vlow.raw", ["vgate", "isink"], 521),
+        "sink_below": read_sweep(runner.folder / "model_sink_below.raw", ["vgate", "isink"], 521),
+        "pass": read_sweep(runner.folder / "model_pass.raw", ["vpass", "ipass"], 1101),
+    }
+    runner.run("ota", runner.deck("ota"), {"drainlevel": vlow})
+    sweeps["ota"] = read_sweep(runner.folder / "model_ota.raw", ["vsense", "vpass"], 2001)
+    return dac, ratios, vlow, gate, sweeps
+
+
+def interpolate(value, x, y, what):
+    """y at value on a monotonic rising x, failing outside the sweep."""
+    value = np.asarray(value, dtype=float)
+    if np.any(np.diff(x) <= 0):
+        # keep the rising part that holds the values
+        keep = np.concatenate([[True], np.diff(x) > 0])
+        x, y = x[keep], y[keep]
+    if np.min(value) < x[0] or np.max(value) > x[-1]:
+        raise cli.MeasurementError(
+            f"{what} {np.min(value):.5g}..{np.max(value):.5g} lies outside its sweep {x[0]:.5g}..{x[-1]:.5g}")
+    return np.interp(value, x, y)
+
+
+MISMATCH_BODY = """* model mismatch run: unit cells, sink groups and references, one draw each
+
+.include $ROOT/benches/parts.sp
+
+* references and the DAC master line, all bits off
+xiref iref 0 iref_source
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+venb enb 0 0
+vzero zero 0 0
+xbias iref en enb ibdac ibota vcas vpre vdd 0 bias
+xdac zero zero zero zero zero zero vdd vdd vdd vdd vdd vdd en enb ibdac ioff vsink tap1 tap2 tap3 0 vdd 0 dac
+vdump dump 0 0
+
+* sink groups: gate and taps at the string ratios, M2 off
+vgate gate 0 {gatefs}
+etap1 gtap1 0 gate 0 {ratio1}
+etap2 gtap2 0 gate 0 {ratio2}
+etap3 gtap3 0 gate 0 {ratio3}
+vout out 0 1.5
+"""
+
+
+def mismatch_deck():
+    lines = [MISMATCH_BODY]
+    lines.append("* unit cells on the master line, each into its own string node")
+    for copy in range(UNIT_COPIES):
+        lines.append(f"xunit{copy} ibdac zero vdd unit{copy} dump vdd dac_unit")
+        lines.append(f"vunit{copy} unit{copy} 0 {{gatemid}}")
+    lines.append("\n* sink groups, each drain held at VLOW")
+    for copy in range(SINK_COPIES):
+        lines.append(f"xsink{copy} out drain{copy} 0 zero vcas vpre gate gtap1 gtap2 gtap3 vdd zero vdd zero 0 sink")
+        lines.append(f"vdrain{copy} drain{copy} 0 {{drainlevel}}")
+    lines.append("\n* offset and VLOW references in pairs, IOFF into a node at the code-0 gate voltage")
+    for copy in range(REFERENCE_COPIES):
+        lines.append(f"xoffset{copy} ioff{copy} ioffr{copy} ibdac en enb vdd 0 offset")
+        lines.append(f"vioff{copy} ioff{copy} 0 {{gatezero}}")
+        lines.append(f"xvlow{copy} vlow{copy} 0 ibdac ioffr{copy} en enb vdd 0 vlow")
+    lines.append("\n.control\nset num_threads=1\nset filetype=binary\nop")
+    names = []
+    for copy in range(UNIT_COPIES):
+        lines.append(f"let unit{copy} = i(vunit{copy})")
+        names.append(f"unit{copy}")
+    for copy in range(SINK_COPIES):
+        lines.append(f"let sink{copy} = -i(vdrain{copy})")
+        names.append(f"sink{copy}")
+    for copy in range(REFERENCE_COPIES):
+        lines.append(f"let offset{copy} = i(vioff{copy})")
+        lines.append(f"let vlow{copy} = v(vlow{copy})")
+        names += [f"offset{copy}", f"vlow{copy}"]
+    for start in range(0, len(names), 16):
+        lines.append(f"write model_mismatch_{start // 16}.raw {' '.join(names[start:start + 16])}")
+    lines.append(".endc\n.end")
+    return "\n".join(lines), names
+
+
+def relative_sigma(values, what):
+    values = np.asarray(values, dtype=float)
+    mean = np.mean(values)
+    if not mean > 0:
+        raise cli.MeasurementError(f"{what}: the copies' mean is {mean:.4g}, not positive")
+    return float(np.std(values, ddof=1) / mean)
+
+
+def mismatch_sigmas(runner, gate, ratios, vlow):
+    header = mismatch_header(runner.header.read_text())
+    mismatch = runner.folder / "header_mismatch.spice"
+    mismatch.write_text(header)
+    body, names = mismatch_deck()
+    params = {"ratio1": ratios[0], "ratio2": ratios[1], "ratio3": ratios[2], "drainlevel": vlow,
+              "gatefs": gate[FULL_SCALE], "gatemid": gate[32], "gatezero": gate[0]}
+    runner.run("mismatch", body, params, header=mismatch)
+    values = {}
+    for start in range(0, len(names), 16):
+        chunk = names[start:start + 16]
+        values.update({name: value[0] for name, value in
+                       read_sweep(runner.folder / f"model_mismatch_{start // 16}.raw", chunk, 1).items()})
+    return {
+        "unit": relative_sigma([values[f"unit{copy}"] for copy in range(UNIT_COPIES)], "DAC unit cells"),
+        "sink": relative_sigma([values[f"sink{copy}"] for copy in range(SINK_COPIES)], "sink groups"),
+        "offset": relative_sigma([values[f"offset{copy}"] for copy in range(REFERENCE_COPIES)], "offset currents"),
+        "vlow": relative_sigma([values[f"vlow{copy}"] for copy in range(REFERENCE_COPIES)], "VLOW references"),
+    }
+
+
+def transistor_sweep(runner):
+    """The whole circuit's linearity bench, up pass only, for comparison."""
+    body = (ROOT / "benches" / "linearity.cir").read_text()
+    body, count = re.subn(r"(?m)^(\.param\b.*\bpasses=)2\b", r"\g<1>1", body)
+    if count != 1:
+        raise cli.MeasurementError("benches/linearity.cir has no .param passes=2")
+    runner.run("linearity", body)
+    _, results = linearity.measure(runner.folder / "linearity.raw")
+    if len(results) != 1 or results[0]["first"] != 0:
+        raise cli.MeasurementError("the whole circuit's sweep did not give one up pass")
+    return results[0]["currents"]
+
+
+def noise_run(runner):
+    runner.run("noise", runner.deck("noise"))
+    _, spectrum = cli.vectors(runner.folder / "model_noise.raw", ["frequency", "onoise_spectrum"], minimum_points=10)
+    total, leaves = noise_contributions(runner.folder / "noise_totals.txt")
+    rms = band_rms(spectrum["frequency"], spectrum["onoise_spectrum"])
+    if abs(rms / total - 1) > 0.05:
+        raise cli.MeasurementError(f"the spectrum integrates to {rms:.4g} A rms, ngspice's total is {total:.4g}")
+    poly = np.sqrt(sum(value ** 2 for name, value in leaves if "body thermal" in name))
+    if not poly > 0:
+        raise cli.MeasurementError("no poly resistor shows thermal noise in the .noise run")
+    return rms, noise_by_block(leaves), poly
+
+
+# --- the bench -----------------------------------------------------------
+
+def write_codes(path, corner, current, inl, dnl, inl_transistors, die_inl, die_dnl):
+    with open(path, "w", newline="") as handle:
+        handle.write(f"# written by python/tautbias/model.py at {corner}: nominal model, whole circuit, 200-die envelope\n")
+        writer = csv.writer(handle)
+        writer.writerow(["code", "current_ma", "inl_lsb", "dnl_lsb", "inl_transistors_lsb",
+                         "inl_low_lsb", "inl_high_lsb", "dnl_low_lsb", "dnl_high_lsb"])
+        for code in CODE:
+            dnl_value = dnl[code - 1] if code else 0.0
+            dnl_low = die_dnl[:, code - 1].min() if code else 0.0
+            dnl_high = die_dnl[:, code - 1].max() if code else 0.0
+            writer.writerow([code] + [f"{value:.6g}" for value in (
+                current[code] * 1e3, inl[code], dnl_value, inl_transistors[code],
+                die_inl[:, code].min(), die_inl[:, code].max(), dnl_low, dnl_high)])
+
+
+def bench():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not os.environ.get(name):
+            raise cli.MeasurementError(f"{name} is not set; the model runs under signoff")
+    runner = Runner(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+
+    dac, ratios, vlow, gate, sweeps = block_sweeps(runner)
+    current, _, drain = code_current(gate, vlow, sweeps)
+    inl, dnl = inl_dnl(current)
+
+    sigma = mismatch_sigmas(runner, gate, ratios, vlow)
+    dies = die_currents(gate, vlow, sweeps, sigma)
+    die_lines = [inl_dnl(die) for die in dies]
+    die_inl = np.array([line[0] for line in die_lines])
+    die_dnl = np.array([line[1] for line in die_lines])
+
+    transistors = transistor_sweep(runner)
+    inl_transistors, _ = inl_dnl(transistors)
+    agreement, agreement_code = worst_difference(inl, inl_transistors)
+
+    noise, blocks, poly = noise_run(runner)
+
+    write_codes(folder / "model_codes.csv", corner, current, inl, dnl, inl_transistors, die_inl, die_dnl)
+    full_scale = dies[:, FULL_SCALE]
+    figures = {
+        "inl_agree_lsb": agreement,
+        "agree_code": agreement_code,
+        "inl_model_lsb": float(np.abs(inl).max()),
+        "inl_transistors_lsb": float(np.abs(inl_transistors).max()),
+        "fs_model_ma": current[FULL_SCALE] * 1e3,
+        "fs_transistors_ma": transistors[FULL_SCALE] * 1e3,
+        "fs_error_pct": float(np.max(np.abs(full_scale / TARGET_FS - 1)) * 100),
+        "fs_die_low_ma": full_scale.min() * 1e3,
+        "fs_die_high_ma": full_scale.max() * 1e3,
+        "inl_dies_lsb": float(np.abs(die_inl).max()),
+        "dnl_dies_lsb": float(np.abs(die_dnl).max()),
+        "vlow_mv": vlow * 1e3,
+        "drain_error_mv": float((vlow - drain[FULL_SCALE]) * 1e3),
+        "sigma_unit_pct": sigma["unit"] * 100,
+        "sigma_sink_pct": sigma["sink"] * 100,
+        "sigma_offset_pct": sigma["offset"] * 100,
+        "sigma_vlow_pct": sigma["vlow"] * 100,
+        "noise_ua_rms": noise * 1e6,
+    }
+    cli.print_figures(figures)
+    print("noise by block, an estimate from .noise at code 63, 10 kHz to 100 MHz (uA rms):")
+    cli.print_figures({f"noise_{block}_ua_rms": value * 1e6 for block, value in blocks.items()})
+    cli.print_figures({"noise_poly_ua_rms": poly * 1e6})
+
+
+def main(argv=None):
+    parser = cli.parser("model", "Model of the code-to-current curve from block sweeps; runs under signoff.")
+    parser.parse_args(argv)
+    return cli.run("model", bench)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
