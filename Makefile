@@ -7,7 +7,7 @@ CONFIG := signoff/tautbias.toml
 CORNER ?= tt
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: setup test burst sim sink-sweep iref-error crossings signoff layout clean
+.PHONY: setup test burst sim sink-sweep iref-error crossings signoff layout flow clean
 
 # A fresh machine's system Python refuses a root pip install, so every
 # target runs the project's own virtual environment.
@@ -47,6 +47,10 @@ crossings: setup layout
 # drawn sink and OTA: GDS in build/gds, pictures in doc/
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
+
+# sequencer through the stock OpenROAD flow, outputs in build/flow
+flow:
+	flow/run.sh build/flow
 
 signoff: setup layout
 	$(SIGNOFF) run $(CONFIG)
