@@ -211,6 +211,32 @@ Offset start-up deadlock
   (1u/8u) leaves that state within about 100 ns at every corner (scratch
   runs, schematic).
 
+Model
+-----
+
+A deck parameter named like a subcircuit
+  The first sink sweep of the model passed the drain level as ``.param
+  vlow``, and ngspice stopped with "Undefined parameter [vlow]" because a
+  subcircuit of that name is in the netlist. The parameter is now
+  ``drainlevel``.
+
+Noise totals of OSDI devices
+  In ngspice's integrated noise plot the line of a whole PSP device read
+  5.3e-5 V where its own contributions added up to 2.1e-8 V (a small test deck
+  with one device and one rppd). The model sums only the leaf contributions
+  and stops unless they add up to the total within 2%.
+
+Output noise over the stretch aim
+  The .noise run at code 63 gives 6.0 to 6.2 uA rms from 10 kHz to 100 MHz
+  (model bench, tt, slow_cold and fast_hot) against the stretch aim of
+  1.2 uA. M1 turns drain voltage into current with its drain conductance,
+  about 64 mS at full scale, so the OTA's input noise (4.1 to 4.4 uA) and the
+  VLOW reference (1.9 to 2.4 uA) reach the output almost unfiltered up to the
+  loop's bandwidth, and the IREF mirror's noise on the DAC line moves the gate
+  (3.1 to 3.5 uA from bias). Filtering the DAC line or VSINK would slow the
+  wake, which has 14 ns of margin at the slow_hot_3v0 crossing, so nothing
+  was changed. The row is a stretch row and gates nothing.
+
 Layout
 ------
 
