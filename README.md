@@ -66,6 +66,12 @@ falls.
 | INL over 20 mismatch samples (project row) | at most 1 LSB | 0.695 LSB | linearity, tt, sample 8 |
 | READY after the wake (project row) | at least 0 ns | 34.2 ns | burst, slow_cold |
 | output 1 us after VDDD is lost at code 63 (project row) | at most 10 uA | 0.077 uA | supply, fast_hot |
+| model INL against the whole circuit's, any code | at most 0.3 LSB | 0.0064 LSB | model, fast_hot |
+| untrimmed full-scale error, 200 dies (stretch) | within 15 % | 16.98 %, missed | model, fast_hot |
+| output noise, 10 kHz to 100 MHz, code 63 (stretch) | at most 1.2 uA rms | 6.25 uA rms, missed | model (.noise estimate), fast_hot |
+| sequencer slack, slow corner, 5 % derate | at least 0 ns | 0.318 ns | flow (routed, ORFS) |
+| sequencer slack, fast corner, 5 % derate | at least 0 ns | 0.103 ns | flow (routed, ORFS) |
+| routing and antenna violations | 0 | 0 | flow (routed, ORFS) |
 
 The drawn blocks pass their own configurations: signoff/tautbias_sink.toml
 (DRC, LVS, output resistance 1.72 to 8.9 MOhm on the extracted sink) and
@@ -96,10 +102,20 @@ beside them) and the OTA (common-centroid input pair), from `make layout`:
 
 ![ota](doc/layout_ota.png)
 
-Not built yet, and listed in signoff/pending: the Python model (model
-agreement, and the stretch rows for full-scale error and noise), the OpenROAD
-flow of the sequencer, the planted fault that moves a figure of the model,
-and the datasheet.
+The model (python/tautbias/model.py, bench `model`) builds the current at
+every code from block sweeps at the corner: the DAC's gate voltage and taps
+against code, the sink's current against gate voltage at VDS = VLOW, M2's gate
+against current, and the OTA's output against its input. Mismatch comes from
+one fixed-seed run of the kit's mismatch libraries with 64 unit cells, 16 sink
+groups and 16 pairs of offset and VLOW references, spread over 200 virtual
+dies. Its INL agrees with the whole circuit's within 0.008 LSB at every corner
+and crossing. The two stretch rows are missed. Untrimmed full scale is
+3.5 % (tt) to 17.0 % (fast_hot) off 6 mA over the 200 dies, and 20.8 % at
+the fast_cold_3v6 crossing, because full scale follows IREF and the bench's
+IREF comes from an rppd resistor with its own process and temperature
+spread. The output noise is 6.0 to 6.2 uA rms, an estimate from .noise,
+because M1's drain conductance (about 64 mS at full scale) turns the OTA's
+and VLOW's noise into current (doc/design_notes.rst).
 
 ## Blocks
 
