@@ -11,10 +11,12 @@ tautbias burst: two wakes from power-down at code 63 into the VCSEL, READY again
 * moves the wake by 0.1 ns.
 .options rshunt=1e12
 
-* supplies and loads
+* supplies and loads. The laser supply follows VDD unless a run sets vlaser,
+* which moves the settled OUT for the wake against OUT.
+.param vlaser={vdd}
 vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}
-vld vld 0 {vdd}
+vld vld 0 {vlaser}
 xiref iref 0 iref_source
 xlaser vld cathode vcsel
 vout_probe cathode out 0
@@ -45,7 +47,7 @@ xdut out iref vdd 0 vddd
 + en_bias en_biasb en_ota en_otab en_drive en_driveb
 + q0 qb0 q1 qb1 q2 qb2 q3 qb3 q4 qb4 q5 qb5 tautbias
 
-.save i(vout_probe) v(pd) v(ready) v(xdut.hdrive) v(xdut.ibdac) v(xdut.vlow) v(xdut.ssense)
+.save i(vout_probe) v(out) v(pd) v(ready) v(xdut.hdrive) v(xdut.ibdac) v(xdut.vlow) v(xdut.ssense)
 
 .control
 set num_threads=1
@@ -56,7 +58,7 @@ let iout = i(vout_probe)
 let hdrive = v(xdut.hdrive)
 let vlow_sense = v(xdut.vlow) - v(xdut.ssense)
 let bias_line = v(xdut.ibdac)
-write burst.raw iout v(pd) v(ready) hdrive vlow_sense bias_line
+write burst.raw iout v(out) v(pd) v(ready) hdrive vlow_sense bias_line
 
 * a transient that stopped early still writes what it has
 let last = time[length(time) - 1]

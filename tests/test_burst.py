@@ -153,6 +153,7 @@ def test_two_wakes_known_answers(simulate, module_cli, case):
         assert figures[f"vlow_err{number}_mv"] == pytest.approx(wave["vlow"], abs=0.1)
         assert figures[f"bias_line_err{number}_mv"] == pytest.approx(wave["bias"], abs=0.1)
         assert figures[f"fs{number}_ma"] == pytest.approx(wave["fs"], rel=1e-4)
+        assert figures[f"out_settled{number}_v"] == pytest.approx(3.3 - 200 * wave["fs"] * 1e-3, abs=1e-4)
 
     worse = 1 if case is FIRST_WORSE else 2
     assert figures["wake_ns"] == pytest.approx(waves[worse]["wake"], abs=0.1)
@@ -196,6 +197,17 @@ def test_two_ringing_wakes(simulate, module_cli, tmp_path, dampings):
     assert picture.read_bytes()[:4] == b"\x89PNG"
 
 
+def test_settled_out_known_answer(simulate, module_cli):
+    # 6 mA and then 4 mA through 150 Ohm from 2.4 V: OUT settles at 1.5 V and
+    # then 1.8 V, and the figure is the last burst's.
+    case = dict(vlaser=2.4, rlaser=150, fs1="6m", fs2="4m")
+    figures = module_cli("burst", simulate("burst_two.cir", **case) / "burst.raw")
+    assert figures["out_settled1_v"] == pytest.approx(1.5, abs=1e-4)
+    assert figures["out_settled2_v"] == pytest.approx(1.8, abs=1e-4)
+    assert figures["out_settled_v"] == pytest.approx(1.8, abs=1e-4)
+    assert figures["fs_ma"] == pytest.approx(4.0, rel=1e-4)
+
+
 def test_ready_missing_in_one_burst_fails(simulate, module_failure):
     raw = simulate("burst_two.cir", ready2high=0) / "burst.raw"
     assert "ready never rises between release 2" in module_failure("burst", raw)
@@ -211,7 +223,7 @@ def test_ready_high_before_release_fails(simulate, module_failure):
     assert "ready is already high at release 2" in module_failure("burst", raw)
 
 
-@pytest.mark.parametrize("name", ["ready", "hdrive", "vlow_sense", "bias_line"])
+@pytest.mark.parametrize("name", ["out", "ready", "hdrive", "vlow_sense", "bias_line"])
 def test_missing_vector_fails(simulate, module_failure, tmp_path, name):
     raw = simulate("burst_two.cir") / "burst.raw"
     damaged = damaged_copy(raw, tmp_path, replace=(f"v({name})".encode(), b"v(absent)"))

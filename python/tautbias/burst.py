@@ -1,4 +1,4 @@
-"""Wake time, overshoot, READY margin and settled full scale after each power-down release."""
+"""Wake time, overshoot, READY margin, settled full scale and settled OUT after each power-down release."""
 
 import sys
 
@@ -8,7 +8,7 @@ from . import cli
 
 MINIMUM_WINDOW_SAMPLES = 10
 CURRENT_VECTORS = ["time", "iout", "pd"]
-LOGIC_VECTORS = ["ready", "hdrive", "vlow_sense", "bias_line"]
+CIRCUIT_VECTORS = ["out", "ready", "hdrive", "vlow_sense", "bias_line"]
 
 
 def crossing_time(time, signal, level, index):
@@ -108,7 +108,7 @@ def measure(path, window_ns=100.0, tolerance_pct=1.0, wakes=2, current_only=Fals
         raise cli.MeasurementError("--tol-pct must be positive")
     if wakes < 1:
         raise cli.MeasurementError("--wakes must be at least 1")
-    names = CURRENT_VECTORS if current_only else CURRENT_VECTORS + LOGIC_VECTORS
+    names = CURRENT_VECTORS if current_only else CURRENT_VECTORS + CIRCUIT_VECTORS
     _, data = cli.vectors(path, names, minimum_points=MINIMUM_WINDOW_SAMPLES)
     time, current = data["time"], data["iout"]
     if np.any(np.diff(time) < 0):
@@ -128,6 +128,7 @@ def measure(path, window_ns=100.0, tolerance_pct=1.0, wakes=2, current_only=Fals
             drive = first_rise("hdrive", time, data["hdrive"], release, end, number)
             ready = first_rise("ready", time, data["ready"], release, end, number)
             in_window = trace["in_window"]
+            trace["out_settled"] = float(np.mean(data["out"][in_window]))
             trace["drive"] = drive - release
             trace["ready"] = ready - release
             trace["vlow_err"] = (np.interp(drive, time, data["vlow_sense"])
@@ -143,6 +144,7 @@ def measure(path, window_ns=100.0, tolerance_pct=1.0, wakes=2, current_only=Fals
         "fs_ma": traces[-1]["settled"] * 1e3,
     }
     if not current_only:
+        figures["out_settled_v"] = traces[-1]["out_settled"]
         figures["ready_margin_ns"] = min(trace["ready"] - trace["wake"] for trace in traces) * 1e9
         figures["vlow_err_mv"] = largest_magnitude([trace["vlow_err"] for trace in traces]) * 1e3
         figures["bias_line_err_mv"] = largest_magnitude([trace["bias_err"] for trace in traces]) * 1e3
@@ -152,6 +154,7 @@ def measure(path, window_ns=100.0, tolerance_pct=1.0, wakes=2, current_only=Fals
         figures[f"overshoot{number}_pct"] = trace["overshoot_pct"]
         figures[f"fs{number}_ma"] = trace["settled"] * 1e3
         if not current_only:
+            figures[f"out_settled{number}_v"] = trace["out_settled"]
             figures[f"drive{number}_ns"] = trace["drive"] * 1e9
             figures[f"ready{number}_ns"] = trace["ready"] * 1e9
             figures[f"ready_margin{number}_ns"] = (trace["ready"] - trace["wake"]) * 1e9
@@ -183,14 +186,14 @@ def plot(trace, path):
 def main(argv=None):
     parser = cli.parser(
         "burst",
-        "Wake time, overshoot, READY margin and full scale of every burst in a transient raw file. "
-        "The first three are the worse over the bursts, and full scale is taken from the last burst.")
-    parser.add_argument("raw", help="transient raw file with vectors time, iout (A), pd, ready, hdrive, "
+        "Wake time, overshoot, READY margin, full scale and settled OUT of every burst in a transient raw file. "
+        "The first three are the worse over the bursts, and full scale and OUT are taken from the last burst.")
+    parser.add_argument("raw", help="transient raw file with vectors time, iout (A), pd, out, ready, hdrive, "
                                     "vlow_sense and bias_line (V)")
     parser.add_argument("--wakes", type=int, default=2,
                         help="number of power-down releases the file must hold (default 2)")
     parser.add_argument("--current-only", action="store_true",
-                        help="read only time, iout and pd, and leave out READY, EN_DRIVE, VLOW and the bias line")
+                        help="read only time, iout and pd, and leave out OUT, READY, EN_DRIVE, VLOW and the bias line")
     parser.add_argument("--window-ns", type=float, default=100.0,
                         help="settled value is the mean over this window before the end of each burst (default 100)")
     parser.add_argument("--tol-pct", type=float, default=1.0, help="settling band in percent (default 1)")

@@ -3,6 +3,7 @@
 .param tau1=20n tau2=30n ring1=0 ring2=0 omega1=1e8 omega2=1e8 fs1=6m fs2=5m
 .param drive1=40n drive2=60n ready1=150n ready2=150n ready1high=1.2 ready2high=1.2
 .param ramp=100n vlowset=0.1 vlowstart1=0 vlowstart2=0.2 biasset=2.4 biasstart1=2.5 biasstart2=2.35
+.param vlaser=3.3 rlaser=200
 
 * Step response from t = 0: first order with time constant tau for ring = 0,
 * second order with decay 1/tau and ringing at omega for ring = 1
@@ -15,8 +16,10 @@ vpd pd 0 pwl(0 1.2 {release1 - tedge/2} 1.2 {release1 + tedge/2} 0
 + {release2 - tedge/2} 1.2 {release2 + tedge/2} 0
 + {release2 + burst - tedge/2} 0 {release2 + burst + tedge/2} 1.2)
 
-* each burst's current lasts 5 ns past the rise of pd
-vout out 0 dc 1
+* each burst's current lasts 5 ns past the rise of pd, drawn from the laser
+* supply through rlaser, so OUT settles at vlaser - rlaser*fs
+vlaser supply 0 dc {vlaser}
+rlaser supply out {rlaser}
 bsink out 0 i = {fs1}*rise(time - {release1}, {tau1}, {omega1}, {ring1})*u({release1 + burst + 5n} - time)
 + + {fs2}*rise(time - {release2}, {tau2}, {omega2}, {ring2})*u({release2 + burst + 5n} - time)
 
@@ -43,7 +46,7 @@ vbias bias_line 0 pwl(0 {biasstart1} {release1} {biasstart1} {release1 + ramp} {
 set num_threads=1
 set filetype=binary
 run
-let iout = -i(vout)
-write burst.raw iout v(pd) v(ready) v(hdrive) v(vlow_sense) v(bias_line)
+let iout = -i(vlaser)
+write burst.raw iout v(out) v(pd) v(ready) v(hdrive) v(vlow_sense) v(bias_line)
 .endc
 .end
