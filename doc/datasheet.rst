@@ -1,0 +1,379 @@
+tautbias datasheet
+==================
+
+tautbias is a 6-bit programmable sink for the bias current of a VCSEL in the
+burst-mode transmitter of a passive-optical-network unit, in IHP SG13G2. It
+sinks about 1.4 mA at code 0 and 6.05 mA at code 63 from the laser's cathode
+at typical, holds that current within 1% down to 0.35 V at OUT, and wakes
+from power-down to within 1% of full scale in at most 200 ns, inside a burst
+preamble. In power-down it draws a few microamps from VDD and the laser is
+dark.
+
+Operation
+---------
+
+Sink
+  The current is set by a voltage-controlled resistor. M1, an sg13_hv nMOS,
+  runs in deep triode with its drain (DRAIN) held at VLOW, about 95 mV at
+  typical. A pMOS-input folded-cascode OTA compares DRAIN with VLOW and
+  drives the gate (VPASS) of the cascode pass device M2, so M1 sees the same
+  small drain voltage whatever OUT does. A second cascode M3, with its gate
+  at the fixed VCAS, shields M2 from OUT. With the three devices stacked the
+  output stays regulated down to 0.35 V, and OUT can rise to 3.6 V in
+  power-down with every device inside its rating. DRAIN and SOURCE are Kelvin
+  taps at M1's fingers, so the metal of the drain, source and output buses
+  stays out of the regulated 100 mV.
+
+DAC and linearizers
+  In triode the current of M1 rises with its gate overdrive, so the code
+  sets a gate voltage. The DAC steers 21 pedestal and 63 coded unit pMOS
+  cells (each its own instance) into a 4.07 kOhm rppd string, whose top is
+  VSINK, the gate of M1. Three linearizing devices M1A to M1C in parallel
+  with M1 take their gates from taps of the same string at 0.430, 0.822 and
+  0.934 of VSINK. Their current adds to that of M1 and straightens the bow
+  that mobility degradation puts into the current against gate voltage. The
+  sizes and tap fractions were fitted to the sink sweeps of the three
+  corners and five crossings together.
+
+Offset
+  The gate of M1 must sit well above threshold even at code 0, because the
+  Coulomb-scattering term of the mobility compresses the first steps at
+  -20 C when the overdrive is small. A replica of M1 is biased with a fixed
+  current from the DAC's unit-cell line, and a follower copies its VGS
+  across copies of the string resistance. The resulting current flows in
+  the string, so VSINK at code 0 is the replica's VGS plus the drop of the
+  21 pedestal units, and the code-0 overdrive tracks the threshold. The
+  offset block is not self-biased, so it has one operating state and needs
+  no start-up.
+
+VLOW
+  VLOW comes from a small replica of M1 at the full-scale gate voltage,
+  carrying 24 unit currents of the DAC. VLOW settles where the replica, and
+  so the M1 group at code 63, carries full scale, so full scale follows IREF
+  and not the beta or the temperature of the transistors. VLOW therefore
+  moves with the corner (lower at slow_cold, higher at fast_hot), and DRAIN
+  is always regulated to it. VLOW and the DAC string return to SOURCE, M1's
+  own source tap.
+
+Power-down and wake
+  PD high holds the IP in OFF. The bias branches open in series switches
+  while each mirror master keeps a trickle at its running density, so the
+  gate lines stay at their running voltages. The DAC cells go to the dump,
+  the gates of M1 and its linearizers are clamped to VSS, VPASS is
+  precharged and VCAS is kept. On release the sequencer steps from OFF
+  through three states:
+
+  .. list-table::
+     :header-rows: 1
+     :widths: 12 10 10 10 58
+
+     * - State
+       - EN_BIAS
+       - EN_OTA
+       - EN_DRIVE
+       - What happens
+     * - OFF
+       - 0
+       - 0
+       - 0
+       - as above, the laser is dark
+     * - BIAS
+       - 1
+       - 0
+       - 0
+       - mirrors, offset, VLOW and the DAC run, the gates are still clamped
+         (4 clock cycles)
+     * - OTA
+       - 1
+       - 1
+       - 0
+       - the OTA regulates DRAIN at VLOW with a keep-alive of about 50 uA in
+         place of M1, and the precharge is released (2 clock cycles)
+     * - DRIVE
+       - 1
+       - 1
+       - 1
+       - the clamps are released, the keep-alive is off and the cells
+         follow CODE_Q, READY rises 22 cycles later
+
+  The gate clamps are released last, because M1 would conduct in
+  saturation, far above its final current, if DRAIN were above VLOW when the
+  gate rose. Most of the wake after EN_DRIVE is the OTA slewing VPASS from
+  the keep-alive level (about 0.42 V) to the full-scale level (about 1.1 V).
+
+Sequencer
+  tautbias_seq (SystemVerilog, on VDDD) passes PD through a two-flop
+  synchroniser and counts each state in cycles of the 155.52 MHz clock. On
+  PD the enables fall in reverse order one cycle apart, and a shutdown once
+  begun runs through OFF before a new wake starts. READY is counted from
+  EN_DRIVE, so its margin over the wake does not depend on where the release
+  falls in the clock cycle. CODE_Q follows CODE on every clock while EN_BIAS
+  is set and is 0 otherwise. Nine level shifters take the enables and the
+  code to VDD, and a VDDD detector on VDD (cells/lost.sp) holds all of them
+  in the power-down state while VDDD is absent, so losing the logic supply
+  turns the laser off.
+
+Code to current
+  The current rises by one LSB a code on the line through codes 0 and 63.
+  From the linearity bench of the sign-off run:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - Code 0
+       - Code 63
+       - LSB
+     * - tt
+       - 1.418 mA
+       - 6.047 mA
+       - 73.5 uA
+     * - slow_cold
+       - 1.144 mA
+       - 5.382 mA
+       - 67.3 uA
+     * - fast_hot
+       - 1.705 mA
+       - 6.850 mA
+       - 81.7 uA
+
+  Full scale is not trimmed. Most of its spread over the corners is that of
+  IREF, which is a bandgap voltage over an rppd resistor and so follows the
+  sheet resistance. Full scale over IREF moves by 3.4% over the corners and
+  crossings (loop bench operating point, schematic).
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 72
+
+   * - Pin
+     - Type
+     - Function
+   * - OUT
+     - analog
+     - sink output, to the VCSEL cathode
+   * - IREF
+     - analog input
+     - 10 uA reference current from the chip's bias generator
+   * - VDD
+     - supply
+     - analog supply, 3.0 to 3.6 V
+   * - VSS
+     - ground
+     - analog and logic ground, also the return of the output current
+   * - VDDD
+     - supply
+     - logic supply of the sequencer, 1.2 V
+   * - CLK
+     - logic input
+     - 155.52 MHz clock of the sequencer
+   * - RST_N
+     - logic input
+     - asynchronous reset, active low, puts the sequencer in OFF
+   * - PD
+     - logic input
+     - power-down, asserted high, asynchronous
+   * - CODE[5:0]
+     - logic input
+     - current code, 0 to 63
+   * - READY
+     - logic output
+     - asserted 22 clock cycles after EN_DRIVE, when the current has settled
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Condition
+     - Minimum
+     - Typical
+     - Maximum
+   * - VDD
+     - 3.0 V
+     - 3.3 V
+     - 3.6 V
+   * - VDDD
+     - 1.08 V
+     - 1.2 V
+     - 1.32 V
+   * - Temperature
+     - -20 C
+     - 27 C
+     - 85 C
+   * - OUT, regulated
+     - 0.35 V
+     -
+     - 3.6 V
+   * - IREF
+     -
+     - 10 uA
+     -
+   * - CLK
+     -
+     - 155.52 MHz
+     -
+
+The sign-off corners are tt (typical devices, 3.3 V, 27 C), slow_cold (slow
+devices, 3.0 V, -20 C, passives at wcs) and fast_hot (fast devices, 3.6 V,
+85 C, passives at bcs), with VDDD at 1.2, 1.08 and 1.32 V. The crossings
+that these corners do not pair run in signoff/tautbias_crossings.toml:
+slow_hot_3v0, fast_hot_3v0, fast_cold_3v6, and slow_cold_bcs and
+fast_hot_wcs with the passives against the transistors. The output
+resistance of at least 1 MOhm is specified for OUT from 0.6 to 2.5 V.
+
+The benches load OUT with the VCSEL model: a diode of 1.6 V at 1 mA with
+50 Ohm of series resistance and 0.5 pF of package capacitance, fed from the
+laser supply VLD through a bond wire of 1 nH with Q = 10 at 1 GHz, and
+0.3 pF of pad on OUT. VLD equals VDD of the corner. IREF is 1.2 V over a
+120 kOhm rppd resistor, copied into the pin through 10 MOhm parallel to
+1 pF, and CLK has 100 ps edges through 200 Ohm.
+
+Results
+-------
+
+The table below is generated from the last whole sign-off run
+(``signoff run signoff/tautbias.toml``) by ``make datasheet``. Each line is
+one figure of spec/values.csv at one corner, sample or parameter, with the
+limit of its row. The netlist column gives what the run simulated, read from
+the cells that signoff handed to it: the drawn sink and OTA from their
+extracted netlists (capacitance only, with the drawn bus resistances in
+cells/tautbias.sp) and every other block as a schematic with estimated wire
+loads. Note that signoff's own table (spec/table.md) says "met on the
+schematic" for every row of this configuration.
+
+.. include:: datasheet_results.rst
+
+Curves
+------
+
+Current against code at the three corners (linearity bench, up pass of the
+sweep):
+
+.. image:: datasheet_current_code.png
+
+Current against OUT at code 63 (output bench, OUT swept from 0 to 3.6 V).
+From 1.5 V down to 0.35 V the current moves by at most 0.011% (fast_hot),
+and it collapses only below about 0.2 V:
+
+.. image:: datasheet_current_out.png
+
+The wake from power-down at code 63 into the VCSEL load (burst bench). The
+first wake comes from the power-down operating point after reset and the
+second after 1.1 us of power-down. Each legend gives the wake time to within
+1% of the settled current:
+
+.. image:: datasheet_wake.png
+
+Wake against settled OUT
+------------------------
+
+The settled OUT voltage is the laser supply minus the drop of the VCSEL,
+about 2.0 V at 6 mA at typical, so it depends on the laser and its supply.
+We moved it from 0.35 to 2.5 V by setting the laser supply VLD of the burst
+bench (parameter vlaser) from 2.35 to 4.5 V, at tt with the extracted sink
+and OTA, two wakes a run. The table gives the worse of the two wakes and
+the settled OUT of the second burst:
+
+.. list-table::
+   :header-rows: 1
+
+   * - VLD
+     - Settled OUT
+     - Wake to 1%
+     - Overshoot
+     - READY margin
+   * - 2.35 V
+     - 0.349 V
+     - 182.5 ns
+     - 0.004%
+     - 12.1 ns
+   * - 2.4 V
+     - 0.399 V
+     - 159.1 ns
+     - 0.004%
+     - 35.4 ns
+   * - 2.5 V
+     - 0.499 V
+     - 144.1 ns
+     - 0.41%
+     - 50.4 ns
+   * - 2.7 V
+     - 0.699 V
+     - 157.6 ns
+     - 1.23%
+     - 36.9 ns
+   * - 3.0 V
+     - 0.999 V
+     - 158.6 ns
+     - 1.89%
+     - 35.9 ns
+   * - 3.5 V
+     - 1.499 V
+     - 158.4 ns
+     - 2.04%
+     - 36.1 ns
+   * - 4.0 V
+     - 1.999 V
+     - 158.3 ns
+     - 2.07%
+     - 36.2 ns
+   * - 4.5 V
+     - 2.499 V
+     - 158.2 ns
+     - 2.09%
+     - 36.3 ns
+
+.. image:: datasheet_wake_out.png
+
+From 0.7 V up the overshoot is above 1%, so the wake ends when it has
+decayed back into the band, and the wake stays within 1 ns of its value at
+the nominal OUT of 1.3 V. At 0.5 V the overshoot stays inside the band and
+the wake is shortest. At 0.4 V and below the current rises to its final
+value from below with no overshoot, and its last percent comes more slowly
+as OUT approaches the headroom edge. At 0.35 V the wake takes 182.5 ns,
+still inside the 200 ns limit, but the READY margin falls to 12.1 ns. Full
+scale moves by 0.02% over the sweep (6.049 to 6.050 mA). Note that above a
+VLD of 3.6 V, OUT sits above the specification's 3.6 V in power-down, and
+the device voltages were not checked there.
+
+Drawn core
+----------
+
+The sink (M1 and its linearizers interdigitated in one row, M2 and M3 beside
+them) and the OTA (common-centroid input pair), drawn by layout/core.py with
+the kit's PCells (``make layout``):
+
+.. image:: layout_sink.png
+
+.. image:: layout_ota.png
+
+What was run
+------------
+
+The figures and the table come from the last whole run of
+``signoff run signoff/tautbias.toml`` that was kept, at tt, slow_cold and
+fast_hot, with the sink and OTA extracted. That run was made before the
+level shifters got their VDDD detector (cells/lost.sp) and before the
+vddd_loss row was added, so its table has no vddd_loss line, and its
+power-down current (3.68 uA at fast_hot) lacks the detector's 0.54 uA. The
+README's results table gives 4.22 uA for the design with the detector.
+``make datasheet`` draws every figure and the table again from the next
+whole run.
+
+The model bench is not built yet, so spec/model/tt/model_codes.csv does not
+exist and the model's INL and DNL against code, with the spread over 200
+virtual dies, are not drawn here. ``make datasheet`` fails until they are,
+and this first cut was made with ``python3 -m tautbias.datasheet --only
+current_code,current_out,wake,wake_out,results``. The stretch rows of
+full-scale error and noise and the model agreement row are not measured,
+and the OpenROAD flow of the sequencer is not built (signoff/pending).
+
+The wake against settled OUT is ``make wake-vs-out``, eight burst runs at tt
+written to build/wake_vs_out.csv, on the committed design with the extracted
+sink and OTA.
