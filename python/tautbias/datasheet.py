@@ -177,7 +177,7 @@ def draw_wake(spec, doc):
         raw = require(Path(spec) / "burst" / corner / "burst.raw")
         _, trace = burst.measure(raw, current_only=True)
         time, current = trace["time"], trace["current"]
-        for number, (axis, wake) in enumerate(zip(axes, trace["wakes"]), start=1):
+        for axis, wake in zip(axes, trace["wakes"]):
             shown = (time >= wake["release"] - 20e-9) & (time <= wake["release"] + 400e-9)
             axis.plot((time[shown] - wake["release"]) * 1e9, current[shown] * 1e3, color=COLOURS[corner],
                       label=f"{corner}, wake {wake['wake'] * 1e9:.0f} ns")
