@@ -7,7 +7,7 @@ CONFIG := signoff/tautbias.toml
 CORNER ?= tt
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: setup test burst sim sink-sweep iref-error crossings signoff layout flow clean
+.PHONY: setup test burst sim sink-sweep iref-error crossings signoff layout flow wake-vs-out datasheet clean
 
 # A fresh machine's system Python refuses a root pip install, so every
 # target runs the project's own virtual environment.
@@ -47,6 +47,30 @@ crossings: setup layout
 # drawn sink and OTA: GDS in build/gds, pictures in doc/
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
+
+# wake at code 63 against settled OUT at typical, moved by the laser supply
+# (the VCSEL drops about 2.0 V at 6 mA), for the datasheet curve
+comma := ,
+WAKE_SUPPLIES := 2.35,2.4,2.5,2.7,3.0,3.5,4.0,4.5
+WAKE_RUNS := build/signoff/tautbias.sim.burst/spec/burst
+wake-vs-out: setup layout
+	$(SIGNOFF) sim $(CONFIG) burst --corner tt -j 2 --at vlaser=$(WAKE_SUPPLIES)
+	echo "# written by make wake-vs-out from $(WAKE_RUNS) (burst bench at tt, extracted sink and OTA)" > build/wake_vs_out.csv.new
+	echo "vlaser_v,out_settled_v,wake_ns,overshoot_pct" >> build/wake_vs_out.csv.new
+	for supply in $(subst $(comma), ,$(WAKE_SUPPLIES)); do \
+	  log=$(WAKE_RUNS)/tt_vlaser_$$supply/post.log; \
+	  out=$$(sed -n 's/^out_settled_v = //p' $$log); \
+	  wake=$$(sed -n 's/^wake_ns = //p' $$log); \
+	  overshoot=$$(sed -n 's/^overshoot_pct = //p' $$log); \
+	  if [ -z "$$out" ] || [ -z "$$wake" ] || [ -z "$$overshoot" ]; then echo "wake-vs-out: no figures in $$log"; exit 1; fi; \
+	  echo "$$supply,$$out,$$wake,$$overshoot" >> build/wake_vs_out.csv.new; \
+	done
+	mv build/wake_vs_out.csv.new build/wake_vs_out.csv
+	cat build/wake_vs_out.csv
+
+# datasheet figures and results table from the last sign-off run and build/wake_vs_out.csv
+datasheet: setup
+	$(PYTHON) -m tautbias.datasheet
 
 # sequencer through the stock OpenROAD flow, outputs in build/flow
 flow:
