@@ -230,14 +230,14 @@ Findings on the whole circuit
      - VLOW from a replica of M1 at the full-scale gate voltage, carrying
        24 unit currents, so full scale follows IREF.
      - function rows at every corner and at the crossings (signoff/tautbias_crossings.toml, ``make crossings``)
-     - holds: 5.38 to 6.85 mA at the corners (burst, extracted sink and OTA) and 5.26 to 7.06 mA at the crossings (burst, schematic); full scale over IREF varies by 3.4% over all eight cases (loop bench operating point, schematic), and the rest is IREF's own spread
+     - holds: 5.38 to 6.85 mA at the corners (burst, extracted sink and OTA) and 5.26 to 7.06 mA at the crossings (burst, schematic); full scale over IREF varies by 3.4% over all eight cases (loop bench operating point, schematic), and the rest is IREF's own spread. The model's untrimmed full-scale error over 200 dies (stretch row) is 3.5 to 17.0% at the corners and up to 20.8% at fast_cold_3v6 (model bench)
    * - R23
      - Wake near the headroom edge takes a slow tail (211 ns at tt with OUT
        near 0.4 V).
      - minor
      - A stated limit, shown as a datasheet curve.
-     - datasheet curve of wake time against settled OUT from 0.35 to 2.5 V
-     - open: the datasheet is not written (signoff/pending)
+     - datasheet curve of wake time against settled OUT from 0.35 to 2.5 V (``make wake-vs-out``)
+     - holds: 182.5 ns at a settled OUT of 0.35 V, 159.1 ns at 0.4 V and 144.1 to 158.6 ns from 0.5 to 2.5 V, with READY 12.1 ns after the wake at 0.35 V (burst, tt, extracted sink and OTA, eight laser supplies); other corners were not run (doc/datasheet.rst)
    * - R24
      - The loop bench reads only the loop gain, so a wrong operating point
        would pass.

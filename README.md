@@ -159,7 +159,11 @@ build/gds and is never committed). Other targets: `make sim BENCH=output
 CORNER=slow_cold` runs one bench at one corner, `make sink-sweep` runs the
 low-code step check at the three corners, `make iref-error` runs the
 linearity at slow_cold with IREF 3% low and 3% high, `make crossings` runs the
-crossings configuration, and `make signoff` runs the whole sign-off. CI
+crossings configuration, `make flow` takes the sequencer through the stock
+OpenROAD flow into build/flow, `make wake-vs-out` runs the wake at typical
+for eight settled OUT voltages from 0.35 to 2.5 V, `make datasheet` draws the
+datasheet's curves and results table from the last whole sign-off run, and
+`make signoff` runs the whole sign-off. CI
 (.ci/run) runs the tests and then all four configurations, and prints the
 time of each: on 8 cores the whole sign-off took about 41 minutes beside the
 crossings (16 minutes), so CI takes about 42 minutes against the 30 it aims
@@ -168,6 +172,7 @@ devices.
 
 ## Documents
 
+- doc/datasheet.rst: what the IP does, its pins, conditions, results and curves
 - doc/design_review.rst: findings of the design review and the run that covers each
 - doc/design_notes.rst: design failures met on the way, with cause and fix
 - signoff/pending: rows and parts not yet met or built, with the best figure
