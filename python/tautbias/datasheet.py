@@ -102,24 +102,29 @@ def draw_current_code(spec, doc):
 
 # model INL and DNL with the die spread
 
-def read_model_codes(path):
+def read_table(path, columns):
+    """Columns of a generated CSV file: a comment line, a header, then rows of numbers."""
     path = require(path)
     lines = path.read_text().splitlines()
     if len(lines) < 3 or not lines[0].startswith("#"):
-        raise InputError(f"{path}: the first line must be a comment, then a header and the codes")
-    header = lines[1].split(",")
-    if header != MODEL_COLUMNS:
-        raise InputError(f"{path}: header is {lines[1]!r}, expected {','.join(MODEL_COLUMNS)}")
+        raise InputError(f"{path}: the first line must be a comment, then a header and at least one row")
+    if lines[1].split(",") != columns:
+        raise InputError(f"{path}: header is {lines[1]!r}, expected {','.join(columns)}")
     try:
         table = np.array([[float(field) for field in line.split(",")] for line in lines[2:] if line.strip()])
     except ValueError as error:
         raise InputError(f"{path}: {error}") from None
-    if table.ndim != 2 or table.shape != (linearity.CODES, len(MODEL_COLUMNS)):
-        raise InputError(f"{path}: {len(lines) - 2} rows of {len(MODEL_COLUMNS)} values expected as "
-                         f"{linearity.CODES} codes")
-    if not np.array_equal(table[:, 0], np.arange(linearity.CODES)):
-        raise InputError(f"{path}: codes must run from 0 to {linearity.FULL_SCALE} in order")
-    return {name: table[:, index] for index, name in enumerate(MODEL_COLUMNS)}
+    if table.ndim != 2 or table.shape[1] != len(columns):
+        raise InputError(f"{path}: every row must hold {len(columns)} values")
+    return {name: table[:, index] for index, name in enumerate(columns)}
+
+
+def read_model_codes(path):
+    table = read_table(path, MODEL_COLUMNS)
+    if len(table["code"]) != linearity.CODES or not np.array_equal(table["code"], np.arange(linearity.CODES)):
+        raise InputError(f"{path}: {len(table['code'])} rows, where codes 0 to {linearity.FULL_SCALE} "
+                         "must each have one, in order")
+    return table
 
 
 def draw_model_linearity(spec, doc):
@@ -194,17 +199,7 @@ def draw_wake(spec, doc):
 # wake against settled OUT
 
 def read_wake_table(path):
-    path = require(path)
-    lines = path.read_text().splitlines()
-    if len(lines) < 3 or not lines[0].startswith("#"):
-        raise InputError(f"{path}: the first line must be a comment, then a header and at least one point")
-    rows = list(csv.DictReader(lines[1:]))
-    if list(rows[0].keys()) != WAKE_COLUMNS:
-        raise InputError(f"{path}: header is {lines[1]!r}, expected {','.join(WAKE_COLUMNS)}")
-    try:
-        table = {name: np.array([float(row[name]) for row in rows]) for name in WAKE_COLUMNS}
-    except (TypeError, ValueError) as error:
-        raise InputError(f"{path}: {error}") from None
+    table = read_table(path, WAKE_COLUMNS)
     order = np.argsort(table["out_settled_v"])
     return {name: values[order] for name, values in table.items()}
 
