@@ -19,8 +19,7 @@ Sink
   drives the gate (VPASS) of the cascode pass device M2, so M1 sees the same
   small drain voltage whatever OUT does. A second cascode M3, with its gate
   at the fixed VCAS, shields M2 from OUT. With the three devices stacked the
-  output stays regulated down to 0.35 V, and OUT can rise to 3.6 V in
-  power-down with every device inside its rating. DRAIN and SOURCE are Kelvin
+  output stays regulated down to 0.35 V. DRAIN and SOURCE are Kelvin
   taps at M1's fingers, so the metal of the drain, source and output buses
   stays out of the regulated 100 mV.
 
@@ -342,6 +341,160 @@ scale moves by 0.02% over the sweep (6.049 to 6.050 mA). Note that above a
 VLD of 3.6 V, OUT sits above the specification's 3.6 V in power-down, and
 the device voltages were not checked there.
 
+Model
+-----
+
+The model (python/tautbias/model.py, bench ``model``) builds the current at
+every code from block sweeps at the corner, all through the same kit models
+and extracted sink and OTA as the whole-circuit benches:
+
+* the DAC with its references gives the gate voltage VSINK and the three taps
+  against code (DC sweep of the code),
+* the sink gives the M1 group's current against gate voltage at VDS = VLOW and
+  2 mV below it, with the taps at the string ratios, and M2's current against
+  its gate,
+* the OTA gives its output against its inverting input around VLOW.
+
+For a code the model takes the gate voltage, finds the sink current at VLOW,
+finds the VPASS that M2 needs for it and the drain voltage at which the OTA
+delivers that VPASS, and corrects the current by the drain conductance. At
+full scale the drain sits 0.04 to 0.22 mV above VLOW. The model's INL is then
+compared with the whole circuit's, from the linearity bench's up pass run in
+the same bench.
+
+Mismatch comes from one fixed-seed operating point with the kit's mismatch
+libraries at the corner: 64 DAC unit cells, 16 sink groups and 16 pairs of
+offset and VLOW references, each its own instance. The model spreads the
+code-to-current curve over 200 virtual dies with those sigmas, drawing every
+coded and pedestal unit, the 12-unit master, the offset current, the sink
+group and VLOW for each die.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (model bench)
+     - tt
+     - slow_cold
+     - fast_hot
+   * - INL against the whole circuit's, worst code
+     - 0.0054 LSB
+     - 0.0041 LSB
+     - 0.0064 LSB
+   * - INL, nominal model
+     - 0.425 LSB
+     - 0.564 LSB
+     - 0.322 LSB
+   * - INL, worst of 200 dies
+     - 0.62 LSB
+     - 0.80 LSB
+     - 0.49 LSB
+   * - DNL, worst of 200 dies
+     - 0.36 LSB
+     - 0.40 LSB
+     - 0.32 LSB
+   * - full scale over 200 dies
+     - 5.89 to 6.21 mA
+     - 5.23 to 5.53 mA
+     - 6.68 to 7.02 mA
+   * - untrimmed full-scale error (stretch, within 15%)
+     - 3.5%
+     - 12.8%
+     - 17.0%, missed
+   * - sigma of a DAC unit cell
+     - 1.42%
+     - 1.57%
+     - 1.25%
+   * - sigma of the sink group at full scale
+     - 0.066%
+     - 0.066%
+     - 0.066%
+   * - sigma of the offset current
+     - 0.58%
+     - 0.59%
+     - 0.56%
+   * - sigma of VLOW
+     - 0.98%
+     - 1.00%
+     - 0.95%
+
+At the crossings (signoff/tautbias_crossings.toml, schematics) the model's INL
+agrees with the whole circuit's within 0.008 LSB, and the untrimmed
+full-scale error is 7.3% (fast_hot_wcs) to 20.8% (fast_cold_3v6). Full scale
+follows IREF, and the bench's IREF is a bandgap voltage over an rppd
+resistor, so its spread is mostly that resistor's.
+
+.. image:: datasheet_model_linearity.png
+
+Output noise
+------------
+
+ngspice has no noise in a transient, so the output noise is an estimate from
+a .noise run of the whole circuit at code 63 with OUT at 1.5 V, integrated
+from 10 kHz to 100 MHz. By block, in uA rms:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - tt
+     - slow_cold
+     - fast_hot
+   * - ota
+     - 4.37
+     - 4.44
+     - 4.14
+   * - bias
+     - 3.31
+     - 3.14
+     - 3.47
+   * - vlow
+     - 2.14
+     - 1.88
+     - 2.36
+   * - dac
+     - 1.39
+     - 1.29
+     - 1.47
+   * - offset
+     - 1.00
+     - 0.84
+     - 1.14
+   * - bench IREF source
+     - 0.80
+     - 0.71
+     - 0.90
+   * - sink
+     - 0.22
+     - 0.20
+     - 0.22
+   * - total
+     - 6.19
+     - 6.00
+     - 6.25
+
+The poly resistors (rppd) contribute 1.9 to 2.0 uA of it. The total misses
+the stretch aim of 1.2 uA rms. M1 turns any noise on its drain into current
+through its drain conductance, about 64 mS at full scale, so the OTA's input
+noise and VLOW's noise reach the output up to the loop's bandwidth, and the
+noise of the IREF mirrors on the DAC line moves the gate. Filtering them
+would slow the wake.
+
+Sequencer layout
+----------------
+
+The sequencer tautbias_seq goes through the stock OpenROAD flow on the kit's
+sg13g2_stdcell library with ``make flow`` (flow/run.sh, bench ``flow``). The
+clock is 155.52 MHz with 0.2 ns of setup and 0.05 ns of hold uncertainty.
+The flow repairs and times at the slow (1.08 V, 125 C) and fast (1.32 V,
+-40 C) corners with a 5% derate, early and late. The routed block is 97.0
+by 97.0 um around a 61.4 by 60.5 um core and holds 149 standard cells, among
+them 24 flip-flops (synthesis encodes the state one-hot). OpenSTA times the
+routed netlist with the flow's extracted parasitics, one corner at a time:
+the worst slack is 0.318 ns at the slow corner and 0.103 ns at the fast
+corner, both on hold paths, and the layout has no routing or antenna
+violations. The flow has one parasitic rule set, so both corners use the
+same parasitics.
+
 Drawn core
 ----------
 
@@ -356,24 +509,17 @@ the kit's PCells (``make layout``):
 What was run
 ------------
 
-The figures and the table come from the last whole run of
-``signoff run signoff/tautbias.toml`` that was kept, at tt, slow_cold and
-fast_hot, with the sink and OTA extracted. That run was made before the
-level shifters got their VDDD detector (cells/lost.sp) and before the
-vddd_loss row was added, so its table has no vddd_loss line, and its
-power-down current (3.68 uA at fast_hot) lacks the detector's 0.54 uA. The
-README's results table gives 4.22 uA for the design with the detector.
-``make datasheet`` draws every figure and the table again from the next
-whole run.
-
-The model bench is not built yet, so spec/model/tt/model_codes.csv does not
-exist and the model's INL and DNL against code, with the spread over 200
-virtual dies, are not drawn here. ``make datasheet`` fails until they are,
-and this first cut was made with ``python3 -m tautbias.datasheet --only
-current_code,current_out,wake,wake_out,results``. The stretch rows of
-full-scale error and noise and the model agreement row are not measured,
-and the OpenROAD flow of the sequencer is not built (signoff/pending).
+The results table, the curves against code, against OUT and in time, and the
+model's figures come from one whole ``signoff run signoff/tautbias.toml`` of
+the committed design at tt, slow_cold and fast_hot, with the sink and OTA
+extracted (capacitance only) and the other blocks as schematics. That run's
+spec check passed every row, with the two stretch rows (untrimmed full-scale
+error at fast_hot and output noise) printed as missed. ``make datasheet``
+draws every figure and the table again from the last whole run. The model
+figures at the crossings come from ``signoff sim
+signoff/tautbias_crossings.toml model`` at each crossing, on schematics.
 
 The wake against settled OUT is ``make wake-vs-out``, eight burst runs at tt
-written to build/wake_vs_out.csv, on the committed design with the extracted
-sink and OTA.
+written to build/wake_vs_out.csv, with the extracted sink and OTA. It was not
+run at slow_cold or fast_hot, where the READY margin at 0.35 V could be
+smaller than the 12.1 ns at tt.

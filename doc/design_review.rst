@@ -81,7 +81,7 @@ Findings on the plan
      - major
      - Unit cell of 3.5 um2 for 2% sigma, each unit its own instance.
      - dnl row, 20 fixed-seed samples
-     - holds: worst DNL 0.203 LSB over the 20 samples (linearity, tt, extracted sink and OTA)
+     - holds: worst DNL 0.324 LSB over the 20 samples (linearity, tt, extracted sink and OTA)
    * - R8
      - A clocked 15 us start-up transient costs about 10 minutes a corner.
      - major
@@ -213,7 +213,7 @@ Findings on the whole circuit
        crossings together.
      - inl row at every corner and crossing; the project's row inl_mismatch
        over the 20 samples at tt; ``make iref-error``
-     - holds: nominal INL at most 0.56 LSB (slow_cold) and 0.61 LSB at the crossings; worst of the 20 mismatch samples 0.695 LSB (linearity, tt, extracted sink and OTA); at slow_cold 0.42 LSB with IREF 3% low and 0.71 LSB with IREF 3% high (``make iref-error``, extracted sink and OTA)
+     - holds: nominal INL at most 0.56 LSB (slow_cold) and 0.61 LSB at the crossings; worst of the 20 mismatch samples 0.573 LSB (linearity, tt, extracted sink and OTA); at slow_cold 0.42 LSB with IREF 3% low and 0.71 LSB with IREF 3% high (``make iref-error``, extracted sink and OTA)
    * - R21
      - The wake waits for VLOW's core, which starts about 55 ns after
        release; 217 ns at slow transistors, 85 C and 3.0 V.

@@ -50,7 +50,7 @@ falls.
 | headroom (droop from 1.5 V down to 0.35 V, code 63) | at most 1 % | 0.0017 % | output, slow_cold |
 | output resistance, 0.6 to 2.5 V | at least 1 MOhm | 1.68 MOhm | output, fast_hot |
 | endpoint INL | at most 1 LSB | 0.56 LSB | linearity, slow_cold |
-| DNL, 20 mismatch samples | at most 0.7 LSB | 0.203 LSB | linearity, tt |
+| DNL, 20 mismatch samples | at most 0.7 LSB | 0.324 LSB | linearity, tt, sample 17 |
 | wake to 1 %, worse of two wakes | at most 200 ns | 160.3 ns | burst, slow_cold |
 | wake overshoot | under 5 % | 2.43 % | burst, slow_cold |
 | power-down VDD current | at most 5 uA | 4.22 uA | supply, fast_hot |
@@ -63,7 +63,7 @@ falls.
 | low-code step (project row) | at least 0.9 | 0.911 | sinksweep, slow_cold |
 | INL with 1 Ohm of source metal (project row) | at most 1 LSB | 0.41 LSB | linearity, tt |
 | full scale with 1 Ohm of source metal (project row) | 5.82 to 6.18 mA | 6.04 mA | linearity, tt |
-| INL over 20 mismatch samples (project row) | at most 1 LSB | 0.695 LSB | linearity, tt, sample 8 |
+| INL over 20 mismatch samples (project row) | at most 1 LSB | 0.573 LSB | linearity, tt, sample 14 |
 | READY after the wake (project row) | at least 0 ns | 34.2 ns | burst, slow_cold |
 | output 1 us after VDDD is lost at code 63 (project row) | at most 10 uA | 0.077 uA | supply, fast_hot |
 | model INL against the whole circuit's, any code | at most 0.3 LSB | 0.0064 LSB | model, fast_hot |
