@@ -94,8 +94,8 @@ Findings on the plan
        stretch row.
      - major (stretch)
      - Noise budget term by term, VLOW filter of 18 pF.
-     - model bench noise_ua_rms (not built)
-     - open, the model is not built
+     - model bench noise_ua_rms, a .noise estimate at code 63, with its breakdown by block
+     - missed (stretch row): 6.19, 6.00 and 6.25 uA rms at tt, slow_cold and fast_hot (model bench, extracted sink and OTA); the OTA gives 4.1 to 4.4 uA, bias 3.1 to 3.5, VLOW 1.9 to 2.4 and the DAC 1.3 to 1.5. The 18 pF VLOW filter was not built, because VLOW must settle within 1% by EN_DRIVE (R21) and VLOW is not the largest term (doc/design_notes.rst)
    * - R10
      - String settling at wcs resistance and 2.9 pF takes 80 ns, not 60.
      - minor
