@@ -174,6 +174,12 @@ OTA dead for 560 ns at fast_hot
   fold sinks pulled them down at a few uA after EN_OTA. The power-down keeper
   of the tail fixed it.
 
+Shorter linearity hold
+  To bring CI nearer its 30 minutes, the linearity bench was run with 100 ns
+  a code instead of 200 ns at slow_cold. The INL rose from 0.56 to 0.64 LSB
+  and the two passes differed by 0.13 LSB, so the codes had not settled, and
+  the hold stays at 200 ns.
+
 Sink
 ----
 
