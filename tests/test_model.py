@@ -134,6 +134,17 @@ def test_interpolation_outside_the_sweep_fails():
         model.interpolate(2.5, np.array([0.0, 1.0, 2.0]), np.array([0.0, 1.0, 4.0]), "M2 current")
 
 
+def test_interpolation_ignores_a_wandering_end():
+    x = np.array([0.0, 0.2, 0.1, 1.0, 2.0, 3.0])
+    y = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0])
+    assert model.interpolate(1.5, x, y, "OTA output") == pytest.approx(3.5)
+
+
+def test_interpolation_on_a_falling_sweep_fails():
+    with pytest.raises(cli.MeasurementError, match="monotonically"):
+        model.interpolate(1.5, np.array([0.0, 2.0, 1.0, 3.0]), np.array([0.0, 1.0, 2.0, 3.0]), "OTA output")
+
+
 # mismatch header
 
 HEADER = """* ss

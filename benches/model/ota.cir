@@ -2,14 +2,7 @@
 
 .include $ROOT/benches/parts.sp
 
-xiref iref 0 iref_source
-vdd vdd 0 {vdd}
-ven en 0 {vdd}
-venb enb 0 0
-xbias iref en enb ibdac ibota vcas vpre vdd 0 bias
-* the DAC, all bits off, loads the bias block's DAC output
-vzero zero 0 0
-xdac zero zero zero zero zero zero vdd vdd vdd vdd vdd vdd en enb ibdac ioff vsink tap1 tap2 tap3 0 vdd 0 dac
+.include $ROOT/benches/model/references.sp
 
 vref ref 0 {drainlevel}
 vsense sense 0 {drainlevel}

@@ -39,8 +39,8 @@ def tap_ratios(dac):
     ratios = []
     for tap in ("tap1", "tap2", "tap3"):
         ratio = dac[tap] / dac["vsink"]
-        if np.ptp(ratio[8:]) > 1e-3:
-            raise cli.MeasurementError(f"{tap}/VSINK moves by {np.ptp(ratio[8:]):.2g} over the codes; the string is loaded")
+        if np.ptp(ratio) > 1e-3:
+            raise cli.MeasurementError(f"{tap}/VSINK moves by {np.ptp(ratio):.2g} over the codes; the string is loaded")
         ratios.append(float(np.median(ratio)))
     return ratios
 
@@ -277,30 +277,26 @@ def block_sweeps(runner):
 
 
 def interpolate(value, x, y, what):
-    """y at value on a monotonic rising x, failing outside the sweep."""
+    """y at value on x, which must rise over the part of the sweep that brackets the values."""
     value = np.asarray(value, dtype=float)
-    if np.any(np.diff(x) <= 0):
-        # keep the rising part that holds the values
-        keep = np.concatenate([[True], np.diff(x) > 0])
-        x, y = x[keep], y[keep]
-    if np.min(value) < x[0] or np.max(value) > x[-1]:
+    low, high = np.min(value), np.max(value)
+    if low < np.min(x) or high > np.max(x):
         raise cli.MeasurementError(
-            f"{what} {np.min(value):.5g}..{np.max(value):.5g} lies outside its sweep {x[0]:.5g}..{x[-1]:.5g}")
+            f"{what} {low:.5g}..{high:.5g} lies outside its sweep {np.min(x):.5g}..{np.max(x):.5g}")
+
+    # Only the span that holds the values must be monotonic; a saturated amplifier
+    # wanders by microvolts at the ends of its sweep.
+    touching = np.flatnonzero((np.minimum(x[:-1], x[1:]) <= high) & (np.maximum(x[:-1], x[1:]) >= low))
+    x, y = x[touching[0]:touching[-1] + 2], y[touching[0]:touching[-1] + 2]
+    if np.any(np.diff(x) <= 0):
+        raise cli.MeasurementError(f"{what} does not rise monotonically over {low:.5g}..{high:.5g}")
     return np.interp(value, x, y)
 
 
 MISMATCH_BODY = """* model mismatch run: unit cells, sink groups and references, one draw each
 
 .include $ROOT/benches/parts.sp
-
-* references and the DAC master line, all bits off
-xiref iref 0 iref_source
-vdd vdd 0 {vdd}
-ven en 0 {vdd}
-venb enb 0 0
-vzero zero 0 0
-xbias iref en enb ibdac ibota vcas vpre vdd 0 bias
-xdac zero zero zero zero zero zero vdd vdd vdd vdd vdd vdd en enb ibdac ioff vsink tap1 tap2 tap3 0 vdd 0 dac
+.include $ROOT/benches/model/references.sp
 vdump dump 0 0
 
 * sink groups: gate and taps at the string ratios, M2 off
@@ -418,11 +414,11 @@ def write_codes(path, corner, current, inl, dnl, inl_transistors, die_inl, die_d
 
 
 def bench():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if not os.environ.get(name):
             raise cli.MeasurementError(f"{name} is not set; the model runs under signoff")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    corner = os.environ["SIGNOFF_CORNER"]
     runner = Runner(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
 
     dac, ratios, vlow, gate, sweeps = block_sweeps(runner)
