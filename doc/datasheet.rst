@@ -114,7 +114,7 @@ Sequencer
 
 Code to current
   The current rises by one LSB a code on the line through codes 0 and 63.
-  From the linearity bench of the sign-off run:
+  From the linearity bench of the sign-off run (extracted sink and OTA):
 
   .. list-table::
      :header-rows: 1
@@ -372,7 +372,7 @@ group and VLOW for each die.
 .. list-table::
    :header-rows: 1
 
-   * - Figure (model bench)
+   * - Figure (model bench, sweeps of the extracted sink and OTA)
      - tt
      - slow_cold
      - fast_hot
@@ -430,7 +430,8 @@ Output noise
 
 ngspice has no noise in a transient, so the output noise is an estimate from
 a .noise run of the whole circuit at code 63 with OUT at 1.5 V, integrated
-from 10 kHz to 100 MHz. By block, in uA rms:
+from 10 kHz to 100 MHz, in the model bench with the extracted sink and OTA.
+By block, in uA rms:
 
 .. list-table::
    :header-rows: 1

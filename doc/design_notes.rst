@@ -220,6 +220,12 @@ Offset start-up deadlock
 Model
 -----
 
+Figure names of command benches
+  The first flow bench printed ``flow.slack_slow_ns``, and signoff read no
+  figure, so the three flow rows were not measured. A command bench prints
+  the bare name (``slack_slow_ns``) and signoff adds the bench's name, as the
+  logic bench and the model do.
+
 A deck parameter named like a subcircuit
   The first sink sweep of the model passed the drain level as ``.param
   vlow``, and ngspice stopped with "Undefined parameter [vlow]" because a

@@ -45,33 +45,33 @@ cells/tautbias.sp); the other blocks are schematics with estimated wire loads.
 The worst of tt, slow_cold and fast_hot is given, and the corner where it
 falls.
 
-| Row | Limit | Result | Bench, corner |
-|---|---|---|---|
-| headroom (droop from 1.5 V down to 0.35 V, code 63) | at most 1 % | 0.0017 % | output, slow_cold |
-| output resistance, 0.6 to 2.5 V | at least 1 MOhm | 1.68 MOhm | output, fast_hot |
-| endpoint INL | at most 1 LSB | 0.56 LSB | linearity, slow_cold |
-| DNL, 20 mismatch samples | at most 0.7 LSB | 0.324 LSB | linearity, tt, sample 17 |
-| wake to 1 %, worse of two wakes | at most 200 ns | 160.3 ns | burst, slow_cold |
-| wake overshoot | under 5 % | 2.43 % | burst, slow_cold |
-| power-down VDD current | at most 5 uA | 4.22 uA | supply, fast_hot |
-| quiescent VDD current, code 63 | at most 1.2 mA | 0.853 mA | supply, tt |
-| full scale after a wake, typical | 5.82 to 6.18 mA | 6.050 mA | burst, tt |
-| full scale after a wake, corners | 4.5 to 7.5 mA | 5.38 to 6.85 mA | burst, slow_cold and fast_hot |
-| phase margin, codes 1, 32, 63 | at least 55 deg | 62.2 deg | loop, fast_hot, code 1 |
-| full scale after a supply ramp | 4.5 to 7.5 mA | 5.39 to 6.85 mA | startup, slow_cold and fast_hot |
-| sequencer bench failures, unknowns after reset | 0 and 0 | 0 and 0 | logic (Icarus) |
-| low-code step (project row) | at least 0.9 | 0.911 | sinksweep, slow_cold |
-| INL with 1 Ohm of source metal (project row) | at most 1 LSB | 0.41 LSB | linearity, tt |
-| full scale with 1 Ohm of source metal (project row) | 5.82 to 6.18 mA | 6.04 mA | linearity, tt |
-| INL over 20 mismatch samples (project row) | at most 1 LSB | 0.573 LSB | linearity, tt, sample 14 |
-| READY after the wake (project row) | at least 0 ns | 34.2 ns | burst, slow_cold |
-| output 1 us after VDDD is lost at code 63 (project row) | at most 10 uA | 0.077 uA | supply, fast_hot |
-| model INL against the whole circuit's, any code | at most 0.3 LSB | 0.0064 LSB | model, fast_hot |
-| untrimmed full-scale error, 200 dies (stretch) | within 15 % | 16.98 %, missed | model, fast_hot |
-| output noise, 10 kHz to 100 MHz, code 63 (stretch) | at most 1.2 uA rms | 6.25 uA rms, missed | model (.noise estimate), fast_hot |
-| sequencer slack, slow corner, 5 % derate | at least 0 ns | 0.318 ns | flow (routed, ORFS) |
-| sequencer slack, fast corner, 5 % derate | at least 0 ns | 0.103 ns | flow (routed, ORFS) |
-| routing and antenna violations | 0 | 0 | flow (routed, ORFS) |
+| Row | Limit | Result | Bench, corner | Netlist |
+|---|---|---|---|---|
+| headroom (droop from 1.5 V down to 0.35 V, code 63) | at most 1 % | 0.0017 % | output, slow_cold | extracted sink and OTA |
+| output resistance, 0.6 to 2.5 V | at least 1 MOhm | 1.68 MOhm | output, fast_hot | extracted sink and OTA |
+| endpoint INL | at most 1 LSB | 0.56 LSB | linearity, slow_cold | extracted sink and OTA |
+| DNL, 20 mismatch samples | at most 0.7 LSB | 0.324 LSB | linearity, tt, sample 17 | extracted sink and OTA |
+| wake to 1 %, worse of two wakes | at most 200 ns | 160.3 ns | burst, slow_cold | extracted sink and OTA |
+| wake overshoot | under 5 % | 2.43 % | burst, slow_cold | extracted sink and OTA |
+| power-down VDD current | at most 5 uA | 4.22 uA | supply, fast_hot | extracted sink and OTA |
+| quiescent VDD current, code 63 | at most 1.2 mA | 0.853 mA | supply, tt | extracted sink and OTA |
+| full scale after a wake, typical | 5.82 to 6.18 mA | 6.050 mA | burst, tt | extracted sink and OTA |
+| full scale after a wake, corners | 4.5 to 7.5 mA | 5.38 to 6.85 mA | burst, slow_cold and fast_hot | extracted sink and OTA |
+| phase margin, codes 1, 32, 63 | at least 55 deg | 62.2 deg | loop, fast_hot, code 1 | extracted sink and OTA |
+| full scale after a supply ramp | 4.5 to 7.5 mA | 5.39 to 6.85 mA | startup, slow_cold and fast_hot | extracted sink and OTA |
+| sequencer bench failures, unknowns after reset | 0 and 0 | 0 and 0 | logic (Icarus) | RTL |
+| low-code step (project row) | at least 0.9 | 0.911 | sinksweep, slow_cold | extracted sink |
+| INL with 1 Ohm of source metal (project row) | at most 1 LSB | 0.41 LSB | linearity, tt | extracted sink and OTA |
+| full scale with 1 Ohm of source metal (project row) | 5.82 to 6.18 mA | 6.04 mA | linearity, tt | extracted sink and OTA |
+| INL over 20 mismatch samples (project row) | at most 1 LSB | 0.573 LSB | linearity, tt, sample 14 | extracted sink and OTA |
+| READY after the wake (project row) | at least 0 ns | 34.2 ns | burst, slow_cold | extracted sink and OTA |
+| output 1 us after VDDD is lost at code 63 (project row) | at most 10 uA | 0.077 uA | supply, fast_hot | extracted sink and OTA |
+| model INL against the whole circuit's, any code | at most 0.3 LSB | 0.0064 LSB | model, fast_hot | model, from sweeps of the extracted sink and OTA |
+| untrimmed full-scale error, 200 dies (stretch) | within 15 % | 16.98 %, missed | model, fast_hot | model, from sweeps of the extracted sink and OTA |
+| output noise, 10 kHz to 100 MHz, code 63 (stretch) | at most 1.2 uA rms | 6.25 uA rms, missed | model (.noise estimate), fast_hot | .noise of the whole circuit, extracted sink and OTA |
+| sequencer slack, slow corner, 5 % derate | at least 0 ns | 0.318 ns | flow (routed, ORFS) | routed sequencer |
+| sequencer slack, fast corner, 5 % derate | at least 0 ns | 0.103 ns | flow (routed, ORFS) | routed sequencer |
+| routing and antenna violations | 0 | 0 | flow (routed, ORFS) | routed sequencer |
 
 The drawn blocks pass their own configurations: signoff/tautbias_sink.toml
 (DRC, LVS, output resistance 1.72 to 8.9 MOhm on the extracted sink) and
@@ -81,7 +81,7 @@ extracted OTA).
 The crossings of the specification's ranges run in
 signoff/tautbias_crossings.toml on the schematics. Every row holds there:
 
-| Row | Limit | Worst | Corner |
+| Row | Limit | Worst | Corner (schematic) |
 |---|---|---|---|
 | full scale after a wake | 4.5 to 7.5 mA | 5.26 to 7.06 mA | slow_hot_3v0 and fast_cold_3v6 |
 | wake to 1 % | at most 200 ns | 186.2 ns | slow_hot_3v0 |
