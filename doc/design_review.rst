@@ -88,7 +88,7 @@ Findings on the plan
      - Start-up ramps with CLK still and RST_N low, then at most 2 us
        clocked; burst at most 3 us.
      - CI prints the time of the whole signoff run
-     - missed: CI took 47 min 47 s on 8 cores (printed by .ci/run), the whole signoff run of signoff/tautbias.toml 45 min 52 s beside the crossings (19 min 59 s); most of it is the 23 linearity runs with the drawn sink's 152 extracted devices and the model's linearity pass at each corner. A hold of 100 ns a code instead of 200 ns moved the INL at slow_cold from 0.56 to 0.64 LSB with 0.13 LSB between the passes (linearity, slow_cold, extracted sink and OTA), so it was not taken
+     - missed: CI took 42 min 19 s on 8 cores (printed by .ci/run; 47 min 47 s on the run before), the whole signoff run of signoff/tautbias.toml 40 min 31 s beside the crossings (17 min 31 s); most of it is the 23 linearity runs with the drawn sink's 152 extracted devices and the model's linearity pass at each corner. A hold of 100 ns a code instead of 200 ns moved the INL at slow_cold from 0.56 to 0.64 LSB with 0.13 LSB between the passes (linearity, slow_cold, extracted sink and OTA), so it was not taken
    * - R9
      - Output noise at code 63 of 2.2 to 3.6 uA rms against the 1.2 uA
        stretch row.

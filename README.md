@@ -165,9 +165,10 @@ for eight settled OUT voltages from 0.35 to 2.5 V, `make datasheet` draws the
 datasheet's curves and results table from the last whole sign-off run, and
 `make signoff` runs the whole sign-off. CI
 (.ci/run) runs the tests and then all four configurations, and prints the
-time of each: on 8 cores the whole sign-off took 45 minutes 52 seconds
-beside the crossings (20 minutes), so CI takes about 48 minutes against the
-30 it aims at. Most of it is the 23 linearity runs with the drawn sink's 152
+time of each: on 8 cores the whole sign-off took 40 minutes 31 seconds
+beside the crossings (17 minutes 31 seconds), and CI 42 minutes 19 seconds,
+against the 30 minutes it aims at (the run before took 47 minutes 47 seconds
+on the same code). Most of it is the 23 linearity runs with the drawn sink's 152
 extracted devices, and the model bench's own up pass of the linearity deck
 at each corner and crossing. Halving the hold of each code to 100 ns gave
 0.64 against 0.56 LSB of INL at slow_cold and 0.13 LSB between the two
