@@ -41,10 +41,10 @@ vcode code 0 {vddd}
 * largest step, so that d_cosim never has to cut a step (see sequencer.sp).
 xseq clk rst_n pd code code code code code code vddd 0
 + en_bias en_biasb en_ota en_otab en_drive en_driveb
-+ q0 qb0 q1 qb1 q2 qb2 q3 qb3 q4 qb4 q5 qb5 ready sequencer output_delay=0.5n
++ q0 qb0 q1 qb1 q2 qb2 q3 qb3 q4 qb4 q5 qb5 ready readyb sequencer output_delay=0.5n
 
 xdut out iref vdd 0 vddd
-+ en_bias en_biasb en_ota en_otab en_drive en_driveb
++ en_bias en_biasb en_ota en_otab en_drive en_driveb ready readyb
 + q0 qb0 q1 qb1 q2 qb2 q3 qb3 q4 qb4 q5 qb5 tautbias
 
 .save i(vout_probe) v(out) v(pd) v(ready) v(xdut.hdrive) v(xdut.ibdac) v(xdut.vlow) v(xdut.ssense)

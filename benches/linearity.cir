@@ -9,7 +9,7 @@
 .csparam passes={passes}
 .csparam vddd={vddd}
 
-x1 out iref vdd 0 vddd on off on off on off
+x1 out iref vdd 0 vddd on off on off on off on off
 + q0 qb0 q1 qb1 q2 qb2 q3 qb3 q4 qb4 q5 qb5 tautbias rsource={rsource}
 xiref iref 0 iref_source scale={irefscale}
 vdd vdd 0 {vdd}

@@ -2,7 +2,7 @@
 .include $ROOT/cells/tautbias.sp
 .include $ROOT/benches/parts.sp
 
-x1 out iref vdd 0 vddd high low high low high low
+x1 out iref vdd 0 vddd high low high low high low high low
 + high low high low high low high low high low high low tautbias
 xiref iref 0 iref_source
 vdd vdd 0 {vdd}

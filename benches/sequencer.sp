@@ -5,7 +5,7 @@
 .subckt sequencer CLK RST_N PD CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 VDDD VSS
 + EN_BIAS EN_BIASB EN_OTA EN_OTAB EN_DRIVE EN_DRIVEB
 + CODE_Q0 CODE_QB0 CODE_Q1 CODE_QB1 CODE_Q2 CODE_QB2 CODE_Q3 CODE_QB3 CODE_Q4 CODE_QB4 CODE_Q5 CODE_QB5
-+ READY params: output_delay=1p
++ READY READYB params: output_delay=1p
 
 * inputs and outputs in the module's declaration order, vectors MSB first
 ain [CLK RST_N PD CODE5 CODE4 CODE3 CODE2 CODE1 CODE0]
@@ -14,7 +14,7 @@ aseq [clock reset_n power_down code_in5 code_in4 code_in3 code_in2 code_in1 code
 + [bias_on ota_on drive_on code_out5 code_out4 code_out3 code_out2 code_out1 code_out0 ready_out]
 + sequencer_rtl
 aout [bias_on ota_on drive_on code_out5 code_out4 code_out3 code_out2 code_out1 code_out0 ready_out]
-+ [bias ota drive b5 b4 b3 b2 b1 b0 READY] sequencer_output
++ [bias ota drive b5 b4 b3 b2 b1 b0 ready] sequencer_output
 
 * The bridges default to 1 ns delays and edges, a sixth of a clock period,
 * so they are set to 100 ps here.
@@ -46,5 +46,7 @@ xq4 CODE_Q4 b4 VDDD VSS sg13g2_buf_1
 xqb4 CODE_QB4 b4 VDDD VSS sg13g2_inv_1
 xq5 CODE_Q5 b5 VDDD VSS sg13g2_buf_1
 xqb5 CODE_QB5 b5 VDDD VSS sg13g2_inv_1
+xready READY ready VDDD VSS sg13g2_buf_1
+xreadyb READYB ready VDDD VSS sg13g2_inv_1
 
 .ends sequencer

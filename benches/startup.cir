@@ -24,10 +24,10 @@ vreset rst_n 0 pwl(0 0 10.05u 0 10.0501u {vddd})
 
 xseq clk rst_n 0 vddd vddd vddd vddd vddd vddd vddd 0
 + en_bias en_biasb en_ota en_otab en_drive en_driveb
-+ q0 qb0 q1 qb1 q2 qb2 q3 qb3 q4 qb4 q5 qb5 ready sequencer
++ q0 qb0 q1 qb1 q2 qb2 q3 qb3 q4 qb4 q5 qb5 ready readyb sequencer
 
 xdut out iref vdd 0 vddd
-+ en_bias en_biasb en_ota en_otab en_drive en_driveb
++ en_bias en_biasb en_ota en_otab en_drive en_driveb ready readyb
 + q0 qb0 q1 qb1 q2 qb2 q3 qb3 q4 qb4 q5 qb5 tautbias
 
 .save i(vout_probe) v(xdut.vlow) v(xdut.ssense)

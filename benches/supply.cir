@@ -7,7 +7,7 @@
 .csparam loss={loss}
 .csparam fall={fall}
 
-x1 out iref vdd 0 vddd_ip en_bias en_biasb en_ota en_otab en_drive en_driveb
+x1 out iref vdd 0 vddd_ip en_bias en_biasb en_ota en_otab en_drive en_driveb ready readyb
 + q0 qb0 q1 qb1 q2 qb2 q3 qb3 q4 qb4 q5 qb5 tautbias
 xiref iref 0 iref_source
 xlaser vld out vcsel
@@ -27,10 +27,12 @@ vddd_meter vddd vddd_ip 0
 * The run starts at code 63, because the operating point of the power-down
 * state often fails to converge. The enables then fall in reverse order one
 * clock cycle apart (6.43 ns at 155.52 MHz), the code goes to 0, and the wake
-* follows the sequencer's spacing (3 and 2 cycles) at code 63.
+* follows the sequencer's spacing (3 and 2 cycles) at code 63. READY falls
+* with EN_DRIVE and rises 22 cycles after it.
 vdrive drive 0 pwl(0 {vddd} {sleep} {vddd} {sleep+edge} 0 {wake+32.2n} 0 {wake+32.2n+edge} {vddd})
 vota ota 0 pwl(0 {vddd} {sleep+6.4n} {vddd} {sleep+6.4n+edge} 0 {wake+19.3n} 0 {wake+19.3n+edge} {vddd})
 vbias bias 0 pwl(0 {vddd} {sleep+12.9n} {vddd} {sleep+12.9n+edge} 0 {wake} 0 {wake+edge} {vddd})
+vready ready_reg 0 pwl(0 {vddd} {sleep} {vddd} {sleep+edge} 0 {wake+173.7n} 0 {wake+173.7n+edge} {vddd})
 vcode code 0 pwl(0 {vddd} {sleep+20n} {vddd} {sleep+20n+edge} 0 {wake-50n} 0 {wake-50n+edge} {vddd})
 
 * output buffers on VDDD, as in benches/sequencer.sp
@@ -42,6 +44,8 @@ xota en_ota ota vddd 0 sg13g2_buf_1
 xotab en_otab ota vddd 0 sg13g2_inv_1
 xdrive en_drive drive vddd 0 sg13g2_buf_1
 xdriveb en_driveb drive vddd 0 sg13g2_inv_1
+xready ready ready_reg vddd 0 sg13g2_buf_1
+xreadyb readyb ready_reg vddd 0 sg13g2_inv_1
 xq0 q0 code vddd 0 sg13g2_buf_1
 xqb0 qb0 code vddd 0 sg13g2_inv_1
 xq1 q1 code vddd 0 sg13g2_buf_1

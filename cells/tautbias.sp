@@ -1,7 +1,7 @@
 * tautbias: top level, wires the leaf blocks
 
 .subckt tautbias OUT IREF VDD VSS VDDD
-+ EN_BIAS EN_BIASB EN_OTA EN_OTAB EN_DRIVE EN_DRIVEB
++ EN_BIAS EN_BIASB EN_OTA EN_OTAB EN_DRIVE EN_DRIVEB READY READYB
 + CODE_Q0 CODE_QB0 CODE_Q1 CODE_QB1 CODE_Q2 CODE_QB2 CODE_Q3 CODE_QB3 CODE_Q4 CODE_QB4 CODE_Q5 CODE_QB5
 + params: rsource=0.42
 
@@ -10,6 +10,7 @@ xlost lost VDDD VDD VSS lost
 xlsb EN_BIAS EN_BIASB hbias hbiasb lost VDDD VDD VSS lshift
 xlso EN_OTA EN_OTAB hota hotab lost VDDD VDD VSS lshift
 xlsd EN_DRIVE EN_DRIVEB hdrive hdriveb lost VDDD VDD VSS lshift
+xlsr READY READYB hready hreadyb lost VDDD VDD VSS lshift
 xls0 CODE_Q0 CODE_QB0 hb0 hbb0 lost VDDD VDD VSS lshift
 xls1 CODE_Q1 CODE_QB1 hb1 hbb1 lost VDDD VDD VSS lshift
 xls2 CODE_Q2 CODE_QB2 hb2 hbb2 lost VDDD VDD VSS lshift

@@ -3,7 +3,7 @@
 .include $ROOT/cells/tautbias.sp
 .include $ROOT/benches/parts.sp
 
-x1 out iref vdd 0 vddd on off on off on off
+x1 out iref vdd 0 vddd on off on off on off on off
 + on off on off on off on off on off on off tautbias
 xiref iref 0 iref_source
 vdd vdd 0 dc {vdd} ac 1
