@@ -35,7 +35,7 @@ vhbb5 hbb5 0 {vdd*(1-floor(code/32)+2*floor(code/64))}
 xbias iref hbias hbiasb ibdac ibota vcas vpre vdd 0 bias
 xvlow vlow ssense ibdac ioffr hbias hbiasb vdd 0 vlow
 xoffset ioff ioffr ibdac hbias hbiasb vdd 0 offset
-xdac hb0 hb1 hb2 hb3 hb4 hb5 hbb0 hbb1 hbb2 hbb3 hbb4 hbb5 hbias hbiasb ibdac ioff vsink tap1 tap2 tap3 ssense vdd 0 dac
+xdac hb0 hb1 hb2 hb3 hb4 hb5 hbb0 hbb1 hbb2 hbb3 hbb4 hbb5 hbias hbiasb hbias hbiasb ibdac ioff vsink tap1 tap2 tap3 ssense vdd 0 dac
 xota vlow drain vdrive ibota hota hotab vdd 0 ota
 xsink sinkout drain ssense vpass vcas vpre vsink tap1 tap2 tap3 hdrive hdriveb hota hotab 0 sink
 rsource ssense 0 0.42  ; metal outside the sink, as in the top level

@@ -2,12 +2,14 @@
 
 * IREF from the chip's bias generator: 1.2 V over 120 kohm of rppd, copied into
 * the pin through the generator's output impedance (10 Mohm parallel to 1 pF);
-* scale moves IREF for the reference-error runs
-.subckt iref_source IREF VSS params: scale=1
+* scale moves IREF for the reference-error runs, and fixed=1 replaces the
+* generator's resistor by an exact 10 uA for the IP's own gain error
+.subckt iref_source IREF VSS params: scale=1 fixed=0
 vbg bg VSS {1.2*scale}
 xrref bg sense VSS rppd w=1u l=464u
 vsense sense VSS 0
-fcopy VSS IREF vsense 1
+fcopy VSS IREF vsense {1 - fixed}
+ifixed VSS IREF {10u*scale*fixed}
 rout IREF VSS 10meg
 cout IREF VSS 1p
 .ends iref_source

@@ -24,7 +24,7 @@ xvlow vlow ssense ibdac ioffr hbias hbiasb VDD VSS vlow
 xoffset ioff ioffr ibdac hbias hbiasb VDD VSS offset
 
 * DAC and string
-xdac hb0 hb1 hb2 hb3 hb4 hb5 hbb0 hbb1 hbb2 hbb3 hbb4 hbb5 hbias hbiasb ibdac ioff vsink tap1 tap2 tap3 ssense VDD VSS dac
+xdac hb0 hb1 hb2 hb3 hb4 hb5 hbb0 hbb1 hbb2 hbb3 hbb4 hbb5 hbias hbiasb hready hreadyb ibdac ioff vsink tap1 tap2 tap3 ssense VDD VSS dac
 
 * drain regulation
 xota vlow drain vpass ibota hota hotab VDD VSS ota

@@ -173,12 +173,23 @@ def test_mismatch_header_without_sections_fails():
 
 def test_unit_mismatch_moves_the_gate_by_its_bits():
     gate = 1.0 + 0.01 * CODES
-    sigma = {"unit": 0.02, "offset": 0.0}
+    sigma = {"unit": 0.02, "offset": 0.0, "string": 0.0}
     gates = model.die_gates(gate, sigma, np.random.default_rng(1), 400)
     spread = np.std(gates - gate, axis=0)
-    # pedestal and master make code 0 move; each code adds its own units
+    # the pedestal moves code 0, and each code adds its own units; the master
+    # is common to all units and left to die_currents
     step = 0.01
-    expected_zero = step * 0.02 * math.sqrt(21 + 21 ** 2 / 12)
-    expected_full = step * 0.02 * math.sqrt(84 + 84 ** 2 / 12)
-    assert spread[0] == pytest.approx(expected_zero, rel=0.15)
-    assert spread[63] == pytest.approx(expected_full, rel=0.15)
+    assert spread[0] == pytest.approx(step * 0.02 * math.sqrt(21), rel=0.15)
+    assert spread[63] == pytest.approx(step * 0.02 * math.sqrt(84), rel=0.15)
+
+
+def test_string_mismatch_scales_the_whole_gate():
+    gate = 1.0 + 0.01 * CODES
+    sigma = {"unit": 0.0, "offset": 0.0, "string": 0.01}
+    gates = model.die_gates(gate, sigma, np.random.default_rng(2), 400)
+    spread = np.std(gates / gate - 1, axis=0)
+    assert spread[0] == pytest.approx(0.01, rel=0.15)
+    assert spread[63] == pytest.approx(0.01, rel=0.15)
+    # every code of a die moves by the same factor
+    ratio = gates / gate
+    assert np.ptp(ratio, axis=1).max() < 1e-12

@@ -15,7 +15,8 @@ cpass pass 0 100f
 set num_threads=1
 set filetype=binary
 let low = drainlevel - 10m
-let high = drainlevel + 10m
+* half a step past the end, so rounding never drops the last of the 2001 points
+let high = drainlevel + 10.005m
 dc vsense $&low $&high 10u
 let vsense = v(sense)
 let vpass = v(pass)

@@ -27,6 +27,10 @@ NOISE_BAND = (10e3, 100e6)    # Hz
 UNIT_COPIES = 64
 SINK_COPIES = 16
 REFERENCE_COPIES = 16
+BIAS_COPIES = 16
+OTA_COPIES = 16
+STRING_COPIES = 16
+IREF_STEP = 0.01              # relative IREF step for full scale's sensitivity to the common unit current
 
 ROOT = Path(__file__).resolve().parents[2]
 DECKS = ROOT / "benches" / "model"
@@ -86,7 +90,11 @@ def worst_difference(first, second):
 
 
 def die_gates(gate, sigma, generator, dies):
-    """Gate voltage at each code for each die, from unit, master and offset mismatch."""
+    """Gate voltage at each code for each die, from unit, offset and string mismatch.
+
+    The master's share is common to every unit current and is applied with the
+    IREF mirror's in die_currents.
+    """
     step = (gate[FULL_SCALE] - gate[0]) / FULL_SCALE
     offset_part = gate[0] - PEDESTAL_UNITS * step
     bits = (CODE[:, None] >> np.arange(6)) & 1
@@ -95,22 +103,29 @@ def die_gates(gate, sigma, generator, dies):
         units = generator.normal(0, sigma["unit"], FULL_SCALE)
         groups = np.array([units[(1 << bit) - 1:(2 << bit) - 1].sum() for bit in range(6)])
         pedestal = generator.normal(0, sigma["unit"], PEDESTAL_UNITS).sum()
-        master = generator.normal(0, sigma["unit"] / np.sqrt(MASTER_UNITS))
         offset = generator.normal(0, sigma["offset"])
-        gates[die] = (gate + step * (bits @ groups + pedestal + (PEDESTAL_UNITS + CODE) * master)
-                      + offset_part * offset)
+        string = generator.normal(0, sigma["string"])
+        gates[die] = (gate + step * (bits @ groups + pedestal) + offset_part * offset) * (1 + string)
     return gates
 
 
-def die_currents(gate, vlow, sweeps, sigma, dies=DIES, seed=DIE_SEED):
-    """Current at each code for each die: DAC and offset mismatch at the gate, then sink and VLOW mismatch."""
+def die_currents(gate, vlow, sweeps, sigma, common, dies=DIES, seed=DIE_SEED):
+    """Current at each code for each die.
+
+    DAC, offset and string mismatch act at the gate; the IREF mirror and the
+    pMOS master scale every unit current together, which moves the gate and
+    VLOW by common["gate"] and common["vlow"] per unit of relative current;
+    the sink group, the VLOW reference and the OTA's offset act at the drain.
+    """
     generator = np.random.default_rng(seed)
     gates = die_gates(gate, sigma, generator, dies)
     currents = np.empty((dies, CODES))
     for die in range(dies):
-        current, conductance, _ = code_current(gates[die], vlow, sweeps)
+        scale = generator.normal(0, sigma["iref"]) + generator.normal(0, sigma["unit"] / np.sqrt(MASTER_UNITS))
+        current, conductance, _ = code_current(gates[die] + common["gate"] * scale, vlow, sweeps)
         sink = generator.normal(0, sigma["sink"])
-        drain_shift = vlow * generator.normal(0, sigma["vlow"])
+        drain_shift = (vlow * generator.normal(0, sigma["vlow"]) + common["vlow"] * scale
+                       + generator.normal(0, sigma["ota"]))
         currents[die] = current * (1 + sink) + conductance * drain_shift
     return currents
 
@@ -256,7 +271,7 @@ class Runner:
 
 def block_sweeps(runner):
     """DAC, sink, M2 and OTA sweeps at the corner."""
-    runner.run("dac", runner.deck("dac"))
+    runner.run("dac", runner.deck("dac"), {"irefscale": 1})
     dac = read_sweep(runner.folder / "model_dac.raw", ["code", "vsink", "tap1", "tap2", "tap3", "vlow"], CODES)
     if not np.allclose(dac["code"], CODE, atol=0.01):
         raise cli.MeasurementError("model_dac.raw does not hold codes 0 to 63 in order")
@@ -274,6 +289,17 @@ def block_sweeps(runner):
     runner.run("ota", runner.deck("ota"), {"drainlevel": vlow})
     sweeps["ota"] = read_sweep(runner.folder / "model_ota.raw", ["vsense", "vpass"], 2001)
     return dac, ratios, vlow, gate, sweeps
+
+
+def common_sensitivity(runner, dac):
+    """Gate and VLOW per unit of relative change of every unit current, from the DAC run with IREF stepped."""
+    runner.run("dac_step", runner.deck("dac"), {"irefscale": 1 + IREF_STEP})
+    stepped = read_sweep(runner.folder / "model_dac.raw", ["code", "vsink", "vlow"], CODES)
+    gate = (stepped["vsink"] - dac["vsink"]) / IREF_STEP
+    vlow = float(np.median(stepped["vlow"]) - np.median(dac["vlow"])) / IREF_STEP
+    if not np.all(gate > 0):
+        raise cli.MeasurementError("the gate voltage does not rise with IREF at every code")
+    return {"gate": gate, "vlow": vlow}
 
 
 def interpolate(value, x, y, what):
@@ -305,6 +331,9 @@ etap1 gtap1 0 gate 0 {ratio1}
 etap2 gtap2 0 gate 0 {ratio2}
 etap3 gtap3 0 gate 0 {ratio3}
 vout out 0 1.5
+
+* OTA copies regulate a follower's source to the VLOW level
+vinp inp 0 {drainlevel}
 """
 
 
@@ -323,6 +352,25 @@ def mismatch_deck():
         lines.append(f"xoffset{copy} ioff{copy} ioffr{copy} ibdac en enb vdd 0 offset")
         lines.append(f"vioff{copy} ioff{copy} 0 {{gatezero}}")
         lines.append(f"xvlow{copy} vlow{copy} 0 ibdac ioffr{copy} en enb vdd 0 vlow")
+    lines.append("\n* IREF mirrors on an exact 10 uA, the DAC output held 1 V below VDD")
+    for copy in range(BIAS_COPIES):
+        lines.append(f"iref{copy} 0 iref{copy} 10u")
+        lines.append(f"xbias{copy} iref{copy} en enb master{copy} otamaster{copy} vcas{copy} vpre{copy} vdd 0 bias")
+        lines.append(f"vmaster{copy} vdd master{copy} 1")
+        lines.append(f"votamaster{copy} vdd otamaster{copy} 1")
+    lines.append("\n* OTAs, each on an exact 10 uA, closing its loop through a follower")
+    for copy in range(OTA_COPIES):
+        lines.append(f"xota{copy} inp sense{copy} drive{copy} otabias{copy} vdd zero vdd 0 ota")
+        lines.append(f"iotabias{copy} otabias{copy} 0 10u")
+        lines.append(f"xfollow{copy} vdd drive{copy} sense{copy} 0 sg13_hv_nmos w=10u l=0.5u ng=1")
+        lines.append(f"isense{copy} sense{copy} 0 50u")
+    lines.append("\n* DAC strings on an exact 300 uA")
+    for copy in range(STRING_COPIES):
+        lines.append(f"istring{copy} 0 top{copy} 300u")
+        lines.append(f"xstring{copy}a top{copy} tap{copy}c 0 rppd w=2u l=1.82u")
+        lines.append(f"xstring{copy}b tap{copy}c tap{copy}b 0 rppd w=2u l=3.27u")
+        lines.append(f"xstring{copy}c tap{copy}b tap{copy}a 0 rppd w=2u l=12.05u")
+        lines.append(f"xstring{copy}d tap{copy}a 0 0 rppd w=2u l=13.29u")
     lines.append("\n.control\nset num_threads=1\nset filetype=binary\nop")
     names = []
     for copy in range(UNIT_COPIES):
@@ -335,6 +383,15 @@ def mismatch_deck():
         lines.append(f"let offset{copy} = i(vioff{copy})")
         lines.append(f"let vlow{copy} = v(vlow{copy})")
         names += [f"offset{copy}", f"vlow{copy}"]
+    for copy in range(BIAS_COPIES):
+        lines.append(f"let master{copy} = i(vmaster{copy})")
+        names.append(f"master{copy}")
+    for copy in range(OTA_COPIES):
+        lines.append(f"let ota{copy} = v(sense{copy}) - v(inp)")
+        names.append(f"ota{copy}")
+    for copy in range(STRING_COPIES):
+        lines.append(f"let string{copy} = v(top{copy})")
+        names.append(f"string{copy}")
     for start in range(0, len(names), 16):
         lines.append(f"write model_mismatch_{start // 16}.raw {' '.join(names[start:start + 16])}")
     lines.append(".endc\n.end")
@@ -367,6 +424,9 @@ def mismatch_sigmas(runner, gate, ratios, vlow):
         "sink": relative_sigma([values[f"sink{copy}"] for copy in range(SINK_COPIES)], "sink groups"),
         "offset": relative_sigma([values[f"offset{copy}"] for copy in range(REFERENCE_COPIES)], "offset currents"),
         "vlow": relative_sigma([values[f"vlow{copy}"] for copy in range(REFERENCE_COPIES)], "VLOW references"),
+        "iref": relative_sigma([values[f"master{copy}"] for copy in range(BIAS_COPIES)], "IREF mirrors"),
+        "ota": float(np.std([values[f"ota{copy}"] for copy in range(OTA_COPIES)], ddof=1)),
+        "string": relative_sigma([values[f"string{copy}"] for copy in range(STRING_COPIES)], "DAC strings"),
     }
 
 
@@ -426,7 +486,8 @@ def bench():
     inl, dnl = inl_dnl(current)
 
     sigma = mismatch_sigmas(runner, gate, ratios, vlow)
-    dies = die_currents(gate, vlow, sweeps, sigma)
+    common = common_sensitivity(runner, dac)
+    dies = die_currents(gate, vlow, sweeps, sigma, common)
     die_lines = [inl_dnl(die) for die in dies]
     die_inl = np.array([line[0] for line in die_lines])
     die_dnl = np.array([line[1] for line in die_lines])
@@ -449,6 +510,7 @@ def bench():
         "fs_error_pct": float(np.max(np.abs(full_scale / TARGET_FS - 1)) * 100),
         "fs_die_low_ma": full_scale.min() * 1e3,
         "fs_die_high_ma": full_scale.max() * 1e3,
+        "fs_sigma_pct": float(np.std(full_scale, ddof=1) / np.mean(full_scale) * 100),
         "inl_dies_lsb": float(np.abs(die_inl).max()),
         "dnl_dies_lsb": float(np.abs(die_dnl).max()),
         "vlow_mv": vlow * 1e3,
@@ -457,6 +519,9 @@ def bench():
         "sigma_sink_pct": sigma["sink"] * 100,
         "sigma_offset_pct": sigma["offset"] * 100,
         "sigma_vlow_pct": sigma["vlow"] * 100,
+        "sigma_iref_pct": sigma["iref"] * 100,
+        "sigma_ota_mv": sigma["ota"] * 1e3,
+        "sigma_string_pct": sigma["string"] * 100,
         "noise_ua_rms": noise * 1e6,
     }
     cli.print_figures(figures)

@@ -1,0 +1,27 @@
+* tautbias full scale at code 63 with OUT at 1.5 V, operating point
+.include $ROOT/cells/tautbias.sp
+.include $ROOT/benches/parts.sp
+
+.param ireffixed=0
+
+x1 out iref vdd 0 vddd on off on off on off on off
++ on off on off on off on off on off on off tautbias
+xiref iref 0 iref_source fixed={ireffixed}
+vdd vdd 0 {vdd}
+vddd vddd 0 {vddd}
+von on 0 {vddd}
+voff off 0 0
+vout out 0 1.5
+
+.control
+set num_threads=1
+op
+let fs_ma = -i(vout)*1e3
+
+let vlow_mv = (v(x1.vlow) - v(x1.ssense))*1e3
+let vsink_v = v(x1.vsink)
+echo "fs_ma = $&fs_ma"
+echo "vlow_mv = $&vlow_mv"
+echo "vsink_v = $&vsink_v"
+.endc
+.end
