@@ -2,10 +2,10 @@
 .include $ROOT/cells/tautbias.sp
 .include $ROOT/benches/parts.sp
 
-.param ireffixed=0
+.param ireffixed=0 rsource=0.42
 
 x1 out iref vdd 0 vddd on off on off on off on off
-+ on off on off on off on off on off on off tautbias
++ on off on off on off on off on off on off tautbias rsource={rsource}
 xiref iref 0 iref_source fixed={ireffixed}
 vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}
