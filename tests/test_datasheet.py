@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from conftest import ROOT, run_module
+from tautbias import datasheet
 
 EXTRACTED = "* ota, extracted by Magic\n.subckt ota A B\n.ends\n* sink, extracted by Magic\n.subckt sink A B\n.ends\n"
 SINK_ONLY = "* sink, extracted by Magic\n.subckt sink A B\n.ends\n"
@@ -119,3 +120,29 @@ def test_wake_figure(tmp_path):
     result = run_module("datasheet", "--wake-table", table, "--doc", tmp_path, "--only", "wake_out")
     assert result.returncode == 1
     assert "first line must be a comment" in result.stderr
+
+
+def test_noise_blocks(tmp_path):
+    path = tmp_path / "model_noise_blocks.csv"
+    path.write_text("# written by a test\nblock,noise_ua_rms\ntotal,5.1\nota,4.3\noffset,1.1\n")
+    blocks = datasheet.read_noise_blocks(path)
+    assert blocks == {"total": 5.1, "ota": 4.3, "offset": 1.1}
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "block,noise_ua_rms\ntotal,5.1\nota,4.3\n",
+    "# comment\nblock,noise\ntotal,5.1\n",
+    "# comment\nblock,noise_ua_rms\nota,4.3\n",
+    "# comment\nblock,noise_ua_rms\ntotal,five\n",
+])
+def test_damaged_noise_blocks_fail(tmp_path, text):
+    path = tmp_path / "model_noise_blocks.csv"
+    path.write_text(text)
+    with pytest.raises(datasheet.InputError):
+        datasheet.read_noise_blocks(path)
+
+
+def test_missing_noise_blocks_fail(tmp_path):
+    with pytest.raises(datasheet.InputError):
+        datasheet.read_noise_blocks(tmp_path / "absent.csv")

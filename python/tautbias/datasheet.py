@@ -13,7 +13,7 @@ from . import burst, cli, linearity
 
 CORNERS = ["tt", "slow_cold", "fast_hot"]
 COLOURS = {"tt": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
-FIGURES = ["current_code", "model_linearity", "current_out", "wake", "wake_out", "results"]
+FIGURES = ["current_code", "model_linearity", "current_out", "wake", "wake_out", "supply", "noise", "results"]
 MODEL_COLUMNS = ["code", "current_ma", "inl_lsb", "dnl_lsb", "inl_transistors_lsb",
                  "inl_low_lsb", "inl_high_lsb", "dnl_low_lsb", "dnl_high_lsb"]
 WAKE_COLUMNS = ["vlaser_v", "out_settled_v", "wake_ns", "overshoot_pct"]
@@ -198,6 +198,71 @@ def draw_wake(spec, doc):
 
 # wake against settled OUT
 
+def draw_supply(spec, doc):
+    figure, (axis,) = new_figure()
+    for corner in CORNERS:
+        _, data = cli.vectors(require(Path(spec) / "psrr" / corner / "psrr_ac.raw"),
+                              ["frequency", "sensitivity"], minimum_points=10)
+        axis.loglog(data["frequency"], data["sensitivity"], color=COLOURS[corner], label=corner)
+    axis.axhline(0.6, color="black", linewidth=0.8, linestyle="--", label="0.6 mA/V")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("output current per VDD (mA/V)")
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize="small")
+    axis.set_title(f"Supply sensitivity at code 63, psrr bench, {corner_kinds(spec, 'psrr', CORNERS)}",
+                   fontsize="medium")
+    save(figure, Path(doc) / "datasheet_supply.png")
+
+
+def read_noise_blocks(path):
+    """Noise by block from the model's CSV: a comment line, a header, then block and uA rms."""
+    path = require(path)
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3 or not lines[0].startswith("#") or lines[1] != "block,noise_ua_rms":
+        raise InputError(f"{path}: expected a comment line, the header block,noise_ua_rms and rows")
+    blocks = {}
+    for line in lines[2:]:
+        name, _, value = line.partition(",")
+        try:
+            blocks[name] = float(value)
+        except ValueError:
+            raise InputError(f"{path}: {line!r} is not a block and a number") from None
+    if "total" not in blocks:
+        raise InputError(f"{path} has no total")
+    return blocks
+
+
+def draw_noise(spec, doc):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, (spectrum, bars) = pyplot.subplots(1, 2, figsize=(9.6, 4.0))
+    shown = None
+    for number, corner in enumerate(CORNERS):
+        _, data = cli.vectors(require(Path(spec) / "model" / corner / "model_noise.raw"),
+                              ["frequency", "onoise_spectrum"], minimum_points=10)
+        spectrum.loglog(data["frequency"], data["onoise_spectrum"] * 1e12, color=COLOURS[corner], label=corner)
+        blocks = read_noise_blocks(require(Path(spec) / "model" / corner / "model_noise_blocks.csv"))
+        if shown is None:
+            shown = [name for name in blocks if name != "total" and blocks[name] >= 0.01][:8]
+        names = ["total"] + shown
+        positions = np.arange(len(names)) + (number - 1) * 0.27
+        bars.barh(positions, [blocks.get(name, 0.0) for name in names], height=0.27,
+                  color=COLOURS[corner], label=corner)
+    spectrum.set_xlabel("frequency (Hz)")
+    spectrum.set_ylabel("output current noise (pA/sqrt(Hz))")
+    spectrum.grid(True, which="both", alpha=0.3)
+    spectrum.legend(fontsize="small")
+    bars.set_yticks(np.arange(len(names)), names)
+    bars.invert_yaxis()
+    bars.axvline(1.2, color="black", linewidth=0.8, linestyle="--")
+    bars.set_xlabel("uA rms, 10 kHz to 100 MHz")
+    bars.grid(True, axis="x", alpha=0.3)
+    figure.suptitle("Output noise at code 63, .noise of the whole circuit (model bench)", fontsize="medium")
+    save(figure, Path(doc) / "datasheet_noise.png")
+
+
 def read_wake_table(path):
     table = read_table(path, WAKE_COLUMNS)
     order = np.argsort(table["out_settled_v"])
@@ -303,6 +368,11 @@ def inputs(name, spec, wake_table, root):
         return [spec / "burst" / corner / "burst.raw" for corner in CORNERS]
     if name == "wake_out":
         return [Path(wake_table)]
+    if name == "supply":
+        return [spec / "psrr" / corner / "psrr_ac.raw" for corner in CORNERS]
+    if name == "noise":
+        return ([spec / "model" / corner / "model_noise.raw" for corner in CORNERS]
+                + [spec / "model" / corner / "model_noise_blocks.csv" for corner in CORNERS])
     return [spec / "values.csv"] + [Path(root) / limits for limits in LIMIT_FILES]
 
 
@@ -331,6 +401,8 @@ def main(argv=None):
         "current_out": lambda: draw_current_out(spec, doc),
         "wake": lambda: draw_wake(spec, doc),
         "wake_out": lambda: draw_wake_out(arguments.wake_table, doc),
+        "supply": lambda: draw_supply(spec, doc),
+        "noise": lambda: draw_noise(spec, doc),
         "results": lambda: write_results(spec, arguments.root, doc),
     }
 

@@ -473,6 +473,16 @@ def write_codes(path, corner, current, inl, dnl, inl_transistors, die_inl, die_d
                 die_inl[:, code].min(), die_inl[:, code].max(), dnl_low, dnl_high)])
 
 
+def write_noise_blocks(path, corner, total, blocks):
+    with open(path, "w", newline="") as handle:
+        handle.write(f"# written by python/tautbias/model.py at {corner}: .noise at code 63, 10 kHz to 100 MHz, by block\n")
+        writer = csv.writer(handle)
+        writer.writerow(["block", "noise_ua_rms"])
+        writer.writerow(["total", f"{total * 1e6:.6g}"])
+        for block, value in sorted(blocks.items(), key=lambda item: -item[1]):
+            writer.writerow([block, f"{value * 1e6:.6g}"])
+
+
 def bench():
     for name in ("SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if not os.environ.get(name):
@@ -499,6 +509,7 @@ def bench():
     noise, blocks, poly = noise_run(runner)
 
     write_codes(folder / "model_codes.csv", corner, current, inl, dnl, inl_transistors, die_inl, die_dnl)
+    write_noise_blocks(folder / "model_noise_blocks.csv", corner, noise, blocks)
     full_scale = dies[:, FULL_SCALE]
     figures = {
         "inl_agree_lsb": agreement,
