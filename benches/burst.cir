@@ -1,4 +1,4 @@
-tautbias burst: two wakes from power-down at code 63 into the VCSEL, READY against each
+tautbias burst: two wakes from power-down at code 63 into the VCSEL, READY against each, and the turn-offs
 
 .include $ROOT/benches/parts.sp
 .include $ROOT/benches/sequencer.sp
@@ -52,7 +52,7 @@ xdut out iref vdd 0 vddd
 .control
 set num_threads=1
 shell iverilog -g2012 -o seq.vvp $ROOT/rtl/tautbias_seq.sv
-tran 0.1n 2.3u 0 0.5n
+tran 0.1n 2.4u 0 0.5n
 
 let iout = i(vout_probe)
 let hdrive = v(xdut.hdrive)
@@ -62,7 +62,7 @@ write burst.raw iout v(out) v(pd) v(ready) hdrive vlow_sense bias_line
 
 * a transient that stopped early still writes what it has
 let last = time[length(time) - 1]
-if last < 2.299u
+if last < 2.399u
   echo "burst: the transient stopped at $&last s"
   quit 1
 end

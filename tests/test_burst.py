@@ -23,11 +23,23 @@ def second_order(inductance=1e-6, capacitance=100e-12, resistance=60.0):
     return natural, damping
 
 
-def second_order_wake(natural, damping, tolerance=0.01):
+def second_order_error(natural, damping):
     time = np.arange(0, 2e-6, 1e-12)
     damped = natural * np.sqrt(1 - damping**2)
     error = np.exp(-damping * natural * time) / np.sqrt(1 - damping**2) * np.sin(damped * time + np.arccos(damping))
+    return time, error
+
+
+def second_order_wake(natural, damping, tolerance=0.01):
+    time, error = second_order_error(natural, damping)
     return time[np.flatnonzero(np.abs(error) > tolerance)[-1]]
+
+
+def second_order_turnoff(natural, damping, tolerance=0.01):
+    # After pd rises the current is error times full scale, and it counts as
+    # off once it stays below the level, through the undershoots too.
+    time, error = second_order_error(natural, damping)
+    return time[np.flatnonzero(error > tolerance)[-1]]
 
 
 def test_first_order_wake(simulate, module_cli):
@@ -38,12 +50,16 @@ def test_first_order_wake(simulate, module_cli):
     assert figures["fs_ma"] == pytest.approx(FULL_SCALE_MA, rel=1e-4)
     assert figures["overshoot_pct"] == pytest.approx(0, abs=1e-3)
     assert figures["release1_ns"] == pytest.approx(1000 + RC_EDGE * 1e9 / 2, abs=1e-3)
+    # pd rises through the same ramp at 2 us, so the decay to 1% takes as long as the wake
+    assert figures["turnoff_ns"] == pytest.approx(first_order_wake(TAU, RC_EDGE) * 1e9, abs=0.1)
+    assert figures["turnoff1_ns"] == figures["turnoff_ns"]
 
 
 def test_band_and_window_options(simulate, module_cli):
     raw = simulate("burst_rc.cir") / "burst.raw"
     figures = module_cli("burst", raw, *SINGLE, "--tol-pct", 2, "--window-ns", 50)
     assert figures["wake_ns"] == pytest.approx(first_order_wake(TAU, RC_EDGE, 0.02) * 1e9, abs=0.1)
+    assert figures["turnoff_ns"] == pytest.approx(first_order_wake(TAU, RC_EDGE, 0.02) * 1e9, abs=0.1)
     assert figures["fs_ma"] == pytest.approx(FULL_SCALE_MA, rel=1e-4)
 
 
@@ -57,6 +73,7 @@ def test_ringing_wake(simulate, module_cli, tmp_path):
     assert figures["overshoot_pct"] == pytest.approx(overshoot, abs=0.05)
     assert figures["wake_ns"] == pytest.approx(second_order_wake(natural, damping) * 1e9, abs=0.3)
     assert figures["fs_ma"] == pytest.approx(FULL_SCALE_MA, rel=1e-4)
+    assert figures["turnoff_ns"] == pytest.approx(second_order_turnoff(natural, damping) * 1e9, abs=0.3)
     assert picture.read_bytes()[:4] == b"\x89PNG"
 
 
@@ -66,11 +83,25 @@ def test_rising_edge_alone_is_no_release(simulate, module_failure):
 
 
 def test_release_is_the_falling_edge(simulate, module_cli):
-    # pd starts low and rises at 1 us, then falls at 2 us; the release is the fall.
-    raw = simulate("burst_rc.cir", pdstart=0, pdreleased=1.2) / "burst.raw"
+    # pd starts low and rises at 1 us, then falls at 2 us and rises again at
+    # 2.4 us; the release is the fall and the turn-off follows the last rise.
+    raw = simulate("burst_rc.cir", pdstart=0, pdreleased=1.2, tlast="2.4u", tstop="2.6u") / "burst.raw"
     figures = module_cli("burst", raw, *SINGLE)
     assert figures["release1_ns"] == pytest.approx(2000 + RC_EDGE * 1e9 / 2, abs=1e-3)
     assert figures["wake_ns"] == pytest.approx(first_order_wake(TAU, RC_EDGE) * 1e9, abs=0.1)
+    assert figures["turnoff_ns"] == pytest.approx(first_order_wake(TAU, RC_EDGE) * 1e9, abs=0.1)
+
+
+def test_burst_without_a_rise_of_pd_fails(simulate, module_failure):
+    raw = simulate("burst_rc.cir", pdstart=0, pdreleased=1.2) / "burst.raw"
+    assert "pd does not rise again after release 1" in module_failure("burst", raw, *SINGLE)
+
+
+def test_current_that_stays_on_fails(simulate, module_failure):
+    # pd rises at 2.45 us and the run ends 50 ns later, before the 92 ns decay.
+    raw = simulate("burst_rc.cir", treassert="2.45u") / "burst.raw"
+    assert "does not fall below 1% of its settled value after pd rises at 2450.0 ns in burst 1" in \
+        module_failure("burst", raw, *SINGLE)
 
 
 def test_unsettled_output_fails(simulate, module_failure):
@@ -106,12 +137,15 @@ RELEASES_NS = (300.0, 1500.0)
 RAMP_NS = 100.0
 VLOW_SET, BIAS_SET = 0.1, 2.4
 
-# In each set the slower wake has the smaller READY margin and the larger
-# VLOW and bias line errors, and the two errors of a kind differ in sign.
+# In each set the slower wake has the smaller READY margin, the larger VLOW
+# and bias line errors and the slower turn-off, and the two errors of a kind
+# differ in sign.
 FIRST_WORSE = dict(tau1="30n", tau2="20n", ready1="160n", ready2="120n", drive1="40n", drive2="60n",
-                   vlowstart1=0.0, vlowstart2=0.2, biasstart1=2.5, biasstart2=2.35, fs1="6m", fs2="5m")
+                   vlowstart1=0.0, vlowstart2=0.2, biasstart1=2.5, biasstart2=2.35, fs1="6m", fs2="5m",
+                   off1="12n", fall1="4n", off2="6n", fall2="3n")
 SECOND_WORSE = dict(tau1="20n", tau2="30n", ready1="120n", ready2="160n", drive1="60n", drive2="40n",
-                    vlowstart1=0.05, vlowstart2=0.3, biasstart1=2.45, biasstart2=2.2, fs1="5m", fs2="6m")
+                    vlowstart1=0.05, vlowstart2=0.3, biasstart1=2.45, biasstart2=2.2, fs1="5m", fs2="6m",
+                    off1="6n", fall1="3n", off2="12n", fall2="4n")
 
 
 def seconds(value):
@@ -135,6 +169,7 @@ def expected_two_wakes(case):
             "vlow": ramp_error_mv(case[f"vlowstart{number}"], VLOW_SET, drive_ns),
             "bias": ramp_error_mv(case[f"biasstart{number}"], BIAS_SET, drive_ns),
             "fs": float(case[f"fs{number}"][:-1]),
+            "turnoff": (seconds(case[f"off{number}"]) + seconds(case[f"fall{number}"]) * np.log(100)) * 1e9,
         }
     return waves
 
@@ -153,6 +188,7 @@ def test_two_wakes_known_answers(simulate, module_cli, case):
         assert figures[f"vlow_err{number}_mv"] == pytest.approx(wave["vlow"], abs=0.1)
         assert figures[f"bias_line_err{number}_mv"] == pytest.approx(wave["bias"], abs=0.1)
         assert figures[f"fs{number}_ma"] == pytest.approx(wave["fs"], rel=1e-4)
+        assert figures[f"turnoff{number}_ns"] == pytest.approx(wave["turnoff"], abs=0.05)
         assert figures[f"out_settled{number}_v"] == pytest.approx(3.3 - 200 * wave["fs"] * 1e-3, abs=1e-4)
 
     worse = 1 if case is FIRST_WORSE else 2
@@ -160,6 +196,7 @@ def test_two_wakes_known_answers(simulate, module_cli, case):
     assert figures["ready_margin_ns"] == pytest.approx(waves[worse]["margin"], abs=0.1)
     assert figures["vlow_err_mv"] == pytest.approx(waves[worse]["vlow"], abs=0.1)
     assert figures["bias_line_err_mv"] == pytest.approx(waves[worse]["bias"], abs=0.1)
+    assert figures["turnoff_ns"] == pytest.approx(waves[worse]["turnoff"], abs=0.05)
     # full scale always comes from the last burst
     assert figures["fs_ma"] == pytest.approx(waves[2]["fs"], rel=1e-4)
 
@@ -235,6 +272,29 @@ def test_release_count_must_match(simulate, module_failure):
     assert "3 releases of pd expected, 2 found (at 300.0, 1500.0 ns)" in module_failure("burst", two, "--wakes", 3)
     one = simulate("burst_rc.cir") / "burst.raw"
     assert "2 releases of pd expected, 1 found" in module_failure("burst", one, "--current-only")
+
+
+def test_turnoff_is_per_burst(simulate, module_cli):
+    # The slower turn-off belongs to the burst with the faster wake:
+    # 12 + 4 ln 100 = 30.4 ns after the second burst against 7 + 2 ln 100 = 16.2 ns.
+    case = dict(tau1="30n", tau2="20n", off1="7n", fall1="2n", off2="12n", fall2="4n")
+    figures = module_cli("burst", simulate("burst_two.cir", **case) / "burst.raw")
+    assert figures["wake_ns"] == pytest.approx(figures["wake1_ns"])
+    assert figures["turnoff_ns"] == pytest.approx(12 + 4 * np.log(100), abs=0.05)
+    assert figures["turnoff1_ns"] == pytest.approx(7 + 2 * np.log(100), abs=0.05)
+
+
+def test_turnoff_that_runs_into_the_next_release_fails(simulate, module_failure):
+    # With a 1 us decay the first burst is still at 55% when pd falls again.
+    raw = simulate("burst_two.cir", fall1="1u") / "burst.raw"
+    assert "in burst 1: still 5" in module_failure("burst", raw)
+
+
+def test_run_stopped_before_the_last_turnoff_fails(simulate, module_failure):
+    stopped = simulate("burst_two.cir", tstop="2.103u") / "burst.raw"
+    assert "after pd rises at 2100.0 ns in burst 2" in module_failure("burst", stopped)
+    unfinished = simulate("burst_two.cir", tstop="2.05u") / "burst.raw"
+    assert "pd does not rise again after release 2" in module_failure("burst", unfinished)
 
 
 def test_run_stopped_in_second_burst_fails(simulate, module_failure):

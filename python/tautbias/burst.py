@@ -1,4 +1,4 @@
-"""Wake time, overshoot, READY margin, settled full scale and settled OUT after each power-down release."""
+"""Wake time, overshoot, READY margin, turn-off time, settled full scale and settled OUT of each burst."""
 
 import sys
 
@@ -28,7 +28,10 @@ def midpoint(name, signal):
 
 
 def bursts(time, pd):
-    """(release, end) of every burst: each fall of pd after it has been high, and the next rise or the end."""
+    """(release, end, rise) of every burst: each fall of pd after it has been high, and the next rise.
+
+    rise is None when pd stays low to the end of the data, and end is then the last time point.
+    """
     middle = midpoint("pd", pd)
     above = pd > middle
     falls = np.flatnonzero(above[:-1] & ~above[1:]) + 1
@@ -37,8 +40,8 @@ def bursts(time, pd):
     for fall in falls:
         release = crossing_time(time, pd, middle, fall)
         later = rises[rises > fall]
-        end = crossing_time(time, pd, middle, later[0]) if len(later) else time[-1]
-        spans.append((release, end))
+        rise = crossing_time(time, pd, middle, later[0]) if len(later) else None
+        spans.append((release, time[-1] if rise is None else rise, rise))
     return spans
 
 
@@ -97,6 +100,23 @@ def settle(time, current, release, end, window_ns, tolerance_pct, number):
             "overshoot_pct": max(0.0, (peak - settled) / settled * 100)}
 
 
+def turn_off(time, current, settled, rise, stop, tolerance_pct, number):
+    """Time from the rise of pd to the last fall of the current below tolerance_pct of its settled value."""
+    if rise is None:
+        raise cli.MeasurementError(f"pd does not rise again after release {number}, so its turn-off is not found")
+    level = settled * tolerance_pct / 100
+    after = np.flatnonzero((time >= rise) & (time <= stop))
+    if len(after) < 2 or current[after[-1]] > level:
+        left = current[after[-1]] / settled * 100 if len(after) else float("nan")
+        raise cli.MeasurementError(
+            f"iout does not fall below {tolerance_pct:g}% of its settled value after pd rises at "
+            f"{rise * 1e9:.1f} ns in burst {number}: still {left:.3g}% at {time[after[-1]] * 1e9:.1f} ns")
+    high = after[current[after] > level]
+    if not len(high):
+        return 0.0
+    return crossing_time(time, current, level, high[-1] + 1) - rise
+
+
 def largest_magnitude(values):
     return max(values, key=abs)
 
@@ -118,12 +138,14 @@ def measure(path, window_ns=100.0, tolerance_pct=1.0, wakes=2, current_only=Fals
     if not spans:
         raise cli.MeasurementError("pd never falls through its midpoint after being high, so no release is found")
     if len(spans) != wakes:
-        found = ", ".join(f"{release * 1e9:.1f}" for release, _ in spans)
+        found = ", ".join(f"{span[0] * 1e9:.1f}" for span in spans)
         raise cli.MeasurementError(f"{wakes} releases of pd expected, {len(spans)} found (at {found} ns)")
 
     traces = []
-    for number, (release, end) in enumerate(spans, start=1):
+    for number, (release, end, rise) in enumerate(spans, start=1):
         trace = settle(time, current, release, end, window_ns, tolerance_pct, number)
+        stop = spans[number][0] if number < len(spans) else time[-1]
+        trace["turnoff"] = turn_off(time, current, trace["settled"], rise, stop, tolerance_pct, number)
         if not current_only:
             drive = first_rise("hdrive", time, data["hdrive"], release, end, number)
             ready = first_rise("ready", time, data["ready"], release, end, number)
@@ -141,6 +163,7 @@ def measure(path, window_ns=100.0, tolerance_pct=1.0, wakes=2, current_only=Fals
     figures = {
         "wake_ns": max(trace["wake"] for trace in traces) * 1e9,
         "overshoot_pct": max(trace["overshoot_pct"] for trace in traces),
+        "turnoff_ns": max(trace["turnoff"] for trace in traces) * 1e9,
         "fs_ma": traces[-1]["settled"] * 1e3,
     }
     if not current_only:
@@ -152,6 +175,7 @@ def measure(path, window_ns=100.0, tolerance_pct=1.0, wakes=2, current_only=Fals
         figures[f"release{number}_ns"] = trace["release"] * 1e9
         figures[f"wake{number}_ns"] = trace["wake"] * 1e9
         figures[f"overshoot{number}_pct"] = trace["overshoot_pct"]
+        figures[f"turnoff{number}_ns"] = trace["turnoff"] * 1e9
         figures[f"fs{number}_ma"] = trace["settled"] * 1e3
         if not current_only:
             figures[f"out_settled{number}_v"] = trace["out_settled"]
@@ -186,8 +210,10 @@ def plot(trace, path):
 def main(argv=None):
     parser = cli.parser(
         "burst",
-        "Wake time, overshoot, READY margin, full scale and settled OUT of every burst in a transient raw file. "
-        "The first three are the worse over the bursts, and full scale and OUT are taken from the last burst.")
+        "Wake time, overshoot, READY margin, turn-off time, full scale and settled OUT of every burst in a "
+        "transient raw file. The first four are the worse over the bursts, and full scale and OUT are taken from "
+        "the last burst. Every burst must end with a rise of pd, after which the current must fall below the "
+        "--tol-pct share of its settled value.")
     parser.add_argument("raw", help="transient raw file with vectors time, iout (A), pd, out, ready, hdrive, "
                                     "vlow_sense and bias_line (V)")
     parser.add_argument("--wakes", type=int, default=2,
@@ -196,7 +222,7 @@ def main(argv=None):
                         help="read only time, iout and pd, and leave out OUT, READY, EN_DRIVE, VLOW and the bias line")
     parser.add_argument("--window-ns", type=float, default=100.0,
                         help="settled value is the mean over this window before the end of each burst (default 100)")
-    parser.add_argument("--tol-pct", type=float, default=1.0, help="settling band in percent (default 1)")
+    parser.add_argument("--tol-pct", type=float, default=1.0, help="settling band and turn-off level in percent (default 1)")
     parser.add_argument("--plot", metavar="PNG", help="write the wake waveforms, one panel a wake")
     arguments = parser.parse_args(argv)
 

@@ -1,10 +1,12 @@
 * First-order wake: the sink follows an RC node released by pd
 .param tau=20n rfilter=2k
 .param pdstart=1.2 pdreleased=0 trelease=1u treassert=2u tedge=0.1n tstop=2.5u
+.param pdlast=1.2 tlast=10u
 
-* pd moves from pdstart to pdreleased at trelease and back at treassert
+* pd moves from pdstart to pdreleased at trelease, back at treassert and to
+* pdlast at tlast
 vpd pd 0 pwl(0 {pdstart} {trelease} {pdstart} {trelease + tedge} {pdreleased}
-+ {treassert} {pdreleased} {treassert + tedge} {pdstart})
++ {treassert} {pdreleased} {treassert + tedge} {pdstart} {tlast} {pdstart} {tlast + tedge} {pdlast})
 
 * The drive is 1 while pd is low, so the RC node charges after release
 bdrive drive 0 v = (1.2 - v(pd))/1.2

@@ -3,12 +3,15 @@
 .param tau1=20n tau2=30n ring1=0 ring2=0 omega1=1e8 omega2=1e8 fs1=6m fs2=5m
 .param drive1=40n drive2=60n ready1=150n ready2=150n ready1high=1.2 ready2high=1.2
 .param ramp=100n vlowset=0.1 vlowstart1=0 vlowstart2=0.2 biasset=2.4 biasstart1=2.5 biasstart2=2.35
-.param vlaser=3.3 rlaser=200
+.param vlaser=3.3 rlaser=200 off1=5n off2=5n fall1=2n fall2=2n
 
 * Step response from t = 0: first order with time constant tau for ring = 0,
 * second order with decay 1/tau and ringing at omega for ring = 1
 .func rise(t, tau, omega, ring) {u(t)*(1 - exp(-max(t, 0)/tau)
 + *(ring*(cos(omega*t) + sin(omega*t)/(omega*tau)) + 1 - ring))}
+
+* Turn-off from start: first order with time constant tau
+.func fall(t, start, tau) {(1 - u(t - start)*(1 - exp(-max(t - start, 0)/tau)))}
 
 * pd falls through its midpoint at release1 and release2, rises burst later
 vpd pd 0 pwl(0 1.2 {release1 - tedge/2} 1.2 {release1 + tedge/2} 0
@@ -16,12 +19,13 @@ vpd pd 0 pwl(0 1.2 {release1 - tedge/2} 1.2 {release1 + tedge/2} 0
 + {release2 - tedge/2} 1.2 {release2 + tedge/2} 0
 + {release2 + burst - tedge/2} 0 {release2 + burst + tedge/2} 1.2)
 
-* each burst's current lasts 5 ns past the rise of pd, drawn from the laser
-* supply through rlaser, so OUT settles at vlaser - rlaser*fs
+* each burst's current holds for off past the rise of pd and then decays with
+* fall, drawn from the laser supply through rlaser, so OUT settles at
+* vlaser - rlaser*fs
 vlaser supply 0 dc {vlaser}
 rlaser supply out {rlaser}
-bsink out 0 i = {fs1}*rise(time - {release1}, {tau1}, {omega1}, {ring1})*u({release1 + burst + 5n} - time)
-+ + {fs2}*rise(time - {release2}, {tau2}, {omega2}, {ring2})*u({release2 + burst + 5n} - time)
+bsink out 0 i = {fs1}*rise(time - {release1}, {tau1}, {omega1}, {ring1})*fall(time, {release1 + burst + off1}, {fall1})
++ + {fs2}*rise(time - {release2}, {tau2}, {omega2}, {ring2})*fall(time, {release2 + burst + off2}, {fall2})
 
 * READY and the drive enable pass their midpoints ready and drive after each release
 vready ready 0 pwl(0 0 {release1 + ready1 - tedge/2} 0 {release1 + ready1 + tedge/2} {ready1high}
