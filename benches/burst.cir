@@ -23,13 +23,16 @@ vout_probe cathode out 0
 cpad out 0 0.3p
 
 * logic stimuli: 155.52 MHz clock, reset released at 20 ns, then two bursts
-* of 450 ns. The first wake starts from the power-down operating point and
-* the second after 1.1 us of power-down, which is the slower one. The PD
-* synchroniser moves EN_DRIVE by up to a clock cycle, so the first release
-* comes 0.96 ns before a clock edge and the second 0.96 ns after one, which
-* adds almost a whole cycle to the slower wake.
+* of 70 cycles (450.1 ns). The first wake starts from the power-down operating
+* point, which is the slower one, and the second after 1.1 us of power-down.
+* Every edge of PD comes 0.02 of a cycle (0.13 ns) after a rising clock edge.
+* That edge just misses it, so the synchroniser adds almost a whole cycle to
+* each wake and turn-off. In a sweep of the release over one cycle, with the
+* sequencer alone, EN_DRIVE moved a cycle later once the release came 0.002
+* to 0.005 cycle after the edge, so 0.02 cycle gives away 0.1 ns of the
+* slowest phase and stays clear of the step.
 .param period=6.430041n
-.param release1={40.85*period} release2={282.15*period} burst=450n edge=0.1n
+.param release1={41.02*period} release2={282.02*period} burst={70*period} edge=0.1n
 vclock clock_source 0 pulse(0 {vddd} 0 100p 100p {period/2 - 100p} {period})
 rclock clock_source clk 200
 vreset rst_n 0 pwl(0 0 20n 0 20.1n {vddd})

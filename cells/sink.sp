@@ -18,18 +18,17 @@ xm1c DRAIN TAP3  SOURCE VSS sg13_hv_nmos w=140.4u l=1u ng=15  ; TAP3 at 0.934, t
 xm2 mid VPASS DRAIN VSS sg13_hv_nmos w=450u l=0.5u ng=45   ; 0.2 V across it at 6 mA, slow_cold, 0.35 V out
 xm3 OUT VCAS mid VSS sg13_hv_nmos w=450u l=0.5u ng=45     ; deep triode at 0.35 V out, keeps M2 below 1.4 V
 
-* gate clamps, held until DRIVE
-xcl0 VSINK EN_DRIVEB VSS VSS sg13_hv_nmos w=4u l=0.5u ng=1  ; 250 uA of string current at under 30 mV
-xcl1 TAP1  EN_DRIVEB VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
-xcl2 TAP2  EN_DRIVEB VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
-xcl3 TAP3  EN_DRIVEB VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
+* gate clamps, held until the OTA step
+* The gates rise while VPASS is still held at VPRE, so M2 passes at most about
+* half the code-0 current and M1 cannot surge in saturation before the loop
+* regulates DRAIN. The string has then settled when the loop takes over at
+* DRIVE, and the OTA has had the whole OTA step to start.
+xcl0 VSINK EN_OTAB VSS VSS sg13_hv_nmos w=4u l=0.5u ng=1  ; 250 uA of string current at under 30 mV
+xcl1 TAP1  EN_OTAB VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
+xcl2 TAP2  EN_OTAB VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
+xcl3 TAP3  EN_OTAB VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
 
-* VPASS precharge, released when the OTA takes over
-xpre VPASS EN_OTAB VPRE VSS sg13_hv_nmos w=4u l=0.5u ng=1  ; VPRE sits near 0.8 V, so an nMOS passes it
-
-* DRAIN keep-alive, about 50 uA at VLOW during OTA
-xka1 DRAIN EN_OTA ka1 VSS sg13_hv_nmos w=20u l=0.5u ng=2    ; switch, small against 2 kohm
-xka2 ka1 EN_DRIVEB ka2 VSS sg13_hv_nmos w=20u l=0.5u ng=2
-xrka ka2 VSS VSS rppd w=1u l=7.4u                             ; 2 kohm
+* VPASS precharge, released at DRIVE
+xpre VPASS EN_DRIVEB VPRE VSS sg13_hv_nmos w=4u l=0.5u ng=1  ; VPRE sits near 0.8 V, so an nMOS passes it
 
 .ends sink

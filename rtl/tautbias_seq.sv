@@ -7,18 +7,20 @@
 `timescale 1ns / 1ps
 
 // Step lengths in cycles of the 155.52 MHz clock (6.43 ns), each at least 1.
-// EN_BIAS rises 2 to 3 cycles after PD falls, depending on where the release
-// falls in the cycle, and the wake of the output moves with it, so READY is
-// counted in whole cycles from EN_DRIVE and its margin over the wake does not
-// depend on that phase. READY_CYCLES puts READY about one cycle after the
-// slowest wake measured (186.2 ns from release, first wake at slow
-// transistors, 85 C and 3.0 V, burst bench of the crossings, schematic,
-// margin 8.4 ns). It must be set again from the bench's ready_margin_ns
+// The OTA is enabled one cycle after the bias, because it takes about 40 ns
+// to come up and the sink already lets its gates rise at EN_OTA, with VPASS
+// held until EN_DRIVE. EN_BIAS rises 2 to 3 cycles after PD falls, depending
+// on where the release falls in the cycle, and the wake moves with it, so
+// READY is counted in whole cycles from EN_DRIVE and its margin over the wake
+// does not depend on that phase. READY_CYCLES puts READY about one cycle
+// after the slowest wake measured (165.9 ns from release, first wake at
+// slow transistors, 85 C and 3.0 V, burst bench of the crossings, schematic,
+// margin 8.3 ns). It must be set again from the bench's ready_margin_ns
 // whenever the wake or BIAS_CYCLES and OTA_CYCLES change.
 module tautbias_seq #(
-    parameter int BIAS_CYCLES  = 4,     // EN_BIAS to EN_OTA
-    parameter int OTA_CYCLES   = 2,     // EN_OTA to EN_DRIVE
-    parameter int READY_CYCLES = 22     // EN_DRIVE to READY
+    parameter int BIAS_CYCLES  = 1,     // EN_BIAS to EN_OTA
+    parameter int OTA_CYCLES   = 6,     // EN_OTA to EN_DRIVE
+    parameter int READY_CYCLES = 17     // EN_DRIVE to READY
 ) (
     input  logic       CLK,
     input  logic       RST_N,
