@@ -5,7 +5,7 @@
 .subckt sequencer CLK RST_N PD CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 VDDD VSS
 + EN_BIAS EN_BIASB EN_OTA EN_OTAB EN_DRIVE EN_DRIVEB
 + CODE_Q0 CODE_QB0 CODE_Q1 CODE_QB1 CODE_Q2 CODE_QB2 CODE_Q3 CODE_QB3 CODE_Q4 CODE_QB4 CODE_Q5 CODE_QB5
-+ READY READYB params: output_delay=1p
++ READY READYB params: output_delay=1n
 
 * inputs and outputs in the module's declaration order, vectors MSB first
 ain [CLK RST_N PD CODE5 CODE4 CODE3 CODE2 CODE1 CODE0]
@@ -22,7 +22,10 @@ aout [bias_on ota_on drive_on code_out5 code_out4 code_out3 code_out2 code_out1 
 * longer than output_delay, d_cosim cuts the step back to that change, and if
 * the solver then stops short of it the run ends in a time reversal (burst
 * bench, EN_DRIVE of the first wake at tt, with 1 ps). A bench whose largest
-* step is no longer than output_delay never has its steps cut.
+* step is no longer than output_delay never has its steps cut. The default of
+* 1 ns serves the startup bench, whose steps reach 5 ns: with 1 ps it ended in
+* a time reversal at tt once EN_OTA came one cycle after EN_BIAS, and with
+* 5 ns in "timestep too small".
 .model sequencer_input adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=100p fall_delay=100p
 .model sequencer_rtl d_cosim simulation="ivlng" sim_args=["seq.vvp"] delay={output_delay}
 .model sequencer_output dac_bridge out_low=0 out_high={vddd} t_rise=100p t_fall=100p
