@@ -27,12 +27,12 @@ vddd_meter vddd vddd_ip 0
 * The run starts at code 63, because the operating point of the power-down
 * state often fails to converge. The enables then fall in reverse order one
 * clock cycle apart (6.43 ns at 155.52 MHz), the code goes to 0, and the wake
-* follows the sequencer's spacing (3 and 2 cycles) at code 63. READY falls
-* with EN_DRIVE and rises 22 cycles after it.
-vdrive drive 0 pwl(0 {vddd} {sleep} {vddd} {sleep+edge} 0 {wake+32.2n} 0 {wake+32.2n+edge} {vddd})
-vota ota 0 pwl(0 {vddd} {sleep+6.4n} {vddd} {sleep+6.4n+edge} 0 {wake+19.3n} 0 {wake+19.3n+edge} {vddd})
+* follows the sequencer's spacing (1 and 6 cycles) at code 63. READY falls
+* with EN_DRIVE and rises 17 cycles after it.
+vdrive drive 0 pwl(0 {vddd} {sleep} {vddd} {sleep+edge} 0 {wake+45.0n} 0 {wake+45.0n+edge} {vddd})
+vota ota 0 pwl(0 {vddd} {sleep+6.4n} {vddd} {sleep+6.4n+edge} 0 {wake+6.43n} 0 {wake+6.43n+edge} {vddd})
 vbias bias 0 pwl(0 {vddd} {sleep+12.9n} {vddd} {sleep+12.9n+edge} 0 {wake} 0 {wake+edge} {vddd})
-vready ready_reg 0 pwl(0 {vddd} {sleep} {vddd} {sleep+edge} 0 {wake+173.7n} 0 {wake+173.7n+edge} {vddd})
+vready ready_reg 0 pwl(0 {vddd} {sleep} {vddd} {sleep+edge} 0 {wake+154.3n} 0 {wake+154.3n+edge} {vddd})
 vcode code 0 pwl(0 {vddd} {sleep+20n} {vddd} {sleep+20n+edge} 0 {wake-50n} 0 {wake-50n+edge} {vddd})
 
 * output buffers on VDDD, as in benches/sequencer.sp
