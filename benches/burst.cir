@@ -51,6 +51,7 @@ xdut out iref vdd 0 vddd
 + q0 qb0 q1 qb1 q2 qb2 q3 qb3 q4 qb4 q5 qb5 tautbias
 
 .save i(vout_probe) v(out) v(pd) v(ready) v(xdut.hdrive) v(xdut.ibdac) v(xdut.vlow) v(xdut.ssense)
++ v(xdut.vsink) v(xdut.xdac.string) v(xdut.tap1) v(xdut.xdac.string1)
 
 .control
 set num_threads=1
@@ -61,7 +62,9 @@ let iout = i(vout_probe)
 let hdrive = v(xdut.hdrive)
 let vlow_sense = v(xdut.vlow) - v(xdut.ssense)
 let bias_line = v(xdut.ibdac)
-write burst.raw iout v(out) v(pd) v(ready) hdrive vlow_sense bias_line
+let gate_filter = v(xdut.vsink) - v(xdut.xdac.string)
+let tap_filter = v(xdut.tap1) - v(xdut.xdac.string1)
+write burst.raw iout v(out) v(pd) v(ready) hdrive vlow_sense bias_line gate_filter tap_filter
 
 * a transient that stopped early still writes what it has
 let last = time[length(time) - 1]

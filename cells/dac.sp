@@ -135,22 +135,22 @@ xrf0 string VSINK VSS rhigh w=1u l=140u
 xrf3 string3 TAP3 VSS rhigh w=1u l=140u
 xrf2 string2 TAP2 VSS rhigh w=1u l=140u
 xrf1 string1 TAP1 VSS rhigh w=1u l=140u
-xbn0 string bypass VSINK VSS sg13_hv_nmos w=10u l=0.5u ng=1
-xbp0 string bypassb VSINK string sg13_hv_pmos w=10u l=0.5u ng=1    ; well on the string side, away from VDD
-xbn3 string3 bypass TAP3 VSS sg13_hv_nmos w=10u l=0.5u ng=1
-xbp3 string3 bypassb TAP3 string3 sg13_hv_pmos w=10u l=0.5u ng=1
-xbn2 string2 bypass TAP2 VSS sg13_hv_nmos w=4u l=0.5u ng=1
-xbp2 string2 bypassb TAP2 string2 sg13_hv_pmos w=4u l=0.5u ng=1
-xbn1 string1 bypass TAP1 VSS sg13_hv_nmos w=10u l=0.5u ng=1
-xbp1 string1 bypassb TAP1 string1 sg13_hv_pmos w=10u l=0.5u ng=1
+xbn0 string bypass VSINK VSS sg13_hv_nmos w=2u l=0.5u ng=1      ; 3 kohm or less with the pMOS, small to inject little
+xbp0 string bypassb VSINK string sg13_hv_pmos w=2u l=0.5u ng=1    ; well on the string side, away from VDD
+xbn3 string3 bypass TAP3 VSS sg13_hv_nmos w=2u l=0.5u ng=1
+xbp3 string3 bypassb TAP3 string3 sg13_hv_pmos w=2u l=0.5u ng=1
+xbn2 string2 bypass TAP2 VSS sg13_hv_nmos w=1u l=0.5u ng=1
+xbp2 string2 bypassb TAP2 string2 sg13_hv_pmos w=1u l=0.5u ng=1
+xbn1 string1 bypass TAP1 VSS sg13_hv_nmos w=1u l=0.5u ng=1
+xbp1 string1 bypassb TAP1 string1 sg13_hv_pmos w=1u l=0.5u ng=1
 
 * bypass drive: on at once, off slowly
-xdpn bypass READY VSS VSS sg13_hv_nmos w=0.5u l=40u ng=1     ; about 2 uA, falls over 300 ns
+xdpn bypass READY VSS VSS sg13_hv_nmos w=0.5u l=12u ng=1     ; about 7 uA, falls over 300 ns
 xdpp bypass READY VDD VDD sg13_hv_pmos w=4u l=0.5u ng=1
-xcdn bypass VSS cap_cmim w=10u l=10u                         ; 0.15 pF
+xcdn bypass VSS cap_cmim w=20u l=20u                         ; 0.6 pF, also damps the READY edge
 xdbn bypassb READYB VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1
-xdbp bypassb READYB VDD VDD sg13_hv_pmos w=0.5u l=20u ng=1   ; rises over 300 ns
-xcdp bypassb VDD cap_cmim w=10u l=10u
+xdbp bypassb READYB VDD VDD sg13_hv_pmos w=0.5u l=6u ng=1    ; rises over 300 ns
+xcdp bypassb VDD cap_cmim w=20u l=20u
 
 cvsink VSINK VSS 50f        ; estimated wire load
 ctap1 TAP1 VSS 30f          ; estimated wire load

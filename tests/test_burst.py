@@ -307,3 +307,20 @@ def test_damaged_two_wake_files_fail(simulate, module_failure, tmp_path):
     assert "truncated" in module_failure("burst", damaged_copy(raw, tmp_path, keep=0.7))
     garbled = damaged_copy(raw, tmp_path, replace=(b"No. Variables:", b"No. Vxriables:"))
     assert "header not parsable" in module_failure("burst", garbled)
+
+
+@pytest.mark.parametrize("bumps", [("0.3m", "-0.8m"), ("-0.8m", "0.3m")], ids=["second_worse", "first_worse"])
+def test_gate_filter_errors(simulate, module_cli, bumps):
+    # The gate line stands 0.5 and -0.2 mV off at the drive enable; the tap
+    # line bumps after READY (150 ns) by the given amounts at 300 ns.
+    raw = simulate("burst_two.cir", tapbump1=bumps[0], tapbump2=bumps[1]) / "burst.raw"
+    figures = module_cli("burst", raw)
+    assert figures["filter_err1_mv"] == pytest.approx(0.5, abs=0.01)
+    assert figures["filter_err2_mv"] == pytest.approx(-0.2, abs=0.01)
+    assert figures["filter_err_mv"] == pytest.approx(0.5, abs=0.01)
+    values = [float(bump.rstrip("m")) for bump in bumps]
+    assert figures["engage1_mv"] == pytest.approx(values[0], abs=0.01)
+    assert figures["engage2_mv"] == pytest.approx(values[1], abs=0.01)
+    assert figures["engage_mv"] == pytest.approx(-0.8, abs=0.01)
+    assert figures["engage_step_pct"] == pytest.approx(0.8e-3 * 0.7 * 100, rel=0.02)
+

@@ -8,7 +8,13 @@ from . import cli
 
 MINIMUM_WINDOW_SAMPLES = 10
 CURRENT_VECTORS = ["time", "iout", "pd"]
-CIRCUIT_VECTORS = ["out", "ready", "hdrive", "vlow_sense", "bias_line"]
+CIRCUIT_VECTORS = ["out", "ready", "hdrive", "vlow_sense", "bias_line", "gate_filter", "tap_filter"]
+
+# Full scale moves by about 0.7% for each millivolt that every gate moves
+# together (73 uA an LSB for 17.5 mV of gate step, linearity at tt), so a
+# gate line that departs from its string tap by v moves the current by at
+# most 0.7 v per volt.
+GATE_SENSITIVITY_PER_V = 0.7
 
 
 def crossing_time(time, signal, level, index):
@@ -157,6 +163,11 @@ def measure(path, window_ns=100.0, tolerance_pct=1.0, wakes=2, current_only=Fals
                                  - np.mean(data["vlow_sense"][in_window]))
             trace["bias_err"] = (np.interp(drive, time, data["bias_line"])
                                  - np.mean(data["bias_line"][in_window]))
+            filters = (data["gate_filter"], data["tap_filter"])
+            trace["filter_err"] = largest_magnitude([float(np.interp(drive, time, line)) for line in filters])
+            engaged = (time >= ready) & (time <= end)
+            trace["engage"] = largest_magnitude([line[engaged][np.argmax(np.abs(line[engaged]))]
+                                                 for line in filters])
         traces.append(trace)
 
     # worse of the wakes first, then each wake
@@ -171,6 +182,9 @@ def measure(path, window_ns=100.0, tolerance_pct=1.0, wakes=2, current_only=Fals
         figures["ready_margin_ns"] = min(trace["ready"] - trace["wake"] for trace in traces) * 1e9
         figures["vlow_err_mv"] = largest_magnitude([trace["vlow_err"] for trace in traces]) * 1e3
         figures["bias_line_err_mv"] = largest_magnitude([trace["bias_err"] for trace in traces]) * 1e3
+        figures["filter_err_mv"] = largest_magnitude([trace["filter_err"] for trace in traces]) * 1e3
+        figures["engage_mv"] = largest_magnitude([trace["engage"] for trace in traces]) * 1e3
+        figures["engage_step_pct"] = abs(figures["engage_mv"]) * 1e-3 * GATE_SENSITIVITY_PER_V * 100
     for number, trace in enumerate(traces, start=1):
         figures[f"release{number}_ns"] = trace["release"] * 1e9
         figures[f"wake{number}_ns"] = trace["wake"] * 1e9
@@ -184,6 +198,8 @@ def measure(path, window_ns=100.0, tolerance_pct=1.0, wakes=2, current_only=Fals
             figures[f"ready_margin{number}_ns"] = (trace["ready"] - trace["wake"]) * 1e9
             figures[f"vlow_err{number}_mv"] = trace["vlow_err"] * 1e3
             figures[f"bias_line_err{number}_mv"] = trace["bias_err"] * 1e3
+            figures[f"filter_err{number}_mv"] = trace["filter_err"] * 1e3
+            figures[f"engage{number}_mv"] = trace["engage"] * 1e3
     return figures, {"time": time, "current": current, "wakes": traces}
 
 

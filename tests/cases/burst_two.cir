@@ -4,6 +4,7 @@
 .param drive1=40n drive2=60n ready1=150n ready2=150n ready1high=1.2 ready2high=1.2
 .param ramp=100n vlowset=0.1 vlowstart1=0 vlowstart2=0.2 biasset=2.4 biasstart1=2.5 biasstart2=2.35
 .param vlaser=3.3 rlaser=200 off1=5n off2=5n fall1=2n fall2=2n
+.param gateerr1=0.5m gateerr2=-0.2m tapbump1=0.3m tapbump2=-0.8m bump=300n
 
 * Step response from t = 0: first order with time constant tau for ring = 0,
 * second order with decay 1/tau and ringing at omega for ring = 1
@@ -44,6 +45,13 @@ vvlow vlow_sense 0 pwl(0 {vlowstart1} {release1} {vlowstart1} {release1 + ramp} 
 vbias bias_line 0 pwl(0 {biasstart1} {release1} {biasstart1} {release1 + ramp} {biasset}
 + {release1 + burst + 5n} {biasset} {release2} {biasstart2} {release2 + ramp} {biasset} {tstop} {biasset})
 
+* gate lines: each stands gateerr off its tap at the drive enable and returns
+* by READY; the tap line then bumps by tapbump at bump after the release
+vgate gate_filter 0 pwl(0 0 {release1} {gateerr1} {release1 + drive1 + 5n} {gateerr1} {release1 + drive1 + 20n} 0
++ {release2} {gateerr2} {release2 + drive2 + 5n} {gateerr2} {release2 + drive2 + 20n} 0 {tstop} 0)
+vtap tap_filter 0 pwl(0 0 {release1 + bump - 20n} 0 {release1 + bump} {tapbump1} {release1 + bump + 20n} 0
++ {release2 + bump - 20n} 0 {release2 + bump} {tapbump2} {release2 + bump + 20n} 0 {tstop} 0)
+
 .tran 0.05n {tstop} 0 0.05n
 
 .control
@@ -51,6 +59,6 @@ set num_threads=1
 set filetype=binary
 run
 let iout = -i(vlaser)
-write burst.raw iout v(out) v(pd) v(ready) v(hdrive) v(vlow_sense) v(bias_line)
+write burst.raw iout v(out) v(pd) v(ready) v(hdrive) v(vlow_sense) v(bias_line) v(gate_filter) v(tap_filter)
 .endc
 .end
