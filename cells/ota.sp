@@ -15,18 +15,18 @@ xrtail IBIAS tailgate VDD rppd w=0.5u l=29u                   ; with the tail ga
 xkeep tail ENB vbn VSS sg13_hv_nmos w=2u l=0.5u ng=1         ; holds the tail near its running level in power-down
 
 * input pair, bulk on the common source
-xp1 fa INP tail tail sg13_hv_pmos w=720u l=1u ng=60      ; gm 1.24 mS, near weak inversion for noise; 720 um2 for offset
-xp2 fb INM tail tail sg13_hv_pmos w=720u l=1u ng=60
+xp1 fa INP tail tail sg13_hv_pmos w=720u l=1u ng=40      ; near weak inversion for noise, 720 um2 for offset
+xp2 fb INM tail tail sg13_hv_pmos w=720u l=1u ng=40
 
 * folding sinks, 94 uA, degenerated for matching and noise (0.19 V across each resistor)
 xna fa vbn sa VSS sg13_hv_nmos w=104u l=1u ng=8          ; small gate area, so VBN settles within the OTA step
 xnb fb vbn sb VSS sg13_hv_nmos w=104u l=1u ng=8
-xra sa qa VSS rppd w=3u l=22u                             ; 1.9 kohm
-xrb sb qb VSS rppd w=3u l=22u
+xra sa qa VSS rppd w=2u l=14.7u                           ; 2 kohm
+xrb sb qb VSS rppd w=2u l=14.7u
 xnas qa EN VSS VSS sg13_hv_nmos w=40u l=0.5u ng=4
 xnbs qb EN VSS VSS sg13_hv_nmos w=40u l=0.5u ng=4
 
-* nMOS cascodes, 17 uA
+* nMOS cascodes, 16 uA
 xnca xa vcn fa VSS sg13_hv_nmos w=30u l=1u ng=3
 xncb OUT vcn fb VSS sg13_hv_nmos w=30u l=1u ng=3
 
@@ -53,13 +53,13 @@ xpbn vbn IBIAS VDD VDD sg13_hv_pmos w=2.5u l=2u ng=1
 xpbns pbns ENB VDD VDD sg13_hv_pmos w=4u l=0.5u ng=1
 xpbn2 vbn IBIAS pbns VDD sg13_hv_pmos w=12.5u l=2u ng=1
 xnbn vbn vbn sbn VSS sg13_hv_nmos w=20u l=1u ng=2
-xrbn sbn VSS VSS rppd w=3u l=150u                         ; 13 kohm, sets the cascode current of 17 uA
+xrbn sbn VSS VSS rppd w=2u l=100u                         ; 13 kohm, sets the cascode current of 16 uA
 
-* VCN: 10 uA into a diode over rppd, so the fold nodes sit near 0.42 V
+* VCN: 10 uA into a diode over rppd, so the fold nodes sit near 0.44 V
 xpcns pcns ENB VDD VDD sg13_hv_pmos w=4u l=0.5u ng=1
 xpcn vcn IBIAS pcns VDD sg13_hv_pmos w=10u l=2u ng=1
 xncn vcn vcn scn VSS sg13_hv_nmos w=10u l=0.5u ng=1
-xrcn scn VSS VSS rppd w=1u l=160u                         ; 42 kohm, sink saturation against input pair saturation at fast_hot
+xrcn scn VSS VSS rppd w=0.5u l=85u                         ; 44 kohm, sink saturation against input pair saturation at fast_hot
 
 * VCP: 5 uA from a VCN replica through a narrow pMOS diode
 xpcp vcp vcp VDD VDD sg13_hv_pmos w=1.2u l=1u ng=1        ; keeps PA and PB 0.15 V inside saturation
