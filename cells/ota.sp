@@ -10,7 +10,7 @@ xp0 IBIAS IBIAS VDD VDD sg13_hv_pmos w=10u l=2u ng=1
 * after VBN at a wake. A tail that runs ahead of the folding sinks lifts the
 * tail and fold nodes and leaves the amplifier dead until VBN has settled.
 xpts tails ENB VDD VDD sg13_hv_pmos w=40u l=0.5u ng=4
-xpt tail tailgate tails VDD sg13_hv_pmos w=160u l=2u ng=16
+xpt tail tailgate tails VDD sg13_hv_pmos w=160u l=2u ng=10
 xrtail IBIAS tailgate VDD rppd w=0.5u l=29u                   ; with the tail gate, about 15 ns
 xkeep tail ENB vbn VSS sg13_hv_nmos w=2u l=0.5u ng=1         ; holds the tail near its running level in power-down
 
@@ -27,14 +27,14 @@ xnas qa EN VSS VSS sg13_hv_nmos w=40u l=0.5u ng=4
 xnbs qb EN VSS VSS sg13_hv_nmos w=40u l=0.5u ng=4
 
 * nMOS cascodes, 16 uA
-xnca xa vcn fa VSS sg13_hv_nmos w=30u l=1u ng=3
-xncb OUT vcn fb VSS sg13_hv_nmos w=30u l=1u ng=3
+xnca xa vcn fa VSS sg13_hv_nmos w=30u l=1u ng=2
+xncb OUT vcn fb VSS sg13_hv_nmos w=30u l=1u ng=2
 
 * pMOS cascode mirror
-xpa pa xa VDD VDD sg13_hv_pmos w=30u l=1u ng=3           ; mirror pole near 100 MHz
-xpb pb xa VDD VDD sg13_hv_pmos w=30u l=1u ng=3
-xpca xa vcp pa VDD sg13_hv_pmos w=30u l=0.5u ng=3
-xpcb OUT vcp pb VDD sg13_hv_pmos w=30u l=0.5u ng=3
+xpa pa xa VDD VDD sg13_hv_pmos w=30u l=1u ng=2           ; mirror pole near 100 MHz
+xpb pb xa VDD VDD sg13_hv_pmos w=30u l=1u ng=2
+xpca xa vcp pa VDD sg13_hv_pmos w=30u l=0.5u ng=2
+xpcb OUT vcp pb VDD sg13_hv_pmos w=30u l=0.5u ng=2
 
 * load and supply compensation
 * The load sets the crossover with M2's gate (about 11 MHz at code 63, tt).
@@ -43,7 +43,7 @@ xpcb OUT vcp pb VDD sg13_hv_pmos w=30u l=0.5u ng=3
 * of the mirror side and cancels it, 60 fF being the best value for the
 * whole circuit.
 xcload OUT VSS cap_cmim w=54u l=54u                       ; 4.4 pF
-xcsupply VDD fa cap_cmim w=6.3u l=6.3u                    ; 60 fF
+xcsupply VDD fa cap_cmim w=7u l=7u                        ; 74 fF
 
 * VBN: replica of a folding sink at a sixth of its current. Its always-on part
 * runs from the master line without a switch, so it follows the trickle in

@@ -18,18 +18,22 @@ SINK_AMPS = 6e-3   # full scale that the source, drain and output metal carry
 BUS = 6.0          # width of those buses, Metal3 and Metal4 together
 KELVIN = 2.0       # width of the SOURCE strap, Metal3 and Metal4
 
-# OTA sizes from cells/ota.sp: total width, length, fingers (um)
+# OTA sizes from cells/ota.sp: total width, length, fingers drawn (um)
 OTA = {
-    "p0": (10, 2, 1), "pts": (10, 0.5, 1), "pt": (30, 2, 3), "keep": (2, 0.5, 1),
-    "p1": (240, 1.5, 20), "p2": (240, 1.5, 20),
-    "na": (44, 2, 4), "nb": (44, 2, 4), "nas": (10, 0.5, 1), "nbs": (10, 0.5, 1),
-    "nca": (20, 1, 2), "ncb": (20, 1, 2),
-    "pa": (30, 2, 3), "pb": (30, 2, 3), "pca": (20, 0.5, 2), "pcb": (20, 0.5, 2),
-    "pbn": (5, 2, 1), "nbn": (10, 2, 1), "pcns": (4, 0.5, 1), "pcn": (10, 2, 1), "ncn": (10, 0.5, 1),
-    "pcp": (2.4, 1, 1), "ncp": (20, 2, 1), "ncps": (4, 0.5, 1),
+    "p0": (10, 2, 1), "pts": (40, 0.5, 4), "pt": (160, 2, 10), "keep": (2, 0.5, 1),
+    "p1": (720, 1, 40), "p2": (720, 1, 40),
+    "na": (104, 1, 8), "nb": (104, 1, 8), "nas": (40, 0.5, 4), "nbs": (40, 0.5, 4),
+    "nca": (30, 1, 2), "ncb": (30, 1, 2),
+    "pa": (30, 1, 2), "pb": (30, 1, 2), "pca": (30, 0.5, 2), "pcb": (30, 0.5, 2),
+    "pbn": (2.5, 2, 1), "pbns": (4, 0.5, 1), "pbn2": (12.5, 2, 1), "nbn": (20, 1, 2),
+    "pcns": (4, 0.5, 1), "pcn": (10, 2, 1), "ncn": (10, 0.5, 1),
+    "pcp": (1.2, 1, 1), "ncp": (5, 0.5, 1), "ncps": (4, 0.5, 1),
 }
-OTA_RES = {"ra": (2, 70, 2), "rb": (2, 70, 2), "rbn": (0.5, 77, 2), "rcn": (1, 188, 4), "rcp": (1, 77, 2)}  # w, l, segments
-OTA_CAP = 44.7  # cmim side
+# OTA resistors: width, total length, segments in series (um)
+OTA_RES = {"ra": (2, 14.7, 1), "rb": (2, 14.7, 1), "rbn": (2, 100, 7), "rcn": (0.5, 85, 6),
+           "rcp": (0.5, 160, 11), "rtail": (0.5, 29, 2)}
+# OTA capacitors, side of the square cmim (um): load on OUT, supply compensation on FA
+OTA_CAP = {"cload": 54, "csupply": 7}
 
 OUT_DIR = os.environ.get("GDS_DIR", "build/gds")
 PNG_DIR = os.environ.get("PNG_DIR", "doc")
@@ -195,22 +199,99 @@ class Row:
         self.height = max(self.height, l + 0.86)
         self.x = x0 + w + 1.2
 
-    def straps(self, up, down, widths=None, channel=None, stub=0.26, double=()):
+    def chain(self, w, l, count, first, last):
+        """count rppd segments of length l in series, joined head to head on Metal1. The
+        chain starts at the foot of its first segment (first); its other end (last) is a
+        foot for an even count and a head for an odd one."""
+        b, y = self.block, self.y
+        for k in range(count):
+            x0 = self.x + k * (w + 1.2)
+            b.pcell("rppd", x0, y + 0.43, w="%gu" % w, l="%gu" % l, b="0")
+            b.box("m1", x0 + 0.02, y, x0 + w - 0.02, y + 0.3)
+            b.box("m1", x0 + 0.02, y + l + 0.56, x0 + w - 0.02, y + l + 0.86)
+            if k + 1 < count:
+                if k % 2 == 0:
+                    b.box("m1", x0 + 0.02, y + l + 0.56, x0 + 2 * w + 1.18, y + l + 0.86)
+                else:
+                    b.box("m1", x0 + 0.02, y, x0 + 2 * w + 1.18, y + 0.3)
+        cx = self.x + w / 2
+        self.down.append((cx - 0.13, cx + 0.13, first, y + 0.3, 0.26, 0))
+        cx = self.x + (count - 1) * (w + 1.2) + w / 2
+        if count % 2:
+            self.up.append((cx - 0.15, cx + 0.15, last, y + l + 0.56))
+        else:
+            self.down.append((cx - 0.13, cx + 0.13, last, y + 0.3, 0.26, 0))
+        self.height = max(self.height, l + 0.86)
+        self.x += count * (w + 1.2)
+
+    def extents(self, up, down, stub=0.26, reach=None):
+        """x extent of each strap: its terminals and the trunks that it must reach."""
+        reach = reach or {}
+        spans = {}
+
+        def joined(net, names):
+            return [n for n in names if n == net or n.split(".")[0] == net]
+
+        for x1, x2, net, yt in self.up:
+            for n in joined(net, up):
+                spans.setdefault(("up", n), []).extend([x1, x2])
+        for x1, x2, net, yt, room, contacts in self.down:
+            cx, half = (x1 + x2) / 2, max(x2 - x1, min(stub, room)) / 2
+            for n in joined(net, down):
+                spans.setdefault(("down", n), []).extend([cx - half, cx + half])
+        for key, xs in spans.items():
+            if key[1] in reach:
+                xs.extend([reach[key[1]], reach[key[1]] + 1.0])
+        return {key: (min(xs) - 0.1, max(xs)) for key, xs in spans.items()}
+
+    def tracks(self, up, down, stub=0.26, reach=None):
+        """Straps packed left edge first: two straps share a track where they leave a
+        micron between them."""
+        spans = self.extents(up, down, stub, reach)
+        track, count = {}, {}
+        for side in ("up", "down"):
+            ends = []
+            for key in sorted((k for k in spans if k[0] == side), key=lambda k: spans[k][0]):
+                start, end = spans[key]
+                free = [i for i, last in enumerate(ends) if last + 1.0 <= start]
+                if free:
+                    ends[free[0]] = end
+                    track[key] = free[0]
+                else:
+                    ends.append(end)
+                    track[key] = len(ends) - 1
+            count[side] = len(ends)
+        return track, count, spans
+
+    def straps(self, up, down, widths=None, channel=None, stub=0.26, double=(), reach=None):
         """Metal2 straps above the row, Metal3 straps below it (Metal4 on top too for
-        those in double), each running over the terminals that it joins."""
+        those in double), each running over the terminals that it joins. With reach
+        (net: trunk x) the straps are packed on shared tracks and run to their trunks."""
         b = self.block
         widths, channel = widths or {}, channel or {}
         place = {}
-        y = self.y + self.height + 0.8
-        for name in up:
-            place["up", name] = (y, y + widths.get(name, LINE))
-            y += widths.get(name, LINE) + GAP
-        self.top_edge = y
-        y = self.y - 0.8
-        for name in down:
-            place["down", name] = (y - widths.get(name, LINE), y)
-            y -= widths.get(name, LINE) + GAP
-        self.bottom_edge = y
+        if reach is not None:
+            track, count, packed = self.tracks(up, down, stub, reach)
+            for (side, name), k in track.items():
+                if side == "up":
+                    y = self.y + self.height + 0.8 + k * (LINE + GAP)
+                    place[side, name] = (y, y + LINE)
+                else:
+                    y = self.y - 0.8 - k * (LINE + GAP)
+                    place[side, name] = (y - LINE, y)
+            self.top_edge = self.y + self.height + 0.8 + count["up"] * (LINE + GAP)
+            self.bottom_edge = self.y - 0.8 - count["down"] * (LINE + GAP)
+        else:
+            y = self.y + self.height + 0.8
+            for name in up:
+                place["up", name] = (y, y + widths.get(name, LINE))
+                y += widths.get(name, LINE) + GAP
+            self.top_edge = y
+            y = self.y - 0.8
+            for name in down:
+                place["down", name] = (y - widths.get(name, LINE), y)
+                y -= widths.get(name, LINE) + GAP
+            self.bottom_edge = y
 
         def joined(net, names):
             return [n for n in names if n == net or n.split(".")[0] == net]
@@ -236,9 +317,13 @@ class Row:
                 self.links.setdefault(n, []).append(
                     {"x": cx, "contacts": contacts, "v1": v1, "v2": v2, "stub": yt - (ly1 + ly2) / 2, "width": 2 * half})
         for (metal, name), xs in spans.items():
-            x2 = max(max(xs), channel[name] + 1.0) if name in channel else max(xs)
-            strap = b.box(metal, min(xs) - 0.1, place["up" if metal == "m2" else "down", name][0], x2,
-                          place["up" if metal == "m2" else "down", name][1])
+            side = "up" if metal == "m2" else "down"
+            if reach is not None:
+                x1, x2 = packed[side, name]
+            else:
+                x1 = min(xs) - 0.1
+                x2 = max(max(xs), channel[name] + 1.0) if name in channel else max(xs)
+            strap = b.box(metal, x1, place[side, name][0], x2, place[side, name][1])
             if name in double:
                 b.box("m4", strap.left, strap.bottom, strap.right, strap.top)
                 b.cuts("v3", strap.left, strap.bottom, strap.right, strap.top)
@@ -280,95 +365,78 @@ def trunk(block, net, x, width=0.6, extra=()):
     return t
 
 
-def strap_depth(nets):
-    return len(nets) * (LINE + GAP) + 0.8
-
-
 def pins(block, trunks, ports):
     for net in ports:
         t = trunks[net]
         block.label("m4", net, pya.DBox(t.left, t.top - 2.0, t.right, t.top))
 
 
-def build_ota():
-    b = Block("ota")
+def ota_rows(b, ys):
+    """The OTA's rows, bottom to top, at the heights ys: each with its gate and diffusion nets."""
+    def size(name):
+        w, l, n = OTA[name]
+        return w / n, l
 
-    def finger(name, draw=None):
-        w, l, ng = OTA[name]
-        ng = draw or ng
-        return w / ng, l
+    def res(name):
+        w, l, n = OTA_RES[name]
+        return w, round(l / n, 2), n
 
     rows = []
-    up_n = ["vbn", "sa", "EN", "vcn", "ENB"]
-    down_n = ["VSS", "sa", "sb", "fa", "fb", "qa", "qb", "xa", "OUT", "tail", "vbn", "sbn", "vcn", "scn", "scp", "vcp", "qcp"]
-    y = strap_depth(down_n)
-    n = Row(b, y)
-    wa, la = finger("na")
-    n.tap("VSS", wa, False)
-    # folding sinks: A B B A, shorted dummies at the ends
-    n.fingers("nmosHV", wa, la, ["sa", "vbn", "vbn"], ["sa", "sa", "fa", "sa"])
-    n.fingers("nmosHV", wa, la, ["vbn"] * 4, ["sb", "fb", "sb", "fb", "sb"])
-    n.fingers("nmosHV", wa, la, ["vbn", "vbn", "sa"], ["sa", "fa", "sa", "sa"])
-    n.tap("VSS", wa, False)
-    n.fingers("nmosHV", *finger("nas"), ["EN", "EN"], ["qa", "VSS", "qb"])
-    n.fingers("nmosHV", *finger("nca"), ["vcn", "vcn"], ["fa", "xa", "fa"])
-    n.fingers("nmosHV", *finger("ncb"), ["vcn", "vcn"], ["fb", "OUT", "fb"])
-    n.fingers("nmosHV", *finger("keep"), ["ENB"], ["tail", "vbn"])
-    n.fingers("nmosHV", *finger("nbn"), ["vbn"], ["vbn", "sbn"])
-    n.fingers("nmosHV", *finger("ncn"), ["vcn"], ["vcn", "scn"])
-    # two 10 um fingers in parallel for the 20 um device
-    n.fingers("nmosHV", *finger("ncp", 2), ["vbn", "vbn"], ["scp", "vcp", "scp"])
-    n.fingers("nmosHV", *finger("ncps"), ["EN"], ["qcp", "VSS"])
-    n.tap("VSS", wa, False)
+    # nMOS: folding sinks A B B A with shorted dummies at the ends, then switches,
+    # cascodes and the bias diodes
+    n = Row(b, ys[0])
+    ws, ls = size("na")
+    n.tap("VSS", ws, False)
+    n.fingers("nmosHV", ws, ls, ["tie"] + ["vbn"] * 4, ["sa", "sa", "fa", "sa", "fa", "sa"])
+    n.fingers("nmosHV", ws, ls, ["vbn"] * 8, ["sb", "fb"] * 4 + ["sb"])
+    n.fingers("nmosHV", ws, ls, ["vbn"] * 4 + ["tie"], ["sa", "fa", "sa", "fa", "sa", "sa"])
+    n.tap("VSS", ws, False)
+    n.fingers("nmosHV", *size("nas"), ["EN"] * 4, ["qa", "VSS", "qa", "VSS", "qa"])
+    n.fingers("nmosHV", *size("nbs"), ["EN"] * 4, ["qb", "VSS", "qb", "VSS", "qb"])
+    n.fingers("nmosHV", *size("nca"), ["vcn"] * 2, ["fa", "xa", "fa"])
+    n.fingers("nmosHV", *size("ncb"), ["vcn"] * 2, ["fb", "OUT", "fb"])
+    n.fingers("nmosHV", *size("keep"), ["ENB"], ["tail", "vbn"])
+    n.fingers("nmosHV", *size("nbn"), ["vbn"] * 2, ["sbn", "vbn", "sbn"])
+    n.fingers("nmosHV", *size("ncn"), ["vcn"], ["vcn", "scn"])
+    n.fingers("nmosHV", *size("ncp"), ["vcn"], ["vcp", "scp"])
+    n.fingers("nmosHV", *size("ncps"), ["EN"], ["qcp", "VSS"])
+    n.tap("VSS", ws, False)
     n.cover(False)
-    rows.append((n, up_n, down_n))
+    rows.append((n, ["vbn", "EN", "vcn", "ENB"],
+                 ["VSS", "sa", "fa", "sb", "fb", "qa", "qb", "xa", "OUT", "tail", "vbn", "sbn", "vcn", "scn",
+                  "vcp", "scp", "qcp"]))
 
-    # resistors, split into equal straight segments in series
-    up_r = ["ra_m", "rb_m", "rbn_m", "rcp_m", "rcn_1", "rcn_3"]
-    down_r = ["sa", "sb", "qa", "qb", "sbn", "VSS", "scp", "qcp", "scn", "rcn_2"]
-    y = n.y + n.height + strap_depth(up_n) + 2.0 + strap_depth(down_r)
-    r = Row(b, y)
-    w, l, k = OTA_RES["ra"]
-    for bottom, top in (("sa", "ra_m"), ("sb", "rb_m"), ("qb", "rb_m"), ("qa", "ra_m")):
-        r.resistor(w, l / k, bottom, top)
-    w, l, k = OTA_RES["rbn"]
-    r.resistor(w, l / k, "sbn", "rbn_m")
-    r.resistor(w, l / k, "VSS", "rbn_m")
-    w, l, k = OTA_RES["rcp"]
-    r.resistor(w, l / k, "scp", "rcp_m")
-    r.resistor(w, l / k, "qcp", "rcp_m")
-    w, l, k = OTA_RES["rcn"]
-    for bottom, top in (("scn", "rcn_1"), ("rcn_2", "rcn_1"), ("rcn_2", "rcn_3"), ("VSS", "rcn_3")):
-        r.resistor(w, l / k, bottom, top)
-    rows.append((r, up_r, down_r))
+    # resistors, each a chain of equal segments
+    r = Row(b, ys[1], 1.0)
+    for name, first, last in (("ra", "sa", "qa"), ("rb", "sb", "qb"), ("rbn", "sbn", "VSS"),
+                              ("rcn", "scn", "VSS"), ("rcp", "scp", "qcp"), ("rtail", "IBIAS", "tailgate")):
+        r.chain(*res(name), first, last)
+    rows.append((r, ["qa", "qb", "VSS", "qcp"], ["sa", "sb", "sbn", "scn", "VSS", "scp", "IBIAS", "tailgate"]))
 
-    up_p = ["IBIAS", "ENB", "xa", "pa", "pb", "vcp"]
-    down_p = ["VDD", "IBIAS", "vbn", "tails", "tail", "pa", "pb", "xa", "OUT", "pcns", "vcn", "vcp"]
-    y = r.y + r.height + strap_depth(up_r) + 2.0 + strap_depth(down_p)
-    p = Row(b, y)
-    wm, lm = finger("pa")
-    p.tap("VDD", wm, True)
-    p.fingers("pmosHV", *finger("p0"), ["IBIAS"], ["VDD", "IBIAS"])
-    p.fingers("pmosHV", *finger("pbn"), ["IBIAS"], ["VDD", "vbn"])
-    p.fingers("pmosHV", *finger("pts"), ["ENB"], ["VDD", "tails"])
-    p.fingers("pmosHV", *finger("pt"), ["IBIAS"] * 3, ["tails", "tail", "tails", "tail"])
-    # top mirror: A B B A A B, shorted dummies at the ends
-    p.fingers("pmosHV", wm, lm, ["pa"] + ["xa"] * 6 + ["pb"], ["pa", "pa", "VDD", "pb", "VDD", "pa", "VDD", "pb", "pb"])
-    p.fingers("pmosHV", *finger("pca"), ["vcp", "vcp"], ["pa", "xa", "pa"])
-    p.fingers("pmosHV", *finger("pcb"), ["vcp", "vcp"], ["pb", "OUT", "pb"])
-    p.fingers("pmosHV", *finger("pcns"), ["ENB"], ["VDD", "pcns"])
-    p.fingers("pmosHV", *finger("pcn"), ["IBIAS"], ["pcns", "vcn"])
-    p.fingers("pmosHV", *finger("pcp"), ["vcp"], ["VDD", "vcp"])
-    p.tap("VDD", wm, True)
+    # pMOS: master, VBN sources, tail, the A B B A mirror and its cascodes, bias
+    p = Row(b, ys[2])
+    wp, lp = size("pt")
+    p.tap("VDD", wp, True)
+    p.fingers("pmosHV", *size("p0"), ["IBIAS"], ["VDD", "IBIAS"])
+    p.fingers("pmosHV", *size("pbn"), ["IBIAS"], ["VDD", "vbn"])
+    p.fingers("pmosHV", *size("pbns"), ["ENB"], ["VDD", "pbns"])
+    p.fingers("pmosHV", *size("pbn2"), ["IBIAS"], ["pbns", "vbn"])
+    p.fingers("pmosHV", *size("pts"), ["ENB"] * 4, ["VDD", "tails", "VDD", "tails", "VDD"])
+    p.fingers("pmosHV", wp, lp, ["tailgate"] * 10, ["tails", "tail"] * 5 + ["tails"])
+    p.fingers("pmosHV", *size("pa"), ["tie"] + ["xa"] * 4 + ["tie"], ["pa", "pa", "VDD", "pb", "VDD", "pa", "pa"])
+    p.fingers("pmosHV", *size("pca"), ["vcp"] * 2, ["pa", "xa", "pa"])
+    p.fingers("pmosHV", *size("pcb"), ["vcp"] * 2, ["pb", "OUT", "pb"])
+    p.fingers("pmosHV", *size("pcns"), ["ENB"], ["VDD", "pcns"])
+    p.fingers("pmosHV", *size("pcn"), ["IBIAS"], ["pcns", "vcn"])
+    p.fingers("pmosHV", *size("pcp"), ["vcp"], ["VDD", "vcp"])
+    p.tap("VDD", wp, True)
     p.cover(True)
-    rows.append((p, up_p, down_p))
+    rows.append((p, ["IBIAS", "ENB", "tailgate", "xa", "vcp"],
+                 ["VDD", "IBIAS", "vbn", "pbns", "tails", "tail", "pa", "pb", "xa", "OUT", "pcns", "vcn", "vcp"]))
 
     # input pair: two rows in common centroid, in a well of its own on the tail
-    up_i = ["INP", "INM", "tail"]
-    down_i = ["tail", "fa", "fb"]
-    wi, li = finger("p1")
-    y = p.y + p.height + strap_depth(up_p) + 3.0 + strap_depth(down_i)
-    for pattern in ("ABBAABBAAB", "BAABBAABBA"):
+    wi, li = size("p1")
+    for pattern, y in (("ABBAABBAABBAABBAABBA", ys[3]), ("BAABBAABBAABBAABBAAB", ys[4])):
         q = Row(b, y)
         q.tap("tail", wi, True)
         gates, nets = ["tail"], ["tail", "tail"]
@@ -380,41 +448,84 @@ def build_ota():
         q.fingers("pmosHV", wi, li, gates, nets)
         q.tap("tail", wi, True)
         q.cover(True)
-        rows.append((q, up_i, down_i))
-        y = q.y + q.height + strap_depth(up_i) + 1.0 + strap_depth(down_i)
+        rows.append((q, ["INP", "INM", "tail"], ["tail", "fa", "fb"]))
+    return rows
 
+
+def trunk_places(rows, ports, apart=None):
+    """x of a Metal4 trunk for every net that leaves its row or is a port: near the middle
+    of its terminals, a micron apart, and the nets in apart that far from their neighbours."""
+    apart = apart or {}
+    where, seen = {}, {}
+    for index, (row, up, down) in enumerate(rows):
+        for x1, x2, net, *_ in row.up + row.down:
+            where.setdefault(net, []).append((x1 + x2) / 2)
+            seen.setdefault(net, set()).add(index)
+    nets = [net for net in where if len(seen[net]) > 1 or net in ports]
+    wanted = sorted(nets, key=lambda net: sorted(where[net])[len(where[net]) // 2])
+    xs, last, gap = {}, -1e9, 1.0
+    for net in wanted:
+        gap = max(gap, apart.get(net, 1.0))
+        x = max(sorted(where[net])[len(where[net]) // 2], last + gap)
+        xs[net] = snap(x)
+        last, gap = x, apart.get(net, 1.0)
+    return xs
+
+
+def build_ota():
     ports = ["INP", "INM", "OUT", "IBIAS", "EN", "ENB", "VDD", "VSS"]
-    right = max(row.x for row, _, _ in rows) + 2.0
-    # the nets of each strap are known before they are drawn
-    for row, up, down in rows:
-        for net in up + down:
-            b.lines.setdefault(net, [])
-    counts = {}
-    for row, up, down in rows:
-        for net in up + down:
-            counts[net] = counts.get(net, 0) + 1
-    order = ["OUT", "INM", "INP", "IBIAS", "EN", "ENB", "VSS", "VDD", "tail"]
-    shared = sorted([n for n in counts if counts[n] > 1 or n in ports], key=lambda n: (n in order, order.index(n) if n in order else 0, n))
-    xs = {net: right + i * (0.6 + GAP) for i, net in enumerate(shared)}
-    for row, up, down in rows:
-        row.straps(up, down, channel=xs)
 
-    # tail capacitor right of the trunks: bottom plate (Metal5) on VDD, top plate on tail
-    side = OTA_CAP
-    cx = max(xs.values()) + 4.0
-    cy = rows[-1][0].y - side / 2
-    b.pcell("cmim", cx, cy, w="%gu" % side, l="%gu" % side)
-    vdd_tap = b.box("m5", xs["VDD"], cy - 0.6, cx, cy + 4.0)
-    tail_pad = b.box("m5", xs["tail"] - 1.0, cy + side - 4.0, xs["tail"] + 1.6, cy + side + 1.5)
-    b.box("tm1", xs["tail"] - 1.0, cy + side - 2.0, cx + 2.0, cy + side + 1.5)
-    b.cuts("tv1", xs["tail"] - 1.0, cy + side - 2.0, xs["tail"] + 1.6, cy + side + 1.5, size=0.42, space=0.42, margin=0.42)
-    b.box("m4", xs["VDD"], vdd_tap.bottom, xs["VDD"] + 0.6, vdd_tap.top)
-    b.cuts("v4", xs["VDD"], vdd_tap.bottom, xs["VDD"] + 0.6, vdd_tap.top)
-    b.box("m4", xs["tail"], tail_pad.bottom, xs["tail"] + 0.6, tail_pad.top)
-    b.cuts("v4", xs["tail"], tail_pad.bottom, xs["tail"] + 0.6, tail_pad.top)
-    extra = {"VDD": [vdd_tap], "tail": [tail_pad]}
+    # a dry run finds each row's tracks, so that the rows can be stacked tightly
+    dry = ota_rows(Block("dry"), [0.0] * 5)
+    # OUT keeps its distance from the trunks that follow VDD (VCP, the mirror), which
+    # would couple the supply straight into the output above the crossover
+    xs = trunk_places(dry, ports, apart={"OUT": 3.0})
+    ys, y = [], 0.0
+    for row, up, down in dry:
+        _, count, _ = row.tracks(up, down, reach=xs)
+        mos = bool(row.parts)
+        y += 0.8 + count["down"] * (LINE + GAP) + (2.2 if mos else 0.0)
+        ys.append(y)
+        y += row.height + 0.8 + count["up"] * (LINE + GAP) + (1.0 if mos else 0.0) + 1.0
+
+    b = Block("ota")
+    rows = ota_rows(b, ys)
+    for row, up, down in rows:
+        row.straps(up, down, reach=xs)
+    width = max(row.x for row, _, _ in rows)
+    extra = {}
+
+    def island(net, x, y):
+        """Metal5 pad on a trunk, reached from a top plate on TopMetal1."""
+        pad = b.box("m5", x - 0.7, y, x + 1.3, y + 2.0)
+        b.cuts("v4", x, y + 0.3, x + 0.6, y + 1.7)
+        b.cuts("tv1", x - 0.7, y, x + 1.3, y + 2.0, size=0.42, space=0.42, margin=0.42)
+        extra.setdefault(net, []).append(pad)
+        return pad
+
+    # load over the pMOS and lower input rows: bottom plate on VSS through its trunk,
+    # top plate on OUT through a pad below the plate
+    side = OTA_CAP["cload"]
+    x0, y0 = width - side - 1.2, rows[2][0].bottom_edge + 1.5
+    b.pcell("cmim", x0, y0, w="%gu" % side, l="%gu" % side)
+    extra.setdefault("VSS", []).append(b.box("m4", xs["VSS"], y0 - 1.0, xs["VSS"] + 0.6, y0 + 4.0))
+    b.cuts("v4", xs["VSS"], y0 + 0.5, xs["VSS"] + 0.6, y0 + 3.5)
+    pad = island("OUT", xs["OUT"], y0 - 3.6)
+    b.box("tm1", pad.left, pad.bottom, pad.right + 0.6, y0 + 3.0)
+
+    # supply compensation over the FA trunk in the resistor row: bottom plate on FA,
+    # top plate on VDD through a pad on the VDD trunk, drawn down to it
+    side = OTA_CAP["csupply"]
+    x1, y1 = xs["fa"] + 0.3 - side / 2, rows[1][0].y + 6.0
+    b.pcell("cmim", x1, y1, w="%gu" % side, l="%gu" % side)
+    b.cuts("v4", xs["fa"], y1 + 0.5, xs["fa"] + 0.6, y1 + side - 0.5)
+    pad = island("VDD", xs["VDD"], y1 + side / 2 - 1.0)
+    b.box("tm1", pad.left, pad.bottom - 0.2, x1 + side / 2, pad.top + 0.2)
+    extra["VDD"].append(b.box("m4", xs["VDD"], pad.bottom, xs["VDD"] + 0.6, rows[2][0].y))
 
     trunks = {net: trunk(b, net, x, extra=extra.get(net, ())) for net, x in xs.items()}
+    height = rows[-1][0].top_edge - rows[0][0].bottom_edge
+    print("ota: %.1f um wide, %.1f um tall, %d trunks" % (width, height, len(xs)))
     pins(b, trunks, ports)
     return b
 
