@@ -39,7 +39,7 @@ xndact IB_DAC line trickle VSS sg13_hv_nmos w=0.3u l=21.6u ng=1   ; 0.5 uA keeps
 
 * OTA master, one switched branch and a trickle in power-down
 xnota IB_OTA line so VSS sg13_hv_nmos w=4u l=2u ng=1
-xro so notas VSS rppd w=1u l=150u              ; 39 kohm, 13 uA for the OTA's slew at the wake
+xro so notas VSS rppd w=1u l=194u              ; 50 kohm
 xnotas notas EN VSS VSS sg13_hv_nmos w=5u l=0.5u ng=1
 xnotat IB_OTA line trickle VSS sg13_hv_nmos w=0.3u l=21.6u ng=1   ; 0.5 uA
 

@@ -10,9 +10,7 @@ SINK = {
     "m1": (131, 1, 14), "m1a": (131, 1, 14), "m1b": (46.8, 1, 5), "m1c": (140.4, 1, 15),
     "m2": (450, 0.5, 45), "m3": (450, 0.5, 45),
     "cl0": (4, 0.5, 1), "cl1": (1, 0.5, 1), "cl2": (1, 0.5, 1), "cl3": (1, 0.5, 1), "pre": (4, 0.5, 1),
-    "ka1": (20, 0.5, 2), "ka2": (20, 0.5, 2),
 }
-SINK_RES = {"rka": (1, 7.4)}
 SINK_GATES = {"m1": "VSINK", "m1a": "TAP1", "m1b": "TAP2", "m1c": "TAP3"}
 SINK_AMPS = 6e-3   # full scale that the source, drain and output metal carry
 BUS = 6.0          # width of those buses, Metal3 and Metal4 together
@@ -589,9 +587,9 @@ def build_sink():
         raise SystemExit("M1 and M1A..C need one finger width for the shared row: %s" % widths)
     length = SINK["m1"][1]
 
-    up = ["VSINK", "TAP1", "TAP2", "TAP3", "VPASS", "VCAS", "EN_DRIVEB", "EN_OTA", "EN_OTAB", "VSS"]
+    up = ["VSINK", "TAP1", "TAP2", "TAP3", "VPASS", "VCAS", "EN_DRIVEB", "EN_OTAB", "VSS"]
     down = ["DRAIN", "SOURCE", "mid", "DRAIN.bus", "SOURCE.bus", "OUT",
-            "VSS", "VSINK", "TAP1", "TAP2", "TAP3", "VPASS", "VPRE", "ka1", "ka2"]
+            "VSS", "VSINK", "TAP1", "TAP2", "TAP3", "VPASS", "VPRE"]
     # The VLOW resistor and the DAC string return through the SOURCE strap, so it is
     # wide and doubled on Metal4, and its port sits at its middle.
     wide = {"DRAIN.bus": BUS, "SOURCE.bus": BUS, "OUT": BUS, "SOURCE": KELVIN}
@@ -614,17 +612,13 @@ def build_sink():
     m2_left, m2_right = row.fingers("nmosHV", w2 / n2, l2, ["tie"] + gates + ["tie"], [nets[0]] + nets + [nets[-1]])
     row.tap("VSS", finger, False)
 
-    # clamps, precharge and keep-alive
-    row.fingers("nmosHV", SINK["cl1"][0], SINK["cl1"][1], ["EN_DRIVEB"] * 2, ["TAP1", "VSS", "TAP2"])
-    row.fingers("nmosHV", SINK["cl3"][0], SINK["cl3"][1], ["EN_DRIVEB"], ["TAP3", "VSS"])
-    row.fingers("nmosHV", SINK["cl0"][0], SINK["cl0"][1], ["EN_DRIVEB"], ["VSINK", "VSS"])
-    row.fingers("nmosHV", SINK["pre"][0], SINK["pre"][1], ["EN_OTAB"], ["VPASS", "VPRE"])
-    wk, lk, nk = SINK["ka1"]
-    row.fingers("nmosHV", wk / nk, lk, ["EN_OTA"] * 2 + ["EN_DRIVEB"] * 2, ["ka1", "DRAIN.bus", "ka1", "ka2", "ka1"])
+    # clamps and precharge
+    row.fingers("nmosHV", SINK["cl1"][0], SINK["cl1"][1], ["EN_OTAB"] * 2, ["TAP1", "VSS", "TAP2"])
+    row.fingers("nmosHV", SINK["cl3"][0], SINK["cl3"][1], ["EN_OTAB"], ["TAP3", "VSS"])
+    row.fingers("nmosHV", SINK["cl0"][0], SINK["cl0"][1], ["EN_OTAB"], ["VSINK", "VSS"])
+    row.fingers("nmosHV", SINK["pre"][0], SINK["pre"][1], ["EN_DRIVEB"], ["VPASS", "VPRE"])
     row.tap("VSS", finger, False)
     row.cover(False)
-    row.skip(1.5)
-    row.resistor(*SINK_RES["rka"], "ka2", "VSS")
 
     channel_x = row.x + 1.0
     shared = ["VSINK", "TAP1", "TAP2", "TAP3", "VPASS", "VSS"]
@@ -642,16 +636,18 @@ def build_sink():
         metal, box = strap(name)
         middle = (m1_left + m1_right) / 2
         b.label(metal, name, pya.DBox(middle - 1.0, box.bottom, middle + 1.0, box.top))
-    for name in ["VCAS", "VPRE", "EN_DRIVEB", "EN_OTA", "EN_OTAB", "OUT"]:
+    for name in ["VCAS", "VPRE", "EN_DRIVEB", "EN_OTAB", "OUT"]:
         metal, box = strap(name)
         b.label(metal, name.split(".")[0], pya.DBox(max(box.left, box.right - 2.0), box.bottom, box.right, box.top))
     for net in shared:
         metal, box = strap(net)
         b.label(metal, net, pya.DBox(box.left, box.bottom, min(box.right, box.left + 2.0), box.top))
 
-    # EN_DRIVE is a port of the schematic that no device inside uses
-    spare = b.box("m2", channel_x - 3.0, row.top_edge + 0.5, channel_x - 1.0, row.top_edge + 1.0)
-    b.label("m2", "EN_DRIVE", spare)
+    # EN_DRIVE and EN_OTA are ports of the schematic that no device inside uses
+    for number, name in enumerate(["EN_DRIVE", "EN_OTA"]):
+        spare = b.box("m2", channel_x - 3.0 - 3.0 * number, row.top_edge + 0.5,
+                      channel_x - 1.0 - 3.0 * number, row.top_edge + 1.0)
+        b.label("m2", name, spare)
 
     # metal resistance of the drawn buses, outside the Kelvin taps
     sheet = 1.0 / (1.0 / SHEET["m3"] + 1.0 / SHEET["m4"])
