@@ -6,9 +6,14 @@
 * The pin feeds the mirror through a common-gate pMOS, so the generator's
 * 1 pF stays off the mirror's gate line. That line is kicked by about 0.12 V
 * when the switched units start at EN_BIAS, and it must recover within the
-* BIAS step. The gate sits at VSS and the well at VDD, so the pin rests near
-* 2.3 V, 0.6 V or more above the line at every corner.
-xpin line VSS IREF VDD sg13_hv_pmos w=2u l=4u ng=1
+* BIAS step. The gate sits at VSS and the body effect of a well near VDD
+* keeps the pin near 2.3 V, 0.6 V or more above the line at every corner.
+* The well takes VDD through a 1 Mohm, 2 pF filter: on VDD itself it moved
+* the pin with the supply, and the generator's 1 pF turned that into IREF
+* current, 1 mA/V of output at 1.8 MHz.
+xpin line VSS IREF well sg13_hv_pmos w=2u l=4u ng=1
+xrwell VDD well VSS rhigh w=0.5u l=368u
+xcwell well VSS cap_cmim w=36u l=36u
 cin line VSS 20f              ; estimated wire load
 
 * IREF mirror, degenerated units of 10 uA
