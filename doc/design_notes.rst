@@ -41,6 +41,39 @@ No faster VPASS slew from more OTA current
   because the OTA's cascode biases are diodes over rppd sized for 10 uA.
   The change was taken back; the slew stays the largest part of the wake.
 
+OTA with a 155 uA tail
+  To cut the OTA's noise the tail went from 30 to 155 uA. The wake then
+  never settled: VBN was slow, so the tail outran the folding sinks and
+  lifted the tail and fold nodes to about 1.6 V, which the small cascode
+  current discharged for about 300 ns. The tail gate is now fed through
+  15 kohm, the sinks' gates are smaller and a switched part speeds VBN.
+
+A bottom nMOS mirror
+  Tried for its supply rejection. VPASS could only be pulled up by 13 uA
+  into 5 pF, and the wake took 185 ns. Dropped.
+
+Pair bulk on VDD
+  Tried for headroom. The tail then follows VDD and reaches DRAIN through
+  the pair's gate capacitance: 2.9 mA/V of supply sensitivity. Dropped.
+
+Pair in triode at fast_hot
+  A 960/0.7 um pair left P1 in triode at fast_hot and the gain at 58 dB.
+  The pair is 720/1 um, with a lower VCN resistor and less drop on the
+  sinks' resistors.
+
+Load capacitor against noise and wake
+  The 4.4 pF load on VPASS sets the crossover. Larger gives less noise and a
+  slower wake (tt, schematic): 1.47 uA and 152 ns with 64 um sides, 1.75 uA
+  and 129 ns with 54 um (taken), 2.03 uA and 114 ns with 46 um.
+
+Supply compensation of the drawn OTA
+  The extracted OTA first gave 0.17 mA/V at fast_hot against 0.05 mA/V on
+  the schematic, because the VCP trunk ran beside the OUT trunk (8.4 fF). The
+  OUT trunk now keeps 3 um from its neighbours and the compensation capacitor
+  from VDD to the fold node is 74 fF instead of 60 fF. It is a tuned
+  cancellation, so any redraw needs the supply run again on the extracted
+  netlist.
+
 Level shifter
 -------------
 
@@ -135,6 +168,81 @@ Loop bench range after the pedestal grew
   The operating-point range assumed 1 mA at code 0. With 21 pedestal units
   code 1 sinks 1.78 mA at fast_hot, which the check flagged. The range is
   now centred on 1.4 mA at code 0 and 6 mA at code 63, within 30%.
+
+Supply rejection and reference spread
+-------------------------------------
+
+Degenerated IREF mirror slowed the wake
+  The IREF mirror was rebuilt from 4/2 um units over 50 kohm of rppd, which
+  cut its mismatch from 3.0% to 0.42% of the DAC master current (48 copies,
+  tt). Its diode then has about 20 uS of effective transconductance, and
+  with the generator's 1 pF on the mirror line the line took about 60 ns to
+  recover from the kick of the units that start at EN_BIAS: the wake went to
+  213 ns (burst bench, tt). IREF now enters through a common-gate pMOS, so
+  the pin's capacitance sits off the mirror line.
+
+Tail from the common-gate bias
+  With the common-gate pMOS on VPRE the current kept a 0.7 to 0.9% tail for
+  half a microsecond, because VPRE sags by 40 mV when it precharges VPASS and
+  the pin followed it into the generator's 1 pF (references with the sink,
+  tt, schematic). The gate now sits at VSS.
+
+Tail from a switched-off trickle
+  A trickle switched off at its source left that source open. It charged
+  through the channel for about 400 ns and moved the mirror line, a 0.7%
+  tail in the current. The trickles' sources are now driven to VDD by an
+  inverter, and their channels vanish at EN_BIAS while the units' channels
+  form, so the two kicks on the line about cancel.
+
+Supply rejection through the generator's capacitance
+  With the common-gate pMOS's well on VDD the body effect moved the pin by
+  about 0.3 V per volt of VDD, and the generator's 1 pF turned that into
+  IREF current: 1.0 mA/V of output at 1.8 MHz (bias block alone on a
+  separate VDD, schematic, tt). The well now takes VDD through 1 Mohm and
+  2 pF, and the bias path gives at most 0.08 mA/V.
+
+Supply rejection of the unit cells above a megahertz
+  With the OTA's tail capacitor off VDD, the reference blocks still gave
+  0.88 mA/V at 10 MHz: VSINK moved by 0.19 V/V, because the unit cells'
+  gate line does not follow VDD exactly above a megahertz (Miller charge of
+  the cells' drains) and the cells' and switches' wells couple into the
+  string. Each gate now takes its tap through 190 kohm of rhigh, a corner
+  near 1 MHz with its gate capacitance, and the path gives at most 0.2 mA/V.
+  The filters are bypassed by transmission gates from power-down until
+  READY.
+
+Charge from the bypass switches
+  With 10 um bypass switches the tap lines moved 4 mV off their string taps
+  while the filters engaged, about 0.2% of the current (burst bench, tt,
+  schematic), and the fast READY edge put a 1.7 mV spike on the gates. The
+  switches are now 1 to 2 um, which still keeps them under 3 kohm, and the
+  ramps are damped by 0.6 pF: the gates stay within 0.6 mV of their taps,
+  an engage step of about 0.04%.
+
+Model's OTA sweep one point short
+  After VLOW moved to 98 mV the model's OTA sweep of plus and minus 10 mV in
+  10 uV steps gave 2000 points instead of 2001, and the model stopped. The
+  sweep now ends half a step past its last point.
+
+Transient linearity with the filters engaged
+  The transient linearity deck held READY high, so the gate filters were
+  engaged and each 200 ns code had not settled: INL 0.64 LSB and model
+  agreement 0.31 LSB at tt. The transient deck now holds READY low.
+
+Wake with the gates released at EN_DRIVE
+  The gates rose through the string only after EN_DRIVE, so nothing flowed
+  for about 30 ns and the wake took 155 to 191 ns at the worst clock phase
+  (burst bench, corners and crossings, schematic). The clamps now release at
+  EN_OTA while the precharge still holds VPASS at VPRE, so M2 passes at most
+  about half the code-0 current and M1 cannot surge; the loop takes over at
+  EN_DRIVE with the gates settled. The keep-alive had no job left and was
+  removed. The BIAS step is one cycle and the OTA step six.
+
+VLOW disturbed by the OTA's tail
+  VLOW stayed 2 to 5 mV high until about 130 ns after the release at the
+  slow_hot_3v0 crossing: the input pair's bulk is on the tail, whose ramp
+  to its running level couples into VLOW's 1.6 kohm. With an ideal VLOW the
+  wake there was 140 ns instead of 166 ns (scratch, schematic).
 
 Sequencer harness
 -----------------
