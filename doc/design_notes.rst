@@ -357,6 +357,45 @@ Output noise over the stretch aim
   wake, which has 14 ns of margin at the slow_hot_3v0 crossing, so nothing
   was changed. The row is a stretch row and gates nothing.
 
+  Three attempts were then made and recorded, each with the breakdown of
+  the .noise run at code 63 and tt.
+
+  1. The IREF mirror was degenerated and the gates filtered (see above): 5.12
+     uA (model bench, tt, extracted sink and OTA), with OTA 4.28, offset 1.14,
+     bias 0.75 (from 3.31), DAC 0.73 (from 1.39) and bench 0.33 uA.
+  2. The OTA was rebuilt around a 155 uA tail: 2.91 uA (model bench, tt,
+     extracted sink and OTA), with VLOW 1.94, OTA 1.63, offset 0.97, DAC 0.69,
+     bias 0.68, bench 0.33 and sink 0.21 uA. The OTA's own share is now mostly
+     the input pair's thermal noise; halving it again would take several
+     hundred microamperes more, beyond the quiescent limit.
+  3. The VLOW capacitor was raised from 3.8 to 15 pF: 2.97 to 2.59 uA (.noise
+     of the whole circuit, tt, schematic). It was not taken, because VLOW's
+     recovery from the OTA's start limits the wake at the slow_hot_3v0
+     crossing. Filtering VLOW outside the replica does not help: the kT/C of
+     any capacitor that a wake can charge is itself above the budget (4.7 uV
+     of VLOW for 0.3 uA).
+
+  VLOW is now the largest term. It is the replica's current noise, which a
+  larger or longer replica source would cut at the cost of its matching to
+  the DAC cells.
+
+Wake aim at the slow_hot_3v0 crossing
+  The wake aims at 150 ns at every corner and crossing with PD released at
+  its worst clock phase. Three attempts at slow_hot_3v0 (burst bench,
+  schematic):
+
+  1. Gates released at EN_OTA with VPASS held at VPRE, one BIAS cycle and six
+     OTA cycles: 191.5 to 165.9 ns.
+  2. The OTA rebuilt with a faster mirror and no tail capacitor: 166.6 ns
+     with everything merged (VLOW 21 mV high at EN_DRIVE).
+  3. The VLOW capacitor cut from 3.8 to 1.4 pF for a faster recovery: 164.7
+     ns, with 4% more output noise. Not taken.
+
+  What is left is VLOW: the input pair (720 um by 1 um a side) kicks it when
+  the tail starts at EN_OTA, and it returns through the replica's 1.6 kohm.
+  The fast_hot_wcs crossing wakes in 150.8 ns. Both stay on the pending
+  list with these figures.
+
 Layout
 ------
 
