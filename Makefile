@@ -7,7 +7,7 @@ CONFIG := signoff/tautbias.toml
 CORNER ?= tt
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: setup test burst sim sink-sweep iref-error crossings signoff layout flow wake-vs-out datasheet clean
+.PHONY: setup test burst sim linearity-tran sink-sweep iref-error crossings signoff layout flow wake-vs-out datasheet clean
 
 # A fresh machine's system Python refuses a root pip install, so every
 # target runs the project's own virtual environment.
@@ -31,6 +31,11 @@ burst: setup layout
 # one bench at one corner: make sim BENCH=output CORNER=slow_cold
 sim: setup layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# the linearity bench's codes stepped in a 25.6 us transient, 200 ns a code,
+# against the operating points of the linearity bench: make linearity-tran CORNER=slow_cold
+linearity-tran: setup layout
+	$(SIGNOFF) sim $(CONFIG) linearity_tran --corner $(CORNER) --samples 0
 
 # low-code step of the sink (current against gate voltage at VDS = VLOW), recorded in doc/design_review.rst
 sink-sweep: setup layout

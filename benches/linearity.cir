@@ -1,10 +1,9 @@
-* tautbias linearity: codes 0 to 63 and back, stepped in a transient
+* tautbias linearity: operating points at codes 0 to 63 and back
 .include $ROOT/cells/tautbias.sp
 .include $ROOT/benches/parts.sp
 
-.param hold=200n edge=100p lag=1n skew=25p start=400n maxstep=20n rsource=0.42 irefscale=1 passes=2
+.param hold=10u edge=100p lag=1n skew=25p start=400n pad=100n rsource=0.42 irefscale=1 passes=2
 .csparam hold={hold}
-.csparam maxstep={maxstep}
 .csparam start={start}
 .csparam passes={passes}
 .csparam vddd={vddd}
@@ -16,10 +15,20 @@ vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}
 vout out 0 1.5
 
-* The part runs from the start, at code 0, because the operating point of
-* the power-down state often fails to converge.
+* enables and READY asserted from the start, at code 0
 von on 0 {vddd}
 voff off 0 0
+
+* operating points by growing time steps
+* A dc sweep or an op at each code does not work here: ngspice's Newton step
+* from one code's solution to the next failed at about half the codes, and
+* each failure restarts from zero with gmin stepping (about 1000 iterations,
+* 3 s at tt). So each code is held for 10 us with the truncation error taken
+* out of the step control: the step doubles from the edge to a fifth of the
+* hold and the part comes to rest from the previous code's solution. The
+* post script checks that the current no longer moves over the second half
+* of each hold, so each sample is the code's operating point.
+.option trtol=1e4
 
 * Code n is held from start + n*hold. Bit k counts up through step 63 and
 * then follows the complement of the count, which steps the codes back down.
@@ -44,13 +53,6 @@ bq2 q2 0 v = time < {start+63.5*hold} ? v(up2) : v(down2)
 bq3 q3 0 v = time < {start+63.5*hold} ? v(up3) : v(down3)
 bq4 q4 0 v = time < {start+63.5*hold} ? v(up4) : v(down4)
 bq5 q5 0 v = time < {start+63.5*hold} ? v(up5) : v(down5)
-
-* The lone bit-0 edges of the down pass (odd to even codes) have no second
-* breakpoint close behind them, and 4 of 20 mismatch samples stopped there
-* with "timestep too small". This marker adds one half a skew into each.
-vmark mark 0 pulse({vddd} 0 {start+65*hold+lag+skew/2} {edge} {edge} {hold-edge} {2*hold} 32)
-rmark mark 0 1meg
-
 bqb0 qb0 0 v = {vddd} - v(q0)
 bqb1 qb1 0 v = {vddd} - v(q1)
 bqb2 qb2 0 v = {vddd} - v(q2)
@@ -58,36 +60,64 @@ bqb3 qb3 0 v = {vddd} - v(q3)
 bqb4 qb4 0 v = {vddd} - v(q4)
 bqb5 qb5 0 v = {vddd} - v(q5)
 
+* breakpoints around each step boundary
+* A step of 2 us cut to a sliver to land on an edge, or a first step after a
+* lone bit-0 edge as long as the edge itself, can send Newton off, and every
+* retry then starts from the diverged solution until "timestep too small"
+* (seen at codes 13 and 49 at tt). This marker falls over the last pad of
+* each hold, so the step comes down before the boundary, and rises half a
+* skew after each bit-0 edge, so the first step after it is short.
+vmark mark 0 pulse(0 1 {start+lag+skew/2} {edge} {pad/2} {hold-pad-lag-skew/2-edge} {hold})
+rmark mark 0 1meg
+
 .control
 set num_threads=1
 set filetype=binary
-save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) i(vout) i(vdd) v(x1.vsink)
+save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) i(vout) i(vdd) v(vdd) v(x1.vsink)
++ v(x1.hb0) v(x1.hb1) v(x1.hb2) v(x1.hb3) v(x1.hb4) v(x1.hb5)
++ v(x1.hbb0) v(x1.hbb1) v(x1.hbb2) v(x1.hbb3) v(x1.hbb4) v(x1.hbb5)
++ v(x1.hbias) v(x1.hbiasb) v(x1.hota) v(x1.hotab)
++ v(x1.hdrive) v(x1.hdriveb) v(x1.hready) v(x1.hreadyb)
 
-* A step of at most a tenth of the hold keeps the step ratio moderate at each
-* edge. With steps up to the whole hold, the lone bit-0 edges of the down pass
-* sometimes stopped the run with "timestep too small".
-let stop = start + 64*passes*hold
-tran $&hold $&stop 0 $&maxstep
+let half = $&hold/2
+let stop = $&start + 64*$&passes*$&hold
+let maxstep = $&hold/5
+tran $&half $&stop 0 $&maxstep
 linearize
-set sampled = $curplot
 
-* sample each code at the end of its hold
-let first = floor($&start/$&hold + 1.5)
-let last = first + 64*passes - 1
-let code = 0
-let weight = 1
-foreach bit 0 1 2 3 4 5
-  let code = code + weight*(v(q$bit)[first,last] gt $&vddd/2)
-  let weight = 2*weight
+* each code at the end of its hold, 400 ns before the next edge, and the
+* current half a hold earlier
+let points = 64*$&passes
+let first = 2*floor($&start/$&hold + 1.5)
+let rail = v(vdd)
+foreach name code iout iearly isupply vsink vdd hb0 hb1 hb2 hb3 hb4 hb5 hbb0 hbb1 hbb2 hbb3 hbb4 hbb5 hbias hbiasb hota hotab hdrive hdriveb hready hreadyb
+  let sample_{$name} = vector(points)
 end
-let iout = -i(vout)[first,last]
-let isupply = -i(vdd)[first,last]
-let vsink = v(x1.vsink)[first,last]
+let slot = 0
+while slot < points
+  let at = first + 2*slot
+  let sample_code[slot] = 0
+  let weight = 1
+  foreach bit 0 1 2 3 4 5
+    let sample_code[slot] = sample_code[slot] + weight*(v(q$bit)[at] gt $&vddd/2)
+    let weight = 2*weight
+  end
+  let sample_iout[slot] = -i(vout)[at]
+  let sample_iearly[slot] = -i(vout)[at - 1]
+  let sample_isupply[slot] = -i(vdd)[at]
+  let sample_vsink[slot] = v(x1.vsink)[at]
+  let sample_vdd[slot] = rail[at]
+  foreach node hb0 hb1 hb2 hb3 hb4 hb5 hbb0 hbb1 hbb2 hbb3 hbb4 hbb5 hbias hbiasb hota hotab hdrive hdriveb hready hreadyb
+    let sample_{$node}[slot] = v(x1.{$node})[at]
+  end
+  let slot = slot + 1
+end
+set sampled = $curplot
 setplot new
-let code = {$sampled}.code
-let iout = {$sampled}.iout
-let isupply = {$sampled}.isupply
-let vsink = {$sampled}.vsink
-write linearity.raw code iout isupply vsink
+foreach name code iout iearly isupply vsink vdd hb0 hb1 hb2 hb3 hb4 hb5 hbb0 hbb1 hbb2 hbb3 hbb4 hbb5 hbias hbiasb hota hotab hdrive hdriveb hready hreadyb
+  let {$name} = {$sampled}.sample_{$name}
+end
+write linearity.raw code iout iearly isupply vsink vdd hb0 hb1 hb2 hb3 hb4 hb5 hbb0 hbb1 hbb2 hbb3 hbb4 hbb5
++ hbias hbiasb hota hotab hdrive hdriveb hready hreadyb
 .endc
 .end

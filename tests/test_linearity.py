@@ -74,13 +74,19 @@ def test_damaged_files_fail(simulate, module_failure, tmp_path):
     raw = simulate("linearity.cir", **UP_THEN_DOWN) / "linearity.raw"
     assert "cannot read" in module_failure("linearity", tmp_path / "absent.raw")
     assert "truncated" in module_failure("linearity", damaged_copy(raw, tmp_path, keep=0.5))
-    garbled = damaged_copy(raw, tmp_path, replace=(b"No. Variables: 3", b"#o. Va%%ab&es: 3"))
+    garbled = damaged_copy(raw, tmp_path, replace=(b"No. Variables:", b"#o. Va%%ab&es:"))
     assert "header not parsable" in module_failure("linearity", garbled)
 
 
 def test_missing_vector_fails(simulate, module_failure):
     raw = simulate("burst_rc.cir") / "burst.raw"
-    assert "no plot holds the vectors code, iout" in module_failure("linearity", raw)
+    assert "no plot holds the vectors code, iout, iearly, vdd, hb0" in module_failure("linearity", raw)
+
+
+def test_sweep_without_shifter_outputs_fails(simulate, module_failure):
+    raw = simulate("linearity_bare.cir") / "linearity.raw"
+    message = module_failure("linearity", raw)
+    assert "no plot holds the vectors" in message and "hreadyb" in message
 
 
 def test_sawtooth_and_up_down_passes():
@@ -177,3 +183,85 @@ def test_only_the_broken_codes_depart(codes):
     departure = linearity.departures(by_code)
     assert departure[codes] == pytest.approx(10)
     assert np.all(np.abs(np.delete(departure, codes)) < 1e-6)
+
+
+# Point 70 is pass 2, code 127 - 70 = 57 (binary 111001, bit 3 high); point 20
+# is pass 1, code 20 (bit 3 low).
+
+def test_mid_rail_shifter_output_fails(simulate, module_failure):
+    raw = simulate("linearity.cir", **UP_THEN_DOWN, badindex=70, badlevel=1.65) / "linearity.raw"
+    message = module_failure("linearity", raw)
+    assert "point 70 (pass 2, code 57): x1.hb3 at 1.65 V" in message
+    assert "between its states" in message
+
+
+@pytest.mark.parametrize("level, fails", [(3.27, False), (3.23, True), (0.03, None), (0.07, None)])
+def test_rail_margin(simulate, module_cli, module_failure, level, fails):
+    # 30 mV off VDD passes and 70 mV fails; near VSS, hb3 is on the wrong rail
+    raw = simulate("linearity.cir", **UP_THEN_DOWN, badindex=70, badlevel=level) / "linearity.raw"
+    if fails is False:
+        assert module_cli("linearity", raw)["inl_lsb"] == pytest.approx(STEP_INL, rel=1e-4)
+    elif fails:
+        assert "point 70 (pass 2, code 57): x1.hb3 at 3.23 V is more than 50 mV" in module_failure("linearity", raw)
+    elif level < 0.05:
+        assert "x1.hb3 sits at VSS, the code and enables want VDD" in module_failure("linearity", raw)
+    else:
+        assert "x1.hb3 at 0.07 V is more than 50 mV" in module_failure("linearity", raw)
+
+
+@pytest.mark.parametrize("levels, named", [
+    ({"badlevel": 1.0, "badlevel2": 2.0}, "point 90 (pass 2, code 37): x1.hbias at 2 V"),
+    ({"badlevel": 2.0, "badlevel2": 1.0}, "point 20 (pass 1, code 20): x1.hb3 at 2 V"),
+], ids=["worst_hbias", "worst_hb3"])
+def test_worst_off_rail_output_is_named_in_either_order(simulate, module_failure, levels, named):
+    # 1 V is 1 V from VSS, 2 V is 1.3 V from VDD: the 2 V point is named
+    raw = simulate("linearity.cir", **UP_THEN_DOWN, badindex=20, badindex2=90, **levels) / "linearity.raw"
+    assert named in module_failure("linearity", raw)
+
+
+def test_shifter_on_the_wrong_rail_fails(simulate, module_failure):
+    raw = simulate("linearity.cir", **UP_THEN_DOWN, badindex=20, badlevel=3.3) / "linearity.raw"
+    message = module_failure("linearity", raw)
+    assert "point 20 (pass 1, code 20): x1.hb3 sits at VDD, the code and enables want VSS" in message
+    assert "second state" in message
+
+
+def test_enable_on_the_wrong_rail_fails(simulate, module_failure):
+    raw = simulate("linearity.cir", **UP_THEN_DOWN, badindex2=5, badlevel2=0) / "linearity.raw"
+    assert "point 5 (pass 1, code 5): x1.hbias sits at VSS" in module_failure("linearity", raw)
+
+
+def test_low_rail_fails(simulate, module_failure):
+    raw = simulate("linearity.cir", **UP_THEN_DOWN, rail=0.5) / "linearity.raw"
+    assert "vdd is 0.5 V at point 0 (pass 1, code 0)" in module_failure("linearity", raw)
+
+
+@pytest.mark.parametrize("move, fails", [(0.005, False), (0.02, True)])
+def test_point_still_moving_fails(simulate, module_cli, module_failure, move, fails):
+    # the current moved by move LSB between the early and the final sample
+    raw = simulate("linearity.cir", **UP_THEN_DOWN, **NO_STEP, moveindex=30,
+                   moveby=f"{{{move}*{NOMINAL_LSB}}}") / "linearity.raw"
+    if fails:
+        message = module_failure("linearity", raw)
+        assert "point 30 (pass 1, code 30): the current still moved by 0.02 LSB" in message
+        assert "not settled" in message
+    else:
+        assert module_cli("linearity", raw)["inl_lsb"] < 1e-6
+
+
+@pytest.mark.parametrize("moves, named", [
+    ({"moveby": f"{{0.03*{NOMINAL_LSB}}}", "moveby2": f"{{-0.05*{NOMINAL_LSB}}}"}, "point 100 (pass 2, code 27)"),
+    ({"moveby": f"{{-0.05*{NOMINAL_LSB}}}", "moveby2": f"{{0.03*{NOMINAL_LSB}}}"}, "point 30 (pass 1, code 30)"),
+], ids=["worst_down", "worst_up"])
+def test_worst_moving_point_is_named_in_either_order(simulate, module_failure, moves, named):
+    raw = simulate("linearity.cir", **UP_THEN_DOWN, **NO_STEP, moveindex=30, moveindex2=100, **moves) / "linearity.raw"
+    message = module_failure("linearity", raw)
+    assert named in message and "0.05 LSB" in message
+
+
+def test_still_limit_can_be_widened(simulate, module_cli, module_failure):
+    raw = simulate("linearity.cir", **UP_THEN_DOWN, **NO_STEP, moveindex=30,
+                   moveby=f"{{0.02*{NOMINAL_LSB}}}") / "linearity.raw"
+    assert module_cli("linearity", "--still-lsb", 0.05, raw)["still_lsb"] == pytest.approx(0.02, rel=1e-4)
+    assert "0.02 LSB" in module_failure("linearity", "--still-lsb", 0.015, raw)
+    assert module_cli("linearity", raw.parent / "linearity.raw", "--still-lsb", "0.03")["passes"] == 2

@@ -9,6 +9,25 @@ from . import cli
 CODES = 64
 FULL_SCALE = CODES - 1
 
+# Level-shifter outputs inside the IP (x1 on the bench), read at every point.
+# Each must sit at a rail; hb<k> carries code bit k and hbb<k> its
+# complement, and the bench holds every enable and READY asserted.
+CODE_OUTPUTS = [f"hb{bit}" for bit in range(6)]
+COMPLEMENT_OUTPUTS = [f"hbb{bit}" for bit in range(6)]
+ASSERTED_OUTPUTS = ["hbias", "hota", "hdrive", "hready"]
+SHIFTER_OUTPUTS = (CODE_OUTPUTS + COMPLEMENT_OUTPUTS + ASSERTED_OUTPUTS
+                   + [f"{name}b" for name in ASSERTED_OUTPUTS])
+
+# A settled shifter output sits within microvolts of its rail. 50 mV off
+# either rail means a latch caught between its states, so the point is not
+# an operating point of the running part.
+RAIL_MARGIN = 0.05
+
+# A point is an operating point once its current has stopped moving: by
+# default it may change by at most this much between the early sample
+# (iearly, taken some way into the hold) and the sample at the end of it.
+STILL_LSB = 0.01
+
 # A real DNL of up to 1 LSB moves a code at most 4 LSB off the line through
 # its six nearest neighbours (at code 0 or 63; 2 LSB inside), so a code
 # further off than this has left the normal operating state.
@@ -62,6 +81,65 @@ def pass_currents(codes, current, indices, number):
     by_code = np.empty(CODES)
     by_code[held] = current[indices]
     return by_code
+
+
+def expected_levels(codes):
+    """The rail each shifter output must hold at each point, 1 for VDD and 0 for VSS."""
+    levels = {}
+    for bit, (true, complement) in enumerate(zip(CODE_OUTPUTS, COMPLEMENT_OUTPUTS)):
+        levels[true] = (codes >> bit) & 1
+        levels[complement] = 1 - levels[true]
+    for name in ASSERTED_OUTPUTS:
+        levels[name] = np.ones_like(codes)
+        levels[f"{name}b"] = np.zeros_like(codes)
+    return levels
+
+
+def point_label(codes, point):
+    number = next(number for number, indices in enumerate(split_passes(codes), start=1) if point in indices)
+    return f"point {point} (pass {number}, code {codes[point]})"
+
+
+def check_rails(codes, rail, outputs):
+    """Fail on a point where a level-shifter output is off its rails or on the wrong one."""
+    if not np.all(rail > 1):
+        point = int(np.argmin(rail))
+        raise cli.MeasurementError(f"vdd is {rail[point]:.4g} V at {point_label(codes, point)}; the rail must be above 1 V")
+
+    # worst distance from the nearer rail over all points and outputs
+    worst = (RAIL_MARGIN, None, None)
+    for name in SHIFTER_OUTPUTS:
+        distance = np.minimum(np.abs(outputs[name]), np.abs(rail - outputs[name]))
+        point = int(np.argmax(distance))
+        if distance[point] > worst[0]:
+            worst = (distance[point], point, name)
+    if worst[1] is not None:
+        _, point, name = worst
+        raise cli.MeasurementError(
+            f"{point_label(codes, point)}: x1.{name} at {outputs[name][point]:.4g} V is more than "
+            f"{RAIL_MARGIN * 1e3:.0f} mV from VSS and from VDD ({rail[point]:.4g} V); "
+            "a level shifter is between its states")
+
+    for name, level in expected_levels(codes).items():
+        high = outputs[name] > rail / 2
+        wrong = np.flatnonzero(high != (level == 1))
+        if len(wrong):
+            point = int(wrong[0])
+            raise cli.MeasurementError(
+                f"{point_label(codes, point)}: x1.{name} sits at {'VDD' if high[point] else 'VSS'}, "
+                f"the code and enables want {'VDD' if level[point] else 'VSS'}; a level shifter holds a second state")
+
+
+def check_still(codes, current, early, lsb, limit):
+    """Largest movement in LSB over the end of a hold; fail where it exceeds limit."""
+    movement = np.abs(current - early) / lsb
+    point = int(np.argmax(movement))
+    if movement[point] > limit:
+        raise cli.MeasurementError(
+            f"{point_label(codes, point)}: the current still moved by {movement[point]:.3g} LSB "
+            f"({early[point] * 1e3:.6g} mA to {current[point] * 1e3:.6g} mA) before the end of the hold, "
+            f"more than {limit:g} LSB; the point is not settled")
+    return float(movement[point])
 
 
 def fit_neighbours(by_code):
@@ -131,10 +209,11 @@ def endpoint_linearity(by_code):
     return lsb, inl, dnl
 
 
-def measure(path):
-    _, data = cli.vectors(path, ["code", "iout"], minimum_points=CODES)
+def measure(path, still_lsb=STILL_LSB):
+    _, data = cli.vectors(path, ["code", "iout", "iearly", "vdd"] + SHIFTER_OUTPUTS, minimum_points=CODES)
     codes = integer_codes(data["code"])
     current = data["iout"]
+    check_rails(codes, data["vdd"], data)
 
     results = []
     for number, indices in enumerate(split_passes(codes), start=1):
@@ -144,6 +223,7 @@ def measure(path):
         lsb, inl, dnl = endpoint_linearity(by_code)
         results.append({"currents": by_code, "lsb": lsb, "inl": inl, "dnl": dnl, "first": start})
     check_passes_agree(results)
+    still = check_still(codes, current, data["iearly"], results[0]["lsb"], still_lsb)
 
     inl_worst = (-1.0, 0)
     dnl_worst = (-1.0, 0)
@@ -165,6 +245,7 @@ def measure(path):
         "i0_ma": first["currents"][0] * 1e3,
         "ifs_ma": first["currents"][FULL_SCALE] * 1e3,
         "passes": len(results),
+        "still_lsb": still,
     }
     if len(results) > 1:
         spread = max(np.max(np.abs(result["currents"] - first["currents"])) for result in results[1:])
@@ -190,13 +271,20 @@ def plot(results, path):
 
 
 def main(argv=None):
-    parser = cli.parser("linearity", "Endpoint INL and DNL from a raw file holding code and iout.")
-    parser.add_argument("raw", help="raw file with vectors code and iout (A, sunk current positive)")
+    parser = cli.parser("linearity", "Endpoint INL and DNL from a code sweep, with the level shifters' rails checked.")
+    parser.add_argument("raw", help="raw file with vectors code, iout (A, sunk current positive), iearly (iout "
+                                    "earlier in the same hold), vdd and the "
+                                    "level-shifter outputs hb0..hb5, hbb0..hbb5, hbias, hota, hdrive, hready "
+                                    "and their complements")
     parser.add_argument("--plot", metavar="PNG", help="write an INL and DNL plot")
+    parser.add_argument("--still-lsb", type=float, default=STILL_LSB, metavar="LSB",
+                        help=f"largest movement of a point between iearly and iout (default {STILL_LSB})")
     arguments = parser.parse_args(argv)
+    if not arguments.still_lsb > 0:
+        parser.error("--still-lsb must be positive")
 
     def body():
-        figures, results = measure(arguments.raw)
+        figures, results = measure(arguments.raw, arguments.still_lsb)
         if arguments.plot:
             plot(results, arguments.plot)
         cli.print_figures(figures)

@@ -1,6 +1,8 @@
 * Code ramp up then down with codes held in a second state
 .param brokenpass=1 brokencode=47 brokenlast=47 brokencurrent=7.9m
 .param lsb={5m/63}
+.param rail=3.3 badindex=-1 badlevel=1.65 badindex2=-1 badlevel2=1.65
+.param moveindex=-1 moveby=0 moveindex2=-1 moveby2=0
 
 * index 0..63 sweeps the codes up (pass 1), 64..127 down (pass 2)
 vindex index 0 dc 0
@@ -13,6 +15,35 @@ vout out 0 dc 1
 bsink out 0 i = (abs(v(pass) - {brokenpass}) < 0.5
 + && v(code) > {brokencode} - 0.5 && v(code) < {brokenlast} + 0.5) ? {brokencurrent} : 1m + {lsb}*v(code)
 
+* Level-shifter outputs at the rails the code sets, except that hb3 sits at
+* badlevel at point badindex and hbias at badlevel2 at point badindex2
+.func bit(c, w) {floor((c + 0.5)/w) - 2*floor((c + 0.5)/(2*w))}
+vvdd vdd 0 {rail}
+bhb0 hb0 0 v = {rail}*bit(v(code), 1)
+bhb1 hb1 0 v = {rail}*bit(v(code), 2)
+bhb2 hb2 0 v = {rail}*bit(v(code), 4)
+bhb3 hb3 0 v = abs(v(index) - {badindex}) < 0.5 ? {badlevel} : {rail}*bit(v(code), 8)
+bhb4 hb4 0 v = {rail}*bit(v(code), 16)
+bhb5 hb5 0 v = {rail}*bit(v(code), 32)
+bhbb0 hbb0 0 v = {rail}*(1 - bit(v(code), 1))
+bhbb1 hbb1 0 v = {rail}*(1 - bit(v(code), 2))
+bhbb2 hbb2 0 v = {rail}*(1 - bit(v(code), 4))
+bhbb3 hbb3 0 v = {rail}*(1 - bit(v(code), 8))
+bhbb4 hbb4 0 v = {rail}*(1 - bit(v(code), 16))
+bhbb5 hbb5 0 v = {rail}*(1 - bit(v(code), 32))
+bhbias hbias 0 v = abs(v(index) - {badindex2}) < 0.5 ? {badlevel2} : {rail}
+vhota hota 0 {rail}
+vhdrive hdrive 0 {rail}
+vhready hready 0 {rail}
+vhbiasb hbiasb 0 0
+vhotab hotab 0 0
+vhdriveb hdriveb 0 0
+vhreadyb hreadyb 0 0
+
+* current earlier in the hold: iout less moveby at point moveindex and less
+* moveby2 at point moveindex2
+bmove move 0 v = (abs(v(index) - {moveindex}) < 0.5 ? {moveby} : 0) + (abs(v(index) - {moveindex2}) < 0.5 ? {moveby2} : 0)
+
 .dc vindex 0 127 1
 
 .control
@@ -20,6 +51,9 @@ set num_threads=1
 set filetype=binary
 run
 let iout = -i(vout)
-write linearity.raw v(code) iout
+let iearly = iout - v(move)
+write linearity.raw v(code) iout iearly v(vdd) v(hb0) v(hb1) v(hb2) v(hb3) v(hb4) v(hb5)
++ v(hbb0) v(hbb1) v(hbb2) v(hbb3) v(hbb4) v(hbb5) v(hbias) v(hbiasb) v(hota) v(hotab)
++ v(hdrive) v(hdriveb) v(hready) v(hreadyb)
 .endc
 .end
