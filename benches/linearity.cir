@@ -24,7 +24,7 @@ voff off 0 0
 * from one code's solution to the next failed at about half the codes, and
 * each failure restarts from zero with gmin stepping (about 1000 iterations,
 * 3 s at tt). So each code is held for 10 us with the truncation error taken
-* out of the step control: the step doubles from the edge to a fifth of the
+* out of the step control: the step grows from the edge to a fifth of the
 * hold and the part comes to rest from the previous code's solution. The
 * post script checks that the current no longer moves over the second half
 * of each hold, so each sample is the code's operating point.
@@ -61,13 +61,15 @@ bqb4 qb4 0 v = {vddd} - v(q4)
 bqb5 qb5 0 v = {vddd} - v(q5)
 
 * breakpoints around each step boundary
-* A step of 2 us cut to a sliver to land on an edge, or a first step after a
-* lone bit-0 edge as long as the edge itself, can send Newton off, and every
-* retry then starts from the diverged solution until "timestep too small"
-* (seen at codes 13 and 49 at tt). This marker falls over the last pad of
-* each hold, so the step comes down before the boundary, and rises half a
-* skew after each bit-0 edge, so the first step after it is short.
-vmark mark 0 pulse(0 1 {start+lag+skew/2} {edge} {pad/2} {hold-pad-lag-skew/2-edge} {hold})
+* With the step free to double, Newton went off on long steps and the
+* shorter retries never recovered ("timestep too small"): on a 2 us step cut
+* to a sliver to land on an edge (codes 13 and 49 at tt), and on a step of
+* about 1 ns a few ns after an edge, while the level shifters and the DAC
+* switch (mismatch samples 10 and 15 at tt, and 20 with trtol 100). This
+* marker's corners hold the step short from just after each bit-0 edge to
+* 16 ns after it, and bring it down over the last pad of each hold.
+vmark mark 0 pwl(0 0 {lag+skew/2} 1 {lag+0.5n} 0 {lag+1n} 1 {lag+2n} 0 {lag+3n} 1 {lag+4n} 0
++ {lag+6n} 1 {lag+8n} 0 {lag+12n} 1 {lag+16n} 0 {hold-pad} 1 {hold-pad/2} 0 {hold} 1) td={start} r=0
 rmark mark 0 1meg
 
 .control

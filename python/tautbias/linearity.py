@@ -213,11 +213,12 @@ def measure(path, still_lsb=STILL_LSB):
     _, data = cli.vectors(path, ["code", "iout", "iearly", "vdd"] + SHIFTER_OUTPUTS, minimum_points=CODES)
     codes = integer_codes(data["code"])
     current = data["iout"]
+    passes = split_passes(codes)
+    currents = [pass_currents(codes, current, indices, number) for number, indices in enumerate(passes, start=1)]
     check_rails(codes, data["vdd"], data)
 
     results = []
-    for number, indices in enumerate(split_passes(codes), start=1):
-        by_code = pass_currents(codes, current, indices, number)
+    for number, (indices, by_code) in enumerate(zip(passes, currents), start=1):
         start = int(codes[indices[0]])
         check_broken(by_code, f"pass {number} ({'up' if start == 0 else 'down'})")
         lsb, inl, dnl = endpoint_linearity(by_code)
