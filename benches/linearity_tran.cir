@@ -9,7 +9,7 @@
 .csparam passes={passes}
 .csparam vddd={vddd}
 
-x1 out iref vdd 0 vddd on off on off on off on off
+x1 out iref vdd 0 vddd on off on off on off off on
 + q0 qb0 q1 qb1 q2 qb2 q3 qb3 q4 qb4 q5 qb5 tautbias rsource={rsource}
 xiref iref 0 iref_source scale={irefscale}
 vdd vdd 0 {vdd}
@@ -17,7 +17,8 @@ vddd vddd 0 {vddd}
 vout out 0 1.5
 
 * The part runs from the start, at code 0, because the operating point of
-* the power-down state often fails to converge.
+* the power-down state often fails to converge. READY is held low, so the
+* gate filters stay bypassed and each code settles within its hold.
 von on 0 {vddd}
 voff off 0 0
 

@@ -265,3 +265,12 @@ def test_still_limit_can_be_widened(simulate, module_cli, module_failure):
     assert module_cli("linearity", "--still-lsb", 0.05, raw)["still_lsb"] == pytest.approx(0.02, rel=1e-4)
     assert "0.02 LSB" in module_failure("linearity", "--still-lsb", 0.015, raw)
     assert module_cli("linearity", raw.parent / "linearity.raw", "--still-lsb", "0.03")["passes"] == 2
+
+
+@pytest.mark.parametrize("ready", [1, 0])
+def test_ready_level_follows_the_bench(simulate, module_cli, module_failure, ready):
+    raw = simulate("linearity.cir", **UP_THEN_DOWN, ready=ready) / "linearity.raw"
+    right, wrong = ("high", "low") if ready else ("low", "high")
+    assert module_cli("linearity", raw, "--ready", right)["inl_lsb"] == pytest.approx(STEP_INL, rel=1e-4)
+    message = module_failure("linearity", raw, "--ready", wrong)
+    assert f"x1.hready sits at {'VDD' if ready else 'VSS'}" in message

@@ -83,15 +83,16 @@ def pass_currents(codes, current, indices, number):
     return by_code
 
 
-def expected_levels(codes):
+def expected_levels(codes, ready=True):
     """The rail each shifter output must hold at each point, 1 for VDD and 0 for VSS."""
     levels = {}
     for bit, (true, complement) in enumerate(zip(CODE_OUTPUTS, COMPLEMENT_OUTPUTS)):
         levels[true] = (codes >> bit) & 1
         levels[complement] = 1 - levels[true]
     for name in ASSERTED_OUTPUTS:
-        levels[name] = np.ones_like(codes)
-        levels[f"{name}b"] = np.zeros_like(codes)
+        asserted = ready or name != "hready"
+        levels[name] = np.full_like(codes, 1 if asserted else 0)
+        levels[f"{name}b"] = 1 - levels[name]
     return levels
 
 
@@ -100,7 +101,7 @@ def point_label(codes, point):
     return f"point {point} (pass {number}, code {codes[point]})"
 
 
-def check_rails(codes, rail, outputs):
+def check_rails(codes, rail, outputs, ready=True):
     """Fail on a point where a level-shifter output is off its rails or on the wrong one."""
     if not np.all(rail > 1):
         point = int(np.argmin(rail))
@@ -120,7 +121,7 @@ def check_rails(codes, rail, outputs):
             f"{RAIL_MARGIN * 1e3:.0f} mV from VSS and from VDD ({rail[point]:.4g} V); "
             "a level shifter is between its states")
 
-    for name, level in expected_levels(codes).items():
+    for name, level in expected_levels(codes, ready).items():
         high = outputs[name] > rail / 2
         wrong = np.flatnonzero(high != (level == 1))
         if len(wrong):
@@ -209,13 +210,13 @@ def endpoint_linearity(by_code):
     return lsb, inl, dnl
 
 
-def measure(path, still_lsb=STILL_LSB):
+def measure(path, still_lsb=STILL_LSB, ready=True):
     _, data = cli.vectors(path, ["code", "iout", "iearly", "vdd"] + SHIFTER_OUTPUTS, minimum_points=CODES)
     codes = integer_codes(data["code"])
     current = data["iout"]
     passes = split_passes(codes)
     currents = [pass_currents(codes, current, indices, number) for number, indices in enumerate(passes, start=1)]
-    check_rails(codes, data["vdd"], data)
+    check_rails(codes, data["vdd"], data, ready)
 
     results = []
     for number, (indices, by_code) in enumerate(zip(passes, currents), start=1):
@@ -278,6 +279,8 @@ def main(argv=None):
                                     "level-shifter outputs hb0..hb5, hbb0..hbb5, hbias, hota, hdrive, hready "
                                     "and their complements")
     parser.add_argument("--plot", metavar="PNG", help="write an INL and DNL plot")
+    parser.add_argument("--ready", choices=["high", "low"], default="high",
+                        help="the level at which the bench holds READY (default high)")
     parser.add_argument("--still-lsb", type=float, default=STILL_LSB, metavar="LSB",
                         help=f"largest movement of a point between iearly and iout (default {STILL_LSB})")
     arguments = parser.parse_args(argv)
@@ -285,7 +288,7 @@ def main(argv=None):
         parser.error("--still-lsb must be positive")
 
     def body():
-        figures, results = measure(arguments.raw, arguments.still_lsb)
+        figures, results = measure(arguments.raw, arguments.still_lsb, arguments.ready == "high")
         if arguments.plot:
             plot(results, arguments.plot)
         cli.print_figures(figures)

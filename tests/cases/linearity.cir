@@ -3,7 +3,7 @@
 .param stepcode=41 stepsize=0.5
 .param upcode=20 uperror=0 downcode=50 downerror=0
 .param lsb={5m/63}
-.param rail=3.3 badindex=-1 badlevel=1.65 badindex2=-1 badlevel2=1.65
+.param rail=3.3 badindex=-1 badlevel=1.65 badindex2=-1 badlevel2=1.65 ready=1
 .param moveindex=-1 moveby=0 moveindex2=-1 moveby2=0
 
 * order 0 sweeps codes up then down (128 points), order 1 down only (64 points)
@@ -37,11 +37,11 @@ bhbb5 hbb5 0 v = {rail}*(1 - bit(v(code), 32))
 bhbias hbias 0 v = abs(v(index) - {badindex2}) < 0.5 ? {badlevel2} : {rail}
 vhota hota 0 {rail}
 vhdrive hdrive 0 {rail}
-vhready hready 0 {rail}
+vhready hready 0 {rail*ready}
 vhbiasb hbiasb 0 0
 vhotab hotab 0 0
 vhdriveb hdriveb 0 0
-vhreadyb hreadyb 0 0
+vhreadyb hreadyb 0 {rail*(1 - ready)}
 
 * current earlier in the hold: iout less moveby at point moveindex and less
 * moveby2 at point moveindex2

@@ -19,6 +19,16 @@ reference current and not the transistors' beta or temperature. A
 SystemVerilog sequencer on the 1.2 V logic supply releases the power-down
 switches in order when a burst starts.
 
+IREF enters through a common-gate pMOS into a mirror of degenerated 10 uA
+units, so the DAC's master current follows IREF within about 0.4% (one
+sigma) and the generator's capacitance stays off the mirror's gate line.
+Each sink gate takes its string tap through 190 kOhm, which keeps supply
+ripple and the DAC's noise above a megahertz off the gates. These filters
+are bypassed from power-down until READY, because the gates must follow the
+string during a wake, and they engage slowly after it. The gates rise
+during the OTA step, while the precharge still holds VPASS, so the loop
+takes over at EN_DRIVE with the gates already settled.
+
 ```
    VLD ──►|── Rs ── Lbond ──┬── OUT                          VDD (3.0 to 3.6 V)
    (VCSEL, Cpkg)        M3 ─┤ gate VCAS
@@ -28,12 +38,12 @@ switches in order when a burst starts.
   VSINK ──►│ M1 triode      │ M1A    │ M1B    │ M1C    │   sink (drawn)
   TAP1..3─►└────────────────┴────────┴────────┴────────┘
                             SOURCE (Kelvin at M1's source fingers) ── source bus ── VSS
-   IREF ─► bias ─► dac (21 pedestal + 63 coded unit pMOS cells ─► rppd string: VSINK, TAP1..3)
+   IREF ─► bias ─► dac (21 pedestal + 63 coded unit pMOS cells ─► rppd string ─► 190 kOhm filters, bypassed until READY ─► VSINK, TAP1..3)
                 │     └► unit-cell line ─► offset (replica VGS over the string) ─► string top
                 │                     └► vlow (replica string and replica current)
                 └► ota bias, VCAS, VPRE
-   CLK, RST_N, PD, CODE[5:0] ─► tautbias_seq (1.2 V) ─► lshift x9 ─► enables and code (VDD)
-   VDDD ─► lost ─► lshift x9 (power-down state while VDDD is absent)
+   CLK, RST_N, PD, CODE[5:0] ─► tautbias_seq (1.2 V) ─► lshift x10 ─► enables, READY and code (VDD)
+   VDDD ─► lost ─► lshift x10 (power-down state while VDDD is absent)
 ```
 
 ## Results
@@ -121,13 +131,13 @@ and VLOW's noise into current (doc/design_notes.rst).
 
 | Block | File | Function |
 |---|---|---|
-| sink | cells/sink.sp, layout/core.py | M1 and linearizers, M2 and M3, gate clamps, VPASS precharge, DRAIN keep-alive; drawn |
-| ota | cells/ota.sp, layout/core.py | pMOS-input folded cascode driving VPASS, output parked when off; drawn |
-| dac | cells/dac.sp | 84 unit pMOS cells steered into the rppd string or a dump; master line held at its running density in power-down |
+| sink | cells/sink.sp, layout/core.py | M1 and linearizers, M2 and M3, gate clamps released at EN_OTA, VPASS precharge released at EN_DRIVE; drawn |
+| ota | cells/ota.sp, layout/core.py | pMOS-input folded cascode with a 155 uA tail driving VPASS, output parked when off; drawn |
+| dac | cells/dac.sp | 84 unit pMOS cells steered into the rppd string or a dump; master line held at its running density in power-down; gate filters bypassed until READY |
 | offset | cells/offset.sp | replica of M1 biased from the unit-cell line, its VGS copied over the string by a follower |
 | vlow | cells/vlow.sp | replica of M1 at the full-scale gate voltage carrying 24 unit currents, returned to M1's source sense |
-| bias | cells/bias.sp | IREF input, switched mirrors with a power-down trickle, VCAS and VPRE |
-| lshift | cells/lshift.sp | 1.2 V to VDD level shifter, nine of them |
+| bias | cells/bias.sp | IREF common-gate input, degenerated unit mirrors with a power-down trickle, VCAS and VPRE |
+| lshift | cells/lshift.sp | 1.2 V to VDD level shifter, ten of them |
 | lost | cells/lost.sp | VDDD detector that holds the level shifters in power-down while VDDD is absent |
 | tautbias | cells/tautbias.sp | top level, wires the blocks and the drawn bus resistances of the sink |
 | tautbias_seq | rtl/tautbias_seq.sv | power sequencer with PD synchroniser and registered code |
