@@ -23,12 +23,14 @@ voff off 0 0
 * A dc sweep or an op at each code does not work here: ngspice's Newton step
 * from one code's solution to the next failed at about half the codes, and
 * each failure restarts from zero with gmin stepping (about 1000 iterations,
-* 3 s at tt). So each code is held for 10 us with the truncation error taken
-* out of the step control: the step grows from the edge to a fifth of the
-* hold and the part comes to rest from the previous code's solution. The
-* post script checks that the current no longer moves over the second half
-* of each hold, so each sample is the code's operating point.
-.option trtol=1e4
+* 3 s at tt). So each code is held for 10 us with a loose truncation error:
+* the step grows from the edge to a fifth of the hold and the part comes to
+* rest from the previous code's solution. The post script checks that the
+* current no longer moves over the second half of each hold, so each sample
+* is the code's operating point. With the truncation error wholly out of the
+* step control (trtol 1e4) mismatch sample 17 at tt stopped with "timestep
+* too small" at the VDDD detector's node late in the down pass.
+.option trtol=100
 
 * Code n is held from start + n*hold. Bit k counts up through step 63 and
 * then follows the complement of the count, which steps the codes back down.
