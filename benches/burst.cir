@@ -11,6 +11,12 @@ tautbias burst: two wakes from power-down at code 63 into the VCSEL, READY again
 * moves the wake by 0.1 ns.
 .options rshunt=1e12
 
+* At fast transistors, -20 C and 3.6 V the laser's junction, carrying almost
+* nothing in power-down, stopped the initial operating point ("timestep too
+* small" at the VCSEL diode). The junctions' gmin of 10 pS instead of 1 pS
+* lets it converge and adds 30 pA a junction at most.
+.options gmin=1e-11
+
 * supplies and loads. The laser supply follows VDD unless a run sets vlaser,
 * which moves the settled OUT for the wake against OUT.
 .param vlaser={vdd}

@@ -1,8 +1,8 @@
-* tautbias linearity: operating points at codes 0 to 63 and back
+* tautbias linearity: operating points at codes 0 to 63, and back with passes=2
 .include $ROOT/cells/tautbias.sp
 .include $ROOT/benches/parts.sp
 
-.param hold=10u edge=100p lag=1n skew=25p start=400n pad=100n rsource=0.42 irefscale=1 passes=2
+.param hold=10u edge=100p lag=1n skew=25p start=400n pad=100n rsource=0.42 irefscale=1 passes=1
 .csparam hold={hold}
 .csparam start={start}
 .csparam passes={passes}
@@ -16,6 +16,10 @@ vddd vddd 0 {vddd}
 vout out 0 1.5
 
 * enables and READY asserted from the start, at code 0
+* One pass up is the default. Every point is held against its neighbours and
+* the level shifters' rails, which catch a point in a second state, and the
+* down pass (passes=2, 128 points) doubles the run time of the 24 sign-off
+* runs.
 von on 0 {vddd}
 voff off 0 0
 

@@ -22,9 +22,12 @@ vclock clock_source 0 pulse(0 {vddd} 10.1u 100p 100p 3.115n 6.430041n)
 rclock clock_source clk 200
 vreset rst_n 0 pwl(0 0 10.05u 0 10.0501u {vddd})
 
+* The sequencer's outputs come 5 ns after the clock edge, the transient's
+* largest step, so d_cosim never cuts a step: with 1 ns the run stopped at
+* READY's rise at tt ("timestep too small" at VDDD).
 xseq clk rst_n 0 vddd vddd vddd vddd vddd vddd vddd 0
 + en_bias en_biasb en_ota en_otab en_drive en_driveb
-+ q0 qb0 q1 qb1 q2 qb2 q3 qb3 q4 qb4 q5 qb5 ready readyb sequencer
++ q0 qb0 q1 qb1 q2 qb2 q3 qb3 q4 qb4 q5 qb5 ready readyb sequencer output_delay=5n
 
 xdut out iref vdd 0 vddd
 + en_bias en_biasb en_ota en_otab en_drive en_driveb ready readyb

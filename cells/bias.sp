@@ -32,10 +32,10 @@ xndac0 IB_DAC line sd0 VSS sg13_hv_nmos w=4u l=2u ng=1
 xndac1 IB_DAC line sd1 VSS sg13_hv_nmos w=4u l=2u ng=1
 xndac2 IB_DAC line sd2 VSS sg13_hv_nmos w=4u l=2u ng=1
 xndac3 IB_DAC line sd3 VSS sg13_hv_nmos w=4u l=2u ng=1
-xrd0 sd0 ndacs0 VSS rppd w=1u l=194u            ; 50 kohm
-xrd1 sd1 ndacs1 VSS rppd w=1u l=194u
-xrd2 sd2 ndacs2 VSS rppd w=1u l=194u
-xrd3 sd3 ndacs3 VSS rppd w=1u l=194u
+xrd0 sd0 ndacs0 VSS rppd w=1u l=186.5u          ; 48 kohm, the DAC master 4% above four IREFs
+xrd1 sd1 ndacs1 VSS rppd w=1u l=186.5u
+xrd2 sd2 ndacs2 VSS rppd w=1u l=186.5u
+xrd3 sd3 ndacs3 VSS rppd w=1u l=186.5u
 xndacs0 ndacs0 EN VSS VSS sg13_hv_nmos w=5u l=0.5u ng=1
 xndacs1 ndacs1 EN VSS VSS sg13_hv_nmos w=5u l=0.5u ng=1
 xndacs2 ndacs2 EN VSS VSS sg13_hv_nmos w=5u l=0.5u ng=1

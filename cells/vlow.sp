@@ -15,7 +15,7 @@ xsd VFS ENB VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
 
 * replica: carries a fixed multiple of the unit current at the full-scale
 * gate, so VLOW settles where the M1 group sinks full scale at this corner
-xrep VLOW VFS VLOWREF VSS sg13_hv_nmos w=4.26u l=1u ng=1    ; M1's length, sets full scale at tt
+xrep VLOW VFS VLOWREF VSS sg13_hv_nmos w=4.42u l=1u ng=1    ; M1's length, sets full scale at tt
 xpr vrs IBIAS VDD VDD sg13_hv_pmos w=67.2u l=1.25u ng=24  ; 24 DAC unit cells, 74 uA
 xprs VLOW ENB vrs VDD sg13_hv_pmos w=10u l=0.5u ng=2
 xcf VLOW VLOWREF cap_cmim w=50u l=50u                      ; 3.8 pF, tau about 5 ns with the replica's 1.3 kohm

@@ -80,25 +80,34 @@ Power-down and wake
        - 1
        - 0
        - 0
-       - mirrors, offset, VLOW and the DAC run, the gates are still clamped
-         (4 clock cycles)
+       - mirrors, offset, VLOW and the DAC start, the gates are still
+         clamped (1 clock cycle)
      * - OTA
        - 1
        - 1
        - 0
-       - the OTA regulates DRAIN at VLOW with a keep-alive of about 50 uA in
-         place of M1, and the precharge is released (2 clock cycles)
+       - the OTA starts, the clamps are released and the gates rise with the
+         string while the precharge still holds VPASS (6 clock cycles)
      * - DRIVE
        - 1
        - 1
        - 1
-       - the clamps are released, the keep-alive is off and the cells
-         follow CODE_Q, READY rises 22 cycles later
+       - the precharge is released, the loop takes over and the cells
+         follow CODE_Q; READY rises 17 cycles later
 
-  The gate clamps are released last, because M1 would conduct in
-  saturation, far above its final current, if DRAIN were above VLOW when the
-  gate rose. Most of the wake after EN_DRIVE is the OTA slewing VPASS from
-  the keep-alive level (about 0.42 V) to the full-scale level (about 1.1 V).
+  While VPASS is held at VPRE, M2 passes at most about half the code-0
+  current, so M1 cannot surge in saturation while the gates rise. At
+  EN_DRIVE the gates have settled and the rest of the wake is the loop
+  moving VPASS to its level and VLOW settling.
+
+Gate filters
+  Each gate takes its string tap through 190 kOhm of rhigh, a corner near
+  1 MHz with the gate's capacitance, so supply ripple that the DAC cells
+  couple into the string above a megahertz and the DAC's noise stay off the
+  gates. A transmission gate shorts each filter from power-down until READY,
+  because the gates must follow the string during a wake. After READY the
+  switches ramp off over about 300 ns, and a code change settles with the
+  filter's time constant of about 160 ns.
 
 Sequencer
   tautbias_seq (SystemVerilog, on VDDD) passes PD through a two-flop
@@ -107,8 +116,8 @@ Sequencer
   begun runs through OFF before a new wake starts. READY is counted from
   EN_DRIVE, so its margin over the wake does not depend on where the release
   falls in the clock cycle. CODE_Q follows CODE on every clock while EN_BIAS
-  is set and is 0 otherwise. Nine level shifters take the enables and the
-  code to VDD, and a VDDD detector on VDD (cells/lost.sp) holds all of them
+  is set and is 0 otherwise. Ten level shifters take the enables, READY and
+  the code to VDD, and a VDDD detector on VDD (cells/lost.sp) holds all of them
   in the power-down state while VDDD is absent, so losing the logic supply
   turns the laser off.
 
@@ -138,8 +147,12 @@ Code to current
 
   Full scale is not trimmed. Most of its spread over the corners is that of
   IREF, which is a bandgap voltage over an rppd resistor and so follows the
-  sheet resistance. Full scale over IREF moves by 3.4% over the corners and
-  crossings (loop bench operating point, schematic).
+  sheet resistance. IREF enters through a common-gate pMOS into a mirror of
+  degenerated 10 uA units, whose mismatch is about 0.4% (one sigma). With an
+  exact 10 uA at IREF, full scale is 5.93 to 6.11 mA at the three corners
+  (fullscale bench, extracted sink and OTA) and 5.70 to 6.26 mA at the
+  crossings (schematic), where the string's sheet resistance moves VSINK
+  against the VLOW replica.
 
 Pins
 ----

@@ -433,9 +433,9 @@ def mismatch_sigmas(runner, gate, ratios, vlow):
 def transistor_sweep(runner):
     """The whole circuit's linearity bench, up pass only, for comparison."""
     body = (ROOT / "benches" / "linearity.cir").read_text()
-    body, count = re.subn(r"(?m)^(\.param\b.*\bpasses=)2\b", r"\g<1>1", body)
+    body, count = re.subn(r"(?m)^(\.param\b.*\bpasses=)[12]\b", r"\g<1>1", body)
     if count != 1:
-        raise cli.MeasurementError("benches/linearity.cir has no .param passes=2")
+        raise cli.MeasurementError("benches/linearity.cir has no .param passes")
     runner.run("linearity", body)
     _, results = linearity.measure(runner.folder / "linearity.raw")
     if len(results) != 1 or results[0]["first"] != 0:
