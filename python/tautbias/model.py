@@ -372,26 +372,21 @@ def mismatch_deck():
         lines.append(f"xstring{copy}c tap{copy}b tap{copy}a 0 rppd w=2u l=12.05u")
         lines.append(f"xstring{copy}d tap{copy}a 0 0 rppd w=2u l=13.29u")
     lines.append("\n.control\nset num_threads=1\nset filetype=binary\nop")
+    measured = [
+        (UNIT_COPIES, "unit{copy} = i(vunit{copy})"),
+        (SINK_COPIES, "sink{copy} = -i(vdrain{copy})"),
+        (REFERENCE_COPIES, "offset{copy} = i(vioff{copy})"),
+        (REFERENCE_COPIES, "vlow{copy} = v(vlow{copy})"),
+        (BIAS_COPIES, "master{copy} = i(vmaster{copy})"),
+        (OTA_COPIES, "ota{copy} = v(sense{copy}) - v(inp)"),
+        (STRING_COPIES, "string{copy} = v(top{copy})"),
+    ]
     names = []
-    for copy in range(UNIT_COPIES):
-        lines.append(f"let unit{copy} = i(vunit{copy})")
-        names.append(f"unit{copy}")
-    for copy in range(SINK_COPIES):
-        lines.append(f"let sink{copy} = -i(vdrain{copy})")
-        names.append(f"sink{copy}")
-    for copy in range(REFERENCE_COPIES):
-        lines.append(f"let offset{copy} = i(vioff{copy})")
-        lines.append(f"let vlow{copy} = v(vlow{copy})")
-        names += [f"offset{copy}", f"vlow{copy}"]
-    for copy in range(BIAS_COPIES):
-        lines.append(f"let master{copy} = i(vmaster{copy})")
-        names.append(f"master{copy}")
-    for copy in range(OTA_COPIES):
-        lines.append(f"let ota{copy} = v(sense{copy}) - v(inp)")
-        names.append(f"ota{copy}")
-    for copy in range(STRING_COPIES):
-        lines.append(f"let string{copy} = v(top{copy})")
-        names.append(f"string{copy}")
+    for copies, expression in measured:
+        for copy in range(copies):
+            line = expression.format(copy=copy)
+            lines.append(f"let {line}")
+            names.append(line.split(" = ")[0])
     for start in range(0, len(names), 16):
         lines.append(f"write model_mismatch_{start // 16}.raw {' '.join(names[start:start + 16])}")
     lines.append(".endc\n.end")
