@@ -5,7 +5,8 @@ The plan was reviewed before any design work by reviewers who had no part in
 it, the first cut of the leaf blocks was reviewed again after it was
 simulated with an ideal regulator in place of the OTA, and the whole circuit
 was reviewed once more with its crossings, a second wake, VDDD lost while
-running, further mismatch seeds and IREF moved by 3%. Each finding is listed
+running, further mismatch seeds and IREF moved by 3%, and again once every
+row of the specification was met. Each finding is listed
 below with the case that fails, how serious it is, what was changed, and the
 test or run that covers it. The status column gives the state of the design
 in this repository and names the run that shows it; "extracted sink and OTA"
@@ -252,3 +253,117 @@ Findings on the whole circuit
      - rppd.
      - netlist
      - holds: both are rppd (cells/bias.sp)
+
+Findings on the finished specification
+--------------------------------------
+
+The whole circuit was reviewed again once every row of the specification
+was met, with an AC run from VDD, a fixed reference current, 16 further
+mismatch seeds, further PD clock phases and the CI time. The plan that
+followed was reviewed too (R36 and R37).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 18 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+     - Status
+   * - R26
+     - Supply rejection: 0.53 to 0.57 mA/V from VDD to the output current at
+       DC and 15 to 20 mA/V at 31.6 MHz (code 63, OUT at 1.5 V), so 100 mV
+       of supply noise near 30 MHz moved the current by a third of full
+       scale. The OTA's tail capacitor went to VDD; the pMOS references'
+       ratios moved with VDD.
+     - major
+     - OTA rebuilt without a tail capacitor, with a 74 fF supply
+       compensation; IREF enters through a common-gate pMOS whose well takes
+       VDD through 1 Mohm and 2 pF; each DAC gate takes its tap through
+       190 kohm, bypassed until READY.
+     - psrr bench (AC from VDD, 1 kHz to 100 MHz, and a 100 mV, 10 MHz
+       ripple), the project's row supply_rejection (at most 0.6 mA/V) at
+       every corner; phase_margin at codes 1, 32 and 63
+     - @@R26
+   * - R27
+     - Full scale over mismatch had a sigma of 3.6% at tt over 36 dies,
+       three times the model's, because the IREF input mirror (5 um2 into
+       20 um2) gave the DAC master a sigma of 3.0%. The model did not sample
+       the mirror.
+     - major
+     - The IREF mirror is built from degenerated 4/2 um units over rppd
+       (0.42% of the master current over 48 copies at tt); the model samples
+       the IREF mirror, the OTA offset and the strings as well as the unit
+       cells, the pMOS master, the sink groups, the offset and VLOW.
+     - model bench (fs_sigma_pct) against the sigma of full scale over the
+       dnl row's 20 transistor samples (linearity, tt)
+     - @@R27
+   * - R28
+     - Output noise 6.0 to 6.25 uA rms against the 1.2 uA stretch row.
+     - major (stretch)
+     - Degenerated IREF mirror, gate filters, OTA rebuilt around a 155 uA
+       tail; a larger VLOW capacitor tried and not taken (three attempts in
+       doc/design_notes.rst).
+     - model bench, output_noise (stretch) with its breakdown by block
+     - @@R28
+   * - R29
+     - Wake at the slow_hot_3v0 crossing 186.2 ns, and 190.6 ns with PD a
+       quarter cycle later, against the aim of 150 ns.
+     - major
+     - Gates released at EN_OTA with VPASS held at its precharge level,
+       one BIAS cycle and six OTA cycles, OTA rebuilt; the burst bench
+       releases PD at its worst clock phase.
+     - the project's row wake_aim (at most 150 ns) at every corner and
+       crossing; three attempts in doc/design_notes.rst
+     - @@R29
+   * - R30
+     - CI took 41 minutes 16 seconds against 30; the 23 linearity runs were
+       25.6 us transients.
+     - major
+     - Linearity from 64 operating points, each code held until stationary,
+       with the level shifters' rails and the stillness checked at every
+       point (a point in a second state fails); the transient kept as
+       ``make linearity-tran``; faults aimed at short benches.
+     - CI prints each configuration's time and its own
+     - @@R30
+   * - R31
+     - fullscale_error reads the bench's rppd IREF generator, not the IP.
+     - minor
+     - A row of the project's own for full scale with a fixed 10 uA IREF
+       (10 Mohm and 1 pF); fullscale_error keeps the generator.
+     - fullscale bench, the project's row fixed_iref_fs (5.7 to 6.3 mA) at
+       every corner
+     - @@R31
+   * - R32
+     - Turn-off (PD to 1% of the current) took 23 to 30 ns and was not
+       printed.
+     - minor
+     - Printed; a fast turn-off is planned with the production trim.
+     - burst bench prints turnoff_ns
+     - @@R32
+   * - R33
+     - The drawn OTA covered 24,447 um2, mostly empty.
+     - minor
+     - Redrawn compactly with its new sizes.
+     - layout/core.py, signoff/tautbias_ota.toml (DRC, LVS, phase margin)
+     - @@R33
+   * - R36
+     - About 120 cells start on the DAC line at EN_BIAS; behind a filter
+       that kick would outlast the wake.
+     - blocker
+     - Every filter on a reference or gate line (the four DAC gate filters)
+       is bypassed from EN_BIAS until READY, then engaged.
+     - burst bench prints filter_err_mv at EN_DRIVE and engage_step_pct,
+       the project's row filter_engage (at most 0.1%)
+     - @@R36
+   * - R37
+     - The noise budget held no line for the offset and too little for the
+       DAC line, whose floor is about 0.73 uA.
+     - major (stretch)
+     - The DAC line's share is measured in the breakdown (0.69 uA at tt);
+       the offset's gate line is not filtered, so its power-down bias is
+       not in question.
+     - model bench breakdown by block
+     - @@R37

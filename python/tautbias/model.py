@@ -182,10 +182,9 @@ def noise_contributions(path):
             entries.append((match.group(1), value))
     if total is None or not entries:
         raise cli.MeasurementError(f"{path}: no onoise_total lines")
-    names = [name for name, _ in entries]
-    leaves = [(name, value) for name, value in entries
-              if not any(other != name and other.startswith(name + "_") for other in names)
-              and not any(other != name and other.startswith(name + " ") for other in names)]
+    # every name that another line continues with "_" or " "
+    parents = {name[:cut] for name, _ in entries for cut, char in enumerate(name) if char in "_ "}
+    leaves = [(name, value) for name, value in entries if name not in parents]
     summed = np.sqrt(sum(value ** 2 for _, value in leaves))
     if not total > 0 or abs(summed / total - 1) > 0.02:
         raise cli.MeasurementError(
