@@ -59,7 +59,8 @@ comma := ,
 WAKE_SUPPLIES := 2.35,2.4,2.5,2.7,3.0,3.5,4.0,4.5
 WAKE_RUNS := build/signoff/tautbias.sim.burst/spec/burst
 wake-vs-out: setup layout
-	$(SIGNOFF) sim $(CONFIG) burst --corner tt -j 2 --at vlaser=$(WAKE_SUPPLIES)
+	$(SIGNOFF) sim $(CONFIG) burst --corner tt -j 4 --at vlaser=$(WAKE_SUPPLIES) \
+	  || echo "wake-vs-out: a row is missed at some laser supply (printed above); each run's figures are read below"
 	echo "# written by make wake-vs-out from $(WAKE_RUNS) (burst bench at tt, extracted sink and OTA)" > build/wake_vs_out.csv.new
 	echo "vlaser_v,out_settled_v,wake_ns,overshoot_pct" >> build/wake_vs_out.csv.new
 	for supply in $(subst $(comma), ,$(WAKE_SUPPLIES)); do \

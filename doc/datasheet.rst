@@ -193,7 +193,7 @@ Pins
      - current code, 0 to 63
    * - READY
      - logic output
-     - asserted 22 clock cycles after EN_DRIVE, when the current has settled
+     - asserted 17 clock cycles after EN_DRIVE, when the current has settled
 
 Operating conditions
 --------------------
@@ -301,56 +301,54 @@ the settled OUT of the second burst:
      - Overshoot
      - READY margin
    * - 2.35 V
-     - 0.349 V
-     - 182.5 ns
-     - 0.004%
-     - 12.1 ns
+     - 0.350 V
+     - 167.0 ns
+     - 0.04%
+     - 7.2 ns
    * - 2.4 V
-     - 0.399 V
-     - 159.1 ns
-     - 0.004%
-     - 35.4 ns
+     - 0.400 V
+     - 150.8 ns
+     - 0.12%
+     - 23.4 ns
    * - 2.5 V
-     - 0.499 V
-     - 144.1 ns
-     - 0.41%
-     - 50.4 ns
-   * - 2.7 V
-     - 0.699 V
-     - 157.6 ns
-     - 1.23%
-     - 36.9 ns
-   * - 3.0 V
-     - 0.999 V
-     - 158.6 ns
-     - 1.89%
-     - 35.9 ns
-   * - 3.5 V
-     - 1.499 V
-     - 158.4 ns
-     - 2.04%
-     - 36.1 ns
-   * - 4.0 V
-     - 1.999 V
-     - 158.3 ns
-     - 2.07%
+     - 0.500 V
+     - 138.0 ns
+     - 0.26%
      - 36.2 ns
+   * - 2.7 V
+     - 0.700 V
+     - 131.4 ns
+     - 0.37%
+     - 42.8 ns
+   * - 3.0 V
+     - 1.000 V
+     - 128.3 ns
+     - 0.44%
+     - 45.8 ns
+   * - 3.5 V
+     - 1.500 V
+     - 127.7 ns
+     - 0.46%
+     - 46.4 ns
+   * - 4.0 V
+     - 2.000 V
+     - 127.6 ns
+     - 0.46%
+     - 46.5 ns
    * - 4.5 V
-     - 2.499 V
-     - 158.2 ns
-     - 2.09%
-     - 36.3 ns
+     - 2.500 V
+     - 127.5 ns
+     - 0.47%
+     - 46.6 ns
 
 .. image:: datasheet_wake_out.png
 
-From 0.7 V up the overshoot is above 1%, so the wake ends when it has
-decayed back into the band, and the wake stays within 1 ns of its value at
-the nominal OUT of 1.3 V. At 0.5 V the overshoot stays inside the band and
-the wake is shortest. At 0.4 V and below the current rises to its final
-value from below with no overshoot, and its last percent comes more slowly
-as OUT approaches the headroom edge. At 0.35 V the wake takes 182.5 ns,
-still inside the 200 ns limit, but the READY margin falls to 12.1 ns. Full
-scale moves by 0.02% over the sweep (6.049 to 6.050 mA). Note that above a
+The overshoot stays under 0.5% at every OUT, and from 0.7 V up the wake is
+within 4 ns of its value at the nominal OUT of 1.3 V. Below 0.7 V the
+current's last percent comes more slowly as OUT approaches the headroom
+edge: 150.8 ns at 0.4 V and 167.0 ns at 0.35 V, still inside the 200 ns
+limit but past the 150 ns aim, with the READY margin down to 7.2 ns. Full
+scale moves by 0.01% over the sweep (6.0398 to 6.0404 mA). Note that above a
 VLD of 3.6 V, OUT sits above the specification's 3.6 V in power-down, and
 the device voltages were not checked there.
 
@@ -376,11 +374,15 @@ compared with the whole circuit's, from the linearity bench's up pass run in
 the same bench.
 
 Mismatch comes from one fixed-seed operating point with the kit's mismatch
-libraries at the corner: 64 DAC unit cells, 16 sink groups and 16 pairs of
-offset and VLOW references, each its own instance. The model spreads the
-code-to-current curve over 200 virtual dies with those sigmas, drawing every
-coded and pedestal unit, the 12-unit master, the offset current, the sink
-group and VLOW for each die.
+libraries at the corner: 64 DAC unit cells, 16 sink groups, 16 pairs of
+offset and VLOW references, 16 copies of bias on an exact 10 uA (the IREF
+mirror into the DAC master), 16 OTAs closing a follower loop and 16 DAC
+strings, each its own instance. The model spreads the code-to-current curve
+over 200 virtual dies with those sigmas, drawing every coded and pedestal
+unit, the 12-unit master, the offset current, the sink group, VLOW, the IREF
+mirror, the OTA's offset and the string for each die. A term that scales
+every unit current together (IREF mirror, string) moves the gate and VLOW by
+the sensitivities of a second DAC run with IREF 1% high.
 
 .. list-table::
    :header-rows: 1
@@ -390,51 +392,73 @@ group and VLOW for each die.
      - slow_cold
      - fast_hot
    * - INL against the whole circuit's, worst code
-     - 0.0054 LSB
-     - 0.0041 LSB
-     - 0.0064 LSB
+     - 0.0059 LSB
+     - 0.0050 LSB
+     - 0.0075 LSB
    * - INL, nominal model
-     - 0.425 LSB
-     - 0.564 LSB
-     - 0.322 LSB
+     - 0.351 LSB
+     - 0.544 LSB
+     - 0.401 LSB
    * - INL, worst of 200 dies
-     - 0.62 LSB
-     - 0.80 LSB
-     - 0.49 LSB
+     - 0.57 LSB
+     - 0.79 LSB
+     - 0.60 LSB
    * - DNL, worst of 200 dies
-     - 0.36 LSB
-     - 0.40 LSB
-     - 0.32 LSB
+     - 0.41 LSB
+     - 0.45 LSB
+     - 0.37 LSB
    * - full scale over 200 dies
-     - 5.89 to 6.21 mA
-     - 5.23 to 5.53 mA
-     - 6.68 to 7.02 mA
+     - 5.74 to 6.25 mA
+     - 5.17 to 5.68 mA
+     - 6.47 to 6.98 mA
+   * - full-scale sigma over 200 dies
+     - 1.61%
+     - 1.73%
+     - 1.49%
    * - untrimmed full-scale error (stretch, within 15%)
-     - 3.5%
-     - 12.8%
-     - 17.0%, missed
+     - 4.4%
+     - 13.9%
+     - 16.4%, missed
    * - sigma of a DAC unit cell
-     - 1.42%
-     - 1.57%
-     - 1.25%
+     - 1.62%
+     - 1.78%
+     - 1.44%
    * - sigma of the sink group at full scale
-     - 0.066%
-     - 0.066%
-     - 0.066%
+     - 0.070%
+     - 0.070%
+     - 0.069%
    * - sigma of the offset current
+     - 0.57%
      - 0.58%
-     - 0.59%
      - 0.56%
    * - sigma of VLOW
-     - 0.98%
-     - 1.00%
-     - 0.95%
+     - 1.23%
+     - 1.25%
+     - 1.19%
+   * - sigma of the DAC master current from the IREF mirror
+     - 0.38%
+     - 0.36%
+     - 0.39%
+   * - sigma of the OTA's input offset
+     - 0.59 mV
+     - 0.56 mV
+     - 0.63 mV
+   * - sigma of the DAC string's top voltage
+     - 0.24%
+     - 0.24%
+     - 0.24%
+
+Over the dnl row's 20 transistor samples at tt (linearity bench, extracted
+sink and OTA) full scale runs from 5.87 to 6.23 mA with a sigma of 1.40%,
+against the model's 1.61% over its 200 dies at tt.
 
 At the crossings (signoff/tautbias_crossings.toml, schematics) the model's INL
-agrees with the whole circuit's within 0.008 LSB, and the untrimmed
-full-scale error is 7.3% (fast_hot_wcs) to 20.8% (fast_cold_3v6). Full scale
+agrees with the whole circuit's within 0.0075 LSB, and the untrimmed
+full-scale error is 11.4% (slow_hot_3v0) to 17.4% (slow_cold_bcs). Full scale
 follows IREF, and the bench's IREF is a bandgap voltage over an rppd
-resistor, so its spread is mostly that resistor's.
+resistor, so its spread is mostly that resistor's. With a fixed 10 uA IREF
+(10 Mohm and 1 pF, fullscale bench, extracted sink and OTA) full scale is
+5.99, 6.16 and 5.94 mA at tt, slow_cold and fast_hot.
 
 .. image:: datasheet_model_linearity.png
 
@@ -453,45 +477,90 @@ By block, in uA rms:
      - tt
      - slow_cold
      - fast_hot
-   * - ota
-     - 4.37
-     - 4.44
-     - 4.14
-   * - bias
-     - 3.31
-     - 3.14
-     - 3.47
    * - vlow
-     - 2.14
-     - 1.88
-     - 2.36
-   * - dac
-     - 1.39
-     - 1.29
-     - 1.47
+     - 1.89
+     - 1.61
+     - 2.18
+   * - ota
+     - 1.68
+     - 1.65
+     - 1.66
    * - offset
-     - 1.00
-     - 0.84
-     - 1.14
+     - 0.92
+     - 0.75
+     - 1.09
+   * - bias
+     - 0.69
+     - 0.57
+     - 0.85
+   * - dac
+     - 0.68
+     - 0.60
+     - 0.79
    * - bench IREF source
-     - 0.80
-     - 0.71
-     - 0.90
+     - 0.34
+     - 0.28
+     - 0.42
    * - sink
-     - 0.22
+     - 0.21
      - 0.20
      - 0.22
    * - total
-     - 6.19
-     - 6.00
-     - 6.25
+     - 2.89
+     - 2.58
+     - 3.21
 
-The poly resistors (rppd) contribute 1.9 to 2.0 uA of it. The total misses
-the stretch aim of 1.2 uA rms. M1 turns any noise on its drain into current
-through its drain conductance, about 64 mS at full scale, so the OTA's input
-noise and VLOW's noise reach the output up to the loop's bandwidth, and the
-noise of the IREF mirrors on the DAC line moves the gate. Filtering them
-would slow the wake.
+The poly resistors (rppd and rhigh) contribute 0.97 to 1.28 uA of it. The
+total misses the stretch aim of 1.2 uA rms. M1 turns any noise on its drain
+into current through its drain conductance, about 64 mS at full scale, so
+VLOW's and the OTA's input noise reach the output up to the loop's
+bandwidth. VLOW's share is the replica's own current noise, and a larger
+VLOW capacitor would slow its recovery from the OTA's start, which limits
+the wake at the slow_hot_3v0 crossing (doc/design_notes.rst records three
+attempts). The spectrum and the breakdown (model bench, every corner):
+
+.. image:: datasheet_noise.png
+
+Supply rejection
+----------------
+
+The psrr bench holds OUT at 1.5 V at code 63 and runs an AC analysis from
+VDD alone to the output current, 1 kHz to 100 MHz, then a transient with
+100 mV of 10 MHz ripple on VDD. Each path from VDD was found by moving VDD on
+one block at a time (doc/design_notes.rst): the OTA has no tail capacitor to
+VDD, the IREF pin's common-gate pMOS takes its well from VDD through 1 Mohm
+and 2 pF, and each DAC gate takes its tap through 190 kohm, bypassed until
+READY.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (psrr bench, extracted sink and OTA)
+     - tt
+     - slow_cold
+     - fast_hot
+   * - largest sensitivity, 1 kHz to 100 MHz (limit 0.6 mA/V)
+     - 0.25 mA/V
+     - 0.20 mA/V
+     - 0.30 mA/V
+   * - at frequency
+     - 20 MHz
+     - 20 MHz
+     - 20 MHz
+   * - sensitivity at 1 kHz
+     - 0.050 mA/V
+     - 0.036 mA/V
+     - 0.039 mA/V
+   * - shift of the mean current, 100 mV ripple at 10 MHz
+     - 0.0009%
+     - 0.0022%
+     - 0.0010%
+   * - peak-to-peak swing of the current with that ripple
+     - 0.30%
+     - 0.28%
+     - 0.33%
+
+.. image:: datasheet_supply.png
 
 Sequencer layout
 ----------------
@@ -523,17 +592,18 @@ the kit's PCells (``make layout``):
 What was run
 ------------
 
-The results table, the curves against code, against OUT and in time, and the
-model's figures come from one whole ``signoff run signoff/tautbias.toml`` of
-the committed design at tt, slow_cold and fast_hot, with the sink and OTA
-extracted (capacitance only) and the other blocks as schematics. That run's
-spec check passed every row, with the two stretch rows (untrimmed full-scale
-error at fast_hot and output noise) printed as missed. ``make datasheet``
-draws every figure and the table again from the last whole run. The model
-figures at the crossings come from ``signoff sim
-signoff/tautbias_crossings.toml model`` at each crossing, on schematics.
+The results table, the curves against code, against OUT and in time, the
+supply sensitivity, the noise spectrum and the model's figures come from one
+whole ``signoff run signoff/tautbias.toml`` of the committed design at tt,
+slow_cold and fast_hot, with the sink and OTA extracted (capacitance only)
+and the other blocks as schematics. That run's spec check passed every row,
+with the two stretch rows (untrimmed full-scale error at fast_hot and output
+noise) printed as missed, and its planted faults were each caught.
+``make datasheet`` draws every figure and the table again from the last
+whole run. The figures at the crossings come from the last ``signoff run
+signoff/tautbias_crossings.toml``, on schematics.
 
 The wake against settled OUT is ``make wake-vs-out``, eight burst runs at tt
 written to build/wake_vs_out.csv, with the extracted sink and OTA. It was not
 run at slow_cold or fast_hot, where the READY margin at 0.35 V could be
-smaller than the 12.1 ns at tt.
+smaller than the 7.2 ns at tt.

@@ -57,30 +57,34 @@ falls.
 
 | Row | Limit | Result | Bench, corner | Netlist |
 |---|---|---|---|---|
-| headroom (droop from 1.5 V down to 0.35 V, code 63) | at most 1 % | 0.0017 % | output, slow_cold | extracted sink and OTA |
-| output resistance, 0.6 to 2.5 V | at least 1 MOhm | 1.68 MOhm | output, fast_hot | extracted sink and OTA |
-| endpoint INL | at most 1 LSB | 0.56 LSB | linearity, slow_cold | extracted sink and OTA |
-| DNL, 20 mismatch samples | at most 0.7 LSB | 0.324 LSB | linearity, tt, sample 17 | extracted sink and OTA |
-| wake to 1 %, worse of two wakes | at most 200 ns | 160.3 ns | burst, slow_cold | extracted sink and OTA |
-| wake overshoot | under 5 % | 2.43 % | burst, slow_cold | extracted sink and OTA |
-| power-down VDD current | at most 5 uA | 4.22 uA | supply, fast_hot | extracted sink and OTA |
-| quiescent VDD current, code 63 | at most 1.2 mA | 0.853 mA | supply, tt | extracted sink and OTA |
-| full scale after a wake, typical | 5.82 to 6.18 mA | 6.050 mA | burst, tt | extracted sink and OTA |
-| full scale after a wake, corners | 4.5 to 7.5 mA | 5.38 to 6.85 mA | burst, slow_cold and fast_hot | extracted sink and OTA |
-| phase margin, codes 1, 32, 63 | at least 55 deg | 62.2 deg | loop, fast_hot, code 1 | extracted sink and OTA |
-| full scale after a supply ramp | 4.5 to 7.5 mA | 5.39 to 6.85 mA | startup, slow_cold and fast_hot | extracted sink and OTA |
+| headroom (droop from 1.5 V down to 0.35 V, code 63) | at most 1 % | 0.0025 % | output, slow_cold | extracted sink and OTA |
+| output resistance, 0.6 to 2.5 V | at least 1 MOhm | 1.90 MOhm | output, fast_hot | extracted sink and OTA |
+| endpoint INL | at most 1 LSB | 0.54 LSB | linearity, slow_cold | extracted sink and OTA |
+| DNL, 20 mismatch samples | at most 0.7 LSB | 0.209 LSB | linearity, tt, sample 13 | extracted sink and OTA |
+| wake to 1 %, worse of two wakes | at most 200 ns | 145.5 ns | burst, slow_cold | extracted sink and OTA |
+| wake overshoot | under 5 % | 0.76 % | burst, fast_hot | extracted sink and OTA |
+| power-down VDD current | at most 5 uA | 3.63 uA | supply, fast_hot | extracted sink and OTA |
+| quiescent VDD current, code 63 | at most 1.2 mA | 0.956 mA | supply, tt | extracted sink and OTA |
+| full scale after a wake, typical | 5.82 to 6.18 mA | 6.040 mA | burst, tt | extracted sink and OTA |
+| full scale after a wake, corners | 4.5 to 7.5 mA | 5.48 to 6.76 mA | burst, slow_cold and fast_hot | extracted sink and OTA |
+| phase margin, codes 1, 32, 63 | at least 55 deg | 67.3 deg | loop, fast_hot, code 1 | extracted sink and OTA |
+| full scale after a supply ramp | 4.5 to 7.5 mA | 5.49 to 6.74 mA | startup, slow_cold and fast_hot | extracted sink and OTA |
 | sequencer bench failures, unknowns after reset | 0 and 0 | 0 and 0 | logic (Icarus) | RTL |
-| low-code step (project row) | at least 0.9 | 0.911 | sinksweep, slow_cold | extracted sink |
-| INL with 1 Ohm of source metal (project row) | at most 1 LSB | 0.41 LSB | linearity, tt | extracted sink and OTA |
-| full scale with 1 Ohm of source metal (project row) | 5.82 to 6.18 mA | 6.04 mA | linearity, tt | extracted sink and OTA |
-| INL over 20 mismatch samples (project row) | at most 1 LSB | 0.573 LSB | linearity, tt, sample 14 | extracted sink and OTA |
-| READY after the wake (project row) | at least 0 ns | 34.2 ns | burst, slow_cold | extracted sink and OTA |
-| output 1 us after VDDD is lost at code 63 (project row) | at most 10 uA | 0.077 uA | supply, fast_hot | extracted sink and OTA |
-| model INL against the whole circuit's, any code | at most 0.3 LSB | 0.0064 LSB | model, fast_hot | model, from sweeps of the extracted sink and OTA |
-| untrimmed full-scale error, 200 dies (stretch) | within 15 % | 16.98 %, missed | model, fast_hot | model, from sweeps of the extracted sink and OTA |
-| output noise, 10 kHz to 100 MHz, code 63 (stretch) | at most 1.2 uA rms | 6.25 uA rms, missed | model (.noise estimate), fast_hot | .noise of the whole circuit, extracted sink and OTA |
-| sequencer slack, slow corner, 5 % derate | at least 0 ns | 0.318 ns | flow (routed, ORFS) | routed sequencer |
-| sequencer slack, fast corner, 5 % derate | at least 0 ns | 0.103 ns | flow (routed, ORFS) | routed sequencer |
+| low-code step (project row) | at least 0.9 | 0.909 | sinksweep, slow_cold | extracted sink |
+| INL with 1 Ohm of source metal (project row) | at most 1 LSB | 0.34 LSB | linearity, tt | extracted sink and OTA |
+| full scale with 1 Ohm of source metal (project row) | 5.82 to 6.18 mA | 6.04 mA | fullscale, tt | extracted sink and OTA |
+| INL over 20 mismatch samples (project row) | at most 1 LSB | 0.433 LSB | linearity, tt, sample 9 | extracted sink and OTA |
+| READY after the wake (project row) | at least 0 ns | 28.7 ns | burst, slow_cold | extracted sink and OTA |
+| wake with PD at its slowest clock phase (project row) | at most 150 ns | 145.5 ns | burst, slow_cold | extracted sink and OTA |
+| output 1 us after VDDD is lost at code 63 (project row) | at most 10 uA | 0.123 uA | supply, fast_hot | extracted sink and OTA |
+| supply sensitivity, VDD to output current, 1 kHz to 100 MHz (project row) | at most 0.6 mA/V | 0.30 mA/V at 20 MHz | psrr, fast_hot | extracted sink and OTA |
+| full scale with a fixed 10 uA IREF (project row) | 5.7 to 6.3 mA | 5.94 to 6.16 mA | fullscale, fast_hot and slow_cold | extracted sink and OTA |
+| current step when the gate filters engage (project row) | at most 0.1 % | 0.044 % | burst, slow_cold | extracted sink and OTA |
+| model INL against the whole circuit's, any code | at most 0.3 LSB | 0.0075 LSB | model, fast_hot | model, from sweeps of the extracted sink and OTA |
+| untrimmed full-scale error, 200 dies (stretch) | within 15 % | 16.4 %, missed | model, fast_hot | model, from sweeps of the extracted sink and OTA |
+| output noise, 10 kHz to 100 MHz, code 63 (stretch) | at most 1.2 uA rms | 3.21 uA rms, missed | model (.noise estimate), fast_hot | .noise of the whole circuit, extracted sink and OTA |
+| sequencer slack, slow corner, 5 % derate | at least 0 ns | 0.399 ns | flow (routed, ORFS) | routed sequencer |
+| sequencer slack, fast corner, 5 % derate | at least 0 ns | 0.138 ns | flow (routed, ORFS) | routed sequencer |
 | routing and antenna violations | 0 | 0 | flow (routed, ORFS) | routed sequencer |
 
 The drawn blocks pass their own configurations: signoff/tautbias_sink.toml
@@ -89,16 +93,21 @@ signoff/tautbias_ota.toml (DRC, LVS, phase margin at least 61.5 degrees on the
 extracted OTA).
 
 The crossings of the specification's ranges run in
-signoff/tautbias_crossings.toml on the schematics. Every row holds there:
+signoff/tautbias_crossings.toml on the schematics. Every row of the
+specification holds there; the project's wake_aim row is missed at two
+crossings and stands in signoff/pending with three recorded attempts:
 
 | Row | Limit | Worst | Corner (schematic) |
 |---|---|---|---|
-| full scale after a wake | 4.5 to 7.5 mA | 5.26 to 7.06 mA | slow_hot_3v0 and fast_cold_3v6 |
-| wake to 1 % | at most 200 ns | 186.2 ns | slow_hot_3v0 |
-| wake overshoot | under 5 % | 1.98 % | slow_cold_bcs |
-| endpoint INL | at most 1 LSB | 0.61 LSB | slow_cold_bcs |
-| phase margin, code 1 | at least 55 deg | 63.5 deg | fast_hot_3v0 |
-| READY after the wake | at least 0 ns | 8.4 ns | slow_hot_3v0 |
+| full scale after a wake | 4.5 to 7.5 mA | 5.46 to 6.85 mA | fast_hot_wcs and slow_cold_bcs |
+| wake to 1 % | at most 200 ns | 167.7 ns | slow_hot_3v0 |
+| wake overshoot | under 5 % | 0.83 % | fast_hot_3v0 |
+| endpoint INL | at most 1 LSB | 0.71 LSB | slow_cold_bcs |
+| phase margin, code 1 | at least 55 deg | 65.9 deg | fast_hot_3v0 |
+| READY after the wake (project row) | at least 0 ns | 6.5 ns | slow_hot_3v0 |
+| wake with PD at its slowest clock phase (project row) | at most 150 ns | 167.7 ns, missed (pending) | slow_hot_3v0; 154.1 ns at fast_hot_wcs |
+| model INL against the whole circuit's | at most 0.3 LSB | 0.0075 LSB | fast_cold_3v6 |
+| untrimmed full-scale error, 200 dies (stretch) | within 15 % | 17.4 %, missed | slow_cold_bcs |
 
 The wake at typical into the VCSEL load (burst bench, tt, extracted sink and
 OTA, made by `make burst`):
@@ -117,15 +126,26 @@ every code from block sweeps at the corner: the DAC's gate voltage and taps
 against code, the sink's current against gate voltage at VDS = VLOW, M2's gate
 against current, and the OTA's output against its input. Mismatch comes from
 one fixed-seed run of the kit's mismatch libraries with 64 unit cells, 16 sink
-groups and 16 pairs of offset and VLOW references, spread over 200 virtual
-dies. Its INL agrees with the whole circuit's within 0.008 LSB at every corner
-and crossing. The two stretch rows are missed. Untrimmed full scale is
-3.5 % (tt) to 17.0 % (fast_hot) off 6 mA over the 200 dies, and 20.8 % at
-the fast_cold_3v6 crossing, because full scale follows IREF and the bench's
-IREF comes from an rppd resistor with its own process and temperature
-spread. The output noise is 6.0 to 6.2 uA rms, an estimate from .noise,
-because M1's drain conductance (about 64 mS at full scale) turns the OTA's
-and VLOW's noise into current (doc/design_notes.rst).
+groups, 16 pairs of offset and VLOW references, 16 IREF mirrors, 16 OTAs and
+16 DAC strings, spread over 200 virtual dies. Its INL agrees with the whole
+circuit's within 0.0075 LSB at every corner and crossing. Its full-scale
+sigma at tt is 1.61 %, against 1.40 % over the dnl row's 20 transistor
+samples (model and linearity benches, tt, extracted sink and OTA). The two
+stretch rows are missed. Untrimmed full scale is 4.4 % (tt) to 16.4 %
+(fast_hot) off 6 mA over the 200 dies, and 17.4 % at the slow_cold_bcs
+crossing, because full scale follows IREF and the bench's IREF comes from an
+rppd resistor with its own process and temperature spread; with a fixed
+10 uA IREF full scale is 5.94 to 6.16 mA at the corners (fullscale bench).
+The output noise is 2.6 to 3.2 uA rms, an estimate from .noise, because M1's
+drain conductance (about 64 mS at full scale) turns VLOW's and the OTA's
+noise into current; three attempts to meet the stretch aim are recorded in
+doc/design_notes.rst.
+
+The supply sensitivity from VDD to the output current at code 63 peaks at
+0.20 to 0.30 mA/V near 20 MHz and is 0.04 to 0.05 mA/V at 1 kHz; a 100 mV
+ripple at 10 MHz shifts the mean current by at most 0.0022 % and swings it
+by 0.28 to 0.33 % peak to peak (psrr bench, every corner, extracted sink and
+OTA).
 
 ## Blocks
 
@@ -167,22 +187,19 @@ The benches of the whole IP simulate the drawn sink and OTA, so most targets
 first draw them with `make layout` (KLayout with IHP's PCells; the GDS goes to
 build/gds and is never committed). Other targets: `make sim BENCH=output
 CORNER=slow_cold` runs one bench at one corner, `make sink-sweep` runs the
-low-code step check at the three corners, `make iref-error` runs the
+low-code step check at the three corners, `make linearity-tran
+CORNER=tt` steps the codes in a transient (benches/linearity_tran.cir, 200 ns
+a code, up and down, READY held low) for comparison with the operating-point
+sweep of the linearity bench, `make iref-error` runs the
 linearity at slow_cold with IREF 3% low and 3% high, `make crossings` runs the
 crossings configuration, `make flow` takes the sequencer through the stock
 OpenROAD flow into build/flow, `make wake-vs-out` runs the wake at typical
 for eight settled OUT voltages from 0.35 to 2.5 V, `make datasheet` draws the
 datasheet's curves and results table from the last whole sign-off run, and
 `make signoff` runs the whole sign-off. CI
-(.ci/run) runs the tests and then all four configurations, and prints the
-time of each: on 8 cores the whole sign-off took 40 minutes 31 seconds
-beside the crossings (17 minutes 31 seconds), and CI 42 minutes 19 seconds,
-against the 30 minutes it aims at (the run before took 47 minutes 47 seconds
-on the same code). Most of it is the 23 linearity runs with the drawn sink's 152
-extracted devices, and the model bench's own up pass of the linearity deck
-at each corner and crossing. Halving the hold of each code to 100 ns gave
-0.64 against 0.56 LSB of INL at slow_cold and 0.13 LSB between the two
-passes, so the codes need their 200 ns.
+(.ci/run) runs the tests and then all four configurations, the whole
+sign-off beside the crossings and the two drawn blocks in turn, and prints
+the time of each. @@CI
 
 ## Documents
 
