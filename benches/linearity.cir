@@ -36,9 +36,9 @@ voff off 0 0
 * too small" at the VDDD detector's node late in the down pass.
 .option trtol=100
 * Newton's relative tolerance is 1e-3 here, against the configuration's 1e-4:
-* each point is judged only once the part has come to rest, and the sweep's
-* figures at tt moved by less than 1e-5 LSB while the iterations halved
-* (with the shorter marker below).
+* each point is judged only once the part has come to rest. The sweep's
+* figures moved by less than 1e-4 LSB and it ran about a quarter faster
+* (tt, and slow_cold with IREF 3% low).
 .option reltol=1e-3
 
 * Code n is held from start + n*hold. Bit k counts up through step 63 and
@@ -78,10 +78,12 @@ bqb5 qb5 0 v = {vddd} - v(q5)
 * about 1 ns a few ns after an edge, while the level shifters and the DAC
 * switch (mismatch samples 10 and 15 at tt, and 20 with trtol 100). This
 * marker's corners hold the step short from just after each bit-0 edge to
-* 16 ns after it, and bring it down over the last pad of each hold. Corners
-* at 0.5, 1, 2, 3, 6, 8 and 12 ns as well cost a third more time points and
-* changed no figure at tt.
-vmark mark 0 pwl(0 0 {lag+skew/2} 1 {lag+4n} 0 {lag+16n} 1 {hold-pad} 0 {hold} 1) td={start} r=0
+* 16 ns after it, and bring it down over the last pad of each hold. With
+* only the corners at 4 and 16 ns, and Newton's looser tolerance, both runs
+* with IREF 3% off at slow_cold stopped with "timestep too small" at the
+* VDDD detector's node at code 16.
+vmark mark 0 pwl(0 0 {lag+skew/2} 1 {lag+0.5n} 0 {lag+1n} 1 {lag+2n} 0 {lag+3n} 1 {lag+4n} 0
++ {lag+6n} 1 {lag+8n} 0 {lag+12n} 1 {lag+16n} 0 {hold-pad} 1 {hold-pad/2} 0 {hold} 1) td={start} r=0
 rmark mark 0 1meg
 
 .control

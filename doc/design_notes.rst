@@ -293,15 +293,17 @@ Linearity sweep over CI's time
   linearity runs (and the model's own at each corner) taking most of it. In
   the operating-point sweep at tt, 7086 time points and 25816 Newton
   iterations went into 142 s, three quarters of them in the 10 ns after each
-  code edge, where the marker's nine corners each cut the step. With three
-  corners and Newton's relative tolerance at 1e-3 the sweep took 12784
-  iterations; INL, DNL and full scale moved by less than 1e-5 LSB at tt, and
-  the 24 sign-off runs gave the same figures as before to the printed digits
-  (linearity, every corner and sample, extracted sink and OTA). A hold of
-  5 us failed the stillness check at code 48 (0.018 LSB), so the hold stays
-  at 10 us. Splitting the model's noise contributions into leaves took 40 s
-  of Python a corner (every name tested against every other); a set of
-  prefixes takes 0.3 s.
+  code edge, where each of the step marker's nine corners cuts the step.
+  With three corners and Newton's relative tolerance at 1e-3 the sweep took
+  12784 iterations and gave the same figures at every corner and sample, but
+  both runs with IREF 3% off at slow_cold stopped with "timestep too small"
+  at the VDDD detector's node (``make iref-error``). The nine corners came
+  back; with the looser tolerance alone that case runs in 4.1 minutes
+  instead of 5.3 and the INL moves by 3e-5 LSB. A hold of 5 us failed the
+  stillness check at code 48 (0.018 LSB), so the hold stays at 10 us.
+  Splitting the model's noise contributions into leaves took 40 s of Python a
+  corner (every name tested against every other); a set of prefixes takes
+  0.3 s.
 
 Sink
 ----
