@@ -22,7 +22,11 @@ vddd_meter vddd vddd_ip 0
 * shuts down with them between source breakpoints. With second-order gear the
 * run stopped there with "timestep too small" at some corners and step
 * limits, so the deck integrates with backward Euler (pd_ua moves by 10 pA).
-.options maxord=1
+* Its figures are averages and levels, so the truncation error is loosened
+* (trtol 50 against 7): at slow_cold the run took 16278 Newton iterations
+* instead of 43757, and every figure stayed within 0.01% (vddd_loss_ua within
+* 0.05%).
+.options maxord=1 trtol=50
 
 * The run starts at code 63, because the operating point of the power-down
 * state often fails to converge. The enables then fall in reverse order one

@@ -214,7 +214,7 @@ Findings on the whole circuit
        crossings together.
      - inl row at every corner and crossing; the project's row inl_mismatch
        over the 20 samples at tt; ``make iref-error``
-     - @@R20
+     - holds: nominal INL at most 0.54 LSB (linearity, slow_cold, extracted sink and OTA) and 0.71 LSB at the crossings (linearity, slow_cold_bcs, schematic); worst of the 20 mismatch samples 0.433 LSB (linearity, tt, sample 9, extracted sink and OTA); at slow_cold 0.39 LSB with IREF 3% low and 0.70 LSB with IREF 3% high (``make iref-error``, extracted sink and OTA)
    * - R21
      - The wake waits for VLOW's core, which starts about 55 ns after
        release; 217 ns at slow transistors, 85 C and 3.0 V.
@@ -238,7 +238,7 @@ Findings on the whole circuit
      - minor
      - A stated limit, shown as a datasheet curve.
      - datasheet curve of wake time against settled OUT from 0.35 to 2.5 V (``make wake-vs-out``)
-     - @@R23
+     - holds: 167.0 ns at a settled OUT of 0.35 V, 150.8 ns at 0.4 V and 127.5 to 138.0 ns from 0.5 to 2.5 V, with READY 7.2 ns after the wake at 0.35 V (burst, tt, extracted sink and OTA, eight laser supplies, ``make wake-vs-out``); other corners were not run (doc/datasheet.rst)
    * - R24
      - The loop bench reads only the loop gain, so a wrong operating point
        would pass.
