@@ -305,6 +305,16 @@ Linearity sweep over CI's time
   corner (every name tested against every other); a set of prefixes takes
   0.3 s.
 
+Supply bench at slow_cold
+  The supply bench at slow_cold ran for 10 minutes on its own and was the
+  last run of the whole sign-off: 43757 Newton iterations and 6514 rejected
+  steps under backward Euler, with most of the time in factoring. Its
+  figures are averages and levels, so its truncation error is loosened to
+  trtol 50: 16278 iterations, and every figure at the three corners the same
+  to the printed digits but vddd_loss_ua (0.09275 against 0.09280 uA at
+  slow_cold). Its row now comes first among the project's rows, so signoff
+  starts it early.
+
 Sink
 ----
 
@@ -410,8 +420,10 @@ Wake aim at the slow_hot_3v0 crossing
 
   What is left is VLOW: the input pair (720 um by 1 um a side) kicks it when
   the tail starts at EN_OTA, and it returns through the replica's 1.6 kohm.
-  The fast_hot_wcs crossing wakes in 150.8 ns. Both stay on the pending
-  list with these figures.
+  With the DAC master later set 4% above four IREFs for the low-code step,
+  the last crossings run gave 167.7 ns at slow_hot_3v0 and 154.1 ns at
+  fast_hot_wcs (burst, schematic); both stay on the pending list with these
+  figures.
 
 Layout
 ------

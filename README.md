@@ -88,9 +88,9 @@ falls.
 | routing and antenna violations | 0 | 0 | flow (routed, ORFS) | routed sequencer |
 
 The drawn blocks pass their own configurations: signoff/tautbias_sink.toml
-(DRC, LVS, output resistance 1.72 to 8.9 MOhm on the extracted sink) and
-signoff/tautbias_ota.toml (DRC, LVS, phase margin at least 61.5 degrees on the
-extracted OTA).
+(DRC, LVS, output resistance 1.96 to 6.28 MOhm on the extracted sink, 8,914
+um2) and signoff/tautbias_ota.toml (DRC, LVS, phase margin at least 67.1
+degrees on the extracted OTA, 10,119 um2).
 
 The crossings of the specification's ranges run in
 signoff/tautbias_crossings.toml on the schematics. Every row of the
@@ -199,7 +199,14 @@ datasheet's curves and results table from the last whole sign-off run, and
 `make signoff` runs the whole sign-off. CI
 (.ci/run) runs the tests and then all four configurations, the whole
 sign-off beside the crossings and the two drawn blocks in turn, and prints
-the time of each. @@CI
+the time of each. On 8 cores with an empty HOME, CI took 27 minutes 11
+seconds: the whole sign-off 26 minutes 38 seconds (18 minutes 26 seconds of
+rows and 8 minutes 11 seconds of planted faults, the model fault rerunning
+the model at each corner), beside the crossings (10 minutes 1 second), the
+sink (1 minute 23 seconds) and the OTA (48 seconds). The linearity bench
+holds each of the 64 codes for 10 us in one transient and takes each point
+once it is still; the 200 ns transient of `make linearity-tran` gives the
+same INL within 0.0001 LSB at tt.
 
 ## Documents
 
