@@ -420,10 +420,10 @@ Wake aim at the slow_hot_3v0 crossing
 
   What is left is VLOW: the input pair (720 um by 1 um a side) kicks it when
   the tail starts at EN_OTA, and it returns through the replica's 1.6 kohm.
-  With the DAC master later set 4% above four IREFs for the low-code step,
-  the last crossings run gave 167.7 ns at slow_hot_3v0 and 154.1 ns at
-  fast_hot_wcs (burst, schematic); both stay on the pending list with these
-  figures.
+  The last crossings run, with the later changes to the linearity and
+  supply benches and the DAC master set 4% above four IREFs, gave 167.7 ns
+  at slow_hot_3v0 and 154.1 ns at fast_hot_wcs (burst, schematic); both
+  stay on the pending list with these figures.
 
 Layout
 ------
