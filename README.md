@@ -110,7 +110,9 @@ crossings and stands in signoff/pending with three recorded attempts:
 | untrimmed full-scale error, 200 dies (stretch) | within 15 % | 17.4 %, missed | slow_cold_bcs |
 
 The wake at typical into the VCSEL load (burst bench, tt, extracted sink and
-OTA, made by `make burst`):
+OTA, from the whole sign-off run; `make burst` runs and draws the same). The
+current rises to about half the code-0 current while the precharge holds
+VPASS, and the loop takes over at EN_DRIVE:
 
 ![wake at tt](doc/burst_tt.png)
 
