@@ -111,8 +111,8 @@ crossings and stands in signoff/pending with three recorded attempts:
 
 The wake at typical into the VCSEL load (burst bench, tt, extracted sink and
 OTA, from the whole sign-off run; `make burst` runs and draws the same). The
-current rises to about half the code-0 current while the precharge holds
-VPASS, and the loop takes over at EN_DRIVE:
+current rises to 2 to 3 mA while the precharge holds VPASS at VPRE, and the
+loop takes over at EN_DRIVE:
 
 ![wake at tt](doc/burst_tt.png)
 
