@@ -24,8 +24,9 @@ vddd_meter vddd vddd_ip 0
 * limits, so the deck integrates with backward Euler (pd_ua moves by 10 pA).
 * Its figures are averages and levels, so the truncation error is loosened
 * (trtol 50 against 7): at slow_cold the run took 16278 Newton iterations
-* instead of 43757, and every figure stayed within 0.01% (vddd_loss_ua within
-* 0.05%).
+* instead of 43757. At tt, slow_cold and fast_hot every figure stayed within
+* 0.01% but vddd_loss_ua, which moved by up to 0.5% (0.1232 to 0.1238 uA at
+* fast_hot, against a limit of 10 uA).
 .options maxord=1 trtol=50
 
 * The run starts at code 63, because the operating point of the power-down

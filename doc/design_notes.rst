@@ -310,10 +310,18 @@ Supply bench at slow_cold
   last run of the whole sign-off: 43757 Newton iterations and 6514 rejected
   steps under backward Euler, with most of the time in factoring. Its
   figures are averages and levels, so its truncation error is loosened to
-  trtol 50: 16278 iterations, and every figure at the three corners the same
-  to the printed digits but vddd_loss_ua (0.09275 against 0.09280 uA at
-  slow_cold). Its row now comes first among the project's rows, so signoff
-  starts it early.
+  trtol 50: 16278 iterations, and every figure at the three corners within
+  0.01% but vddd_loss_ua, which moved by up to 0.5% (0.1232 to 0.1238 uA at
+  fast_hot, supply bench, extracted sink and OTA). Its row now comes first
+  among the project's rows, so signoff starts it early. The KLU solver was
+  tried on the linearity bench to cut the factoring time; its first
+  operating point ended in NaN at tt, so the benches keep Sparse.
+
+wake-vs-out stopped at a missed row
+  ``make wake-vs-out`` stopped after its eight runs, before writing its
+  table, because ``signoff sim`` exits non-zero when a row is missed and
+  wake_aim is missed at a settled OUT of 0.35 and 0.4 V. The target now goes
+  on to read each run's figures, and still stops if a run printed none.
 
 Sink
 ----
