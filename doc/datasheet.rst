@@ -15,7 +15,7 @@ Operation
 Sink
   The current is set by a voltage-controlled resistor. M1, an sg13_hv nMOS,
   runs in deep triode with its drain (DRAIN) held at VLOW, about 95 mV at
-  typical. A pMOS-input folded-cascode OTA compares DRAIN with VLOW and
+  typical (94.9 mV, sinksweep bench, tt). A pMOS-input folded-cascode OTA compares DRAIN with VLOW and
   drives the gate (VPASS) of the cascode pass device M2, so M1 sees the same
   small drain voltage whatever OUT does. A second cascode M3, with its gate
   at the fixed VCAS, shields M2 from OUT. With the three devices stacked the
@@ -133,26 +133,25 @@ Code to current
        - Code 63
        - LSB
      * - tt
-       - 1.418 mA
-       - 6.047 mA
-       - 73.5 uA
+       - 1.403 mA
+       - 6.040 mA
+       - 73.6 uA
      * - slow_cold
-       - 1.144 mA
-       - 5.382 mA
-       - 67.3 uA
+       - 1.159 mA
+       - 5.478 mA
+       - 68.6 uA
      * - fast_hot
-       - 1.705 mA
-       - 6.850 mA
-       - 81.7 uA
+       - 1.664 mA
+       - 6.761 mA
+       - 80.9 uA
 
   Full scale is not trimmed. Most of its spread over the corners is that of
   IREF, which is a bandgap voltage over an rppd resistor and so follows the
   sheet resistance. IREF enters through a common-gate pMOS into a mirror of
-  degenerated 10 uA units, whose mismatch is about 0.4% (one sigma). With an
-  exact 10 uA at IREF, full scale is 5.93 to 6.11 mA at the three corners
-  (fullscale bench, extracted sink and OTA) and 5.70 to 6.26 mA at the
-  crossings (schematic), where the string's sheet resistance moves VSINK
-  against the VLOW replica.
+  degenerated 10 uA units, whose mismatch gives the DAC master a sigma of
+  0.38% (model bench, tt). With an exact 10 uA at IREF, full scale is 5.94
+  to 6.16 mA at the three corners (fullscale bench, extracted sink and OTA).
+  The crossings configuration has no fixed-IREF run.
 
 Pins
 ----
