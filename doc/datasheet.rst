@@ -16,8 +16,8 @@ Sink
   The current is set by a voltage-controlled resistor. M1, an sg13_hv nMOS,
   runs in deep triode with its drain (DRAIN) held at VLOW, about 95 mV at
   typical (94.9 mV, sinksweep bench, tt). A pMOS-input folded-cascode OTA
-  compares DRAIN with VLOW and drives the gate (VPASS) of the cascode pass device M2, so M1 sees the same
-  small drain voltage whatever OUT does. A second cascode M3, with its gate
+  compares DRAIN with VLOW and drives the gate (VPASS) of the cascode pass
+  device M2, so M1 sees the same small drain voltage whatever OUT does. A second cascode M3, with its gate
   at the fixed VCAS, shields M2 from OUT. With the three devices stacked the
   output stays regulated down to 0.35 V. DRAIN and SOURCE are Kelvin
   taps at M1's fingers, so the metal of the drain, source and output buses
