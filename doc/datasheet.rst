@@ -17,11 +17,11 @@ Sink
   runs in deep triode with its drain (DRAIN) held at VLOW, about 95 mV at
   typical (94.9 mV, sinksweep bench, tt). A pMOS-input folded-cascode OTA
   compares DRAIN with VLOW and drives the gate (VPASS) of the cascode pass
-  device M2, so M1 sees the same small drain voltage whatever OUT does. A second cascode M3, with its gate
-  at the fixed VCAS, shields M2 from OUT. With the three devices stacked the
-  output stays regulated down to 0.35 V. DRAIN and SOURCE are Kelvin
-  taps at M1's fingers, so the metal of the drain, source and output buses
-  stays out of the regulated 100 mV.
+  device M2, so M1 sees the same small drain voltage whatever OUT does. A
+  second cascode M3, with its gate at the fixed VCAS, shields M2 from OUT.
+  With the three devices stacked the output stays regulated down to 0.35 V.
+  DRAIN and SOURCE are Kelvin taps at M1's fingers, so the metal of the
+  drain, source and output buses stays out of the regulated 100 mV.
 
 DAC and linearizers
   In triode the current of M1 rises with its gate overdrive, so the code
