@@ -19,7 +19,7 @@ tautbias burst: two wakes from power-down at code 63 into the VCSEL, READY again
 
 * supplies and loads. The laser supply follows VDD unless a run sets vlaser,
 * which moves the settled OUT for the wake against OUT.
-.param vlaser={vdd}
+.param vlaser={vdd} trim=16
 vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}
 vld vld 0 {vlaser}
@@ -48,13 +48,16 @@ vcode code 0 {vddd}
 
 * The sequencer's outputs come 0.5 ns after the clock edge, the transient's
 * largest step, so that d_cosim never has to cut a step (see sequencer.sp).
-xseq clk rst_n pd code code code code code code vddd 0
+xseq clk rst_n pd 0 code code code code code code t0 t1 t2 t3 t4 vddd 0
 + en_bias en_biasb en_ota en_otab en_drive en_driveb
-+ q0 qb0 q1 qb1 q2 qb2 q3 qb3 q4 qb4 q5 qb5 ready readyb sequencer output_delay=0.5n
++ q0 qb0 q1 qb1 q2 qb2 q3 qb3 q4 qb4 q5 qb5
++ tq0 tqb0 tq1 tqb1 tq2 tqb2 tq3 tqb3 tq4 tqb4 ready readyb sb sbb park parkb sequencer output_delay=0.5n
+xtrim t0 tb0 t1 tb1 t2 tb2 t3 tb3 t4 tb4 vddd 0 trim_bits code={trim}
 
 xdut out iref vdd 0 vddd
 + en_bias en_biasb en_ota en_otab en_drive en_driveb ready readyb
-+ q0 qb0 q1 qb1 q2 qb2 q3 qb3 q4 qb4 q5 qb5 tautbias
++ q0 qb0 q1 qb1 q2 qb2 q3 qb3 q4 qb4 q5 qb5
++ tq0 tqb0 tq1 tqb1 tq2 tqb2 tq3 tqb3 tq4 tqb4 sb sbb park parkb tautbias
 
 .save i(vout_probe) v(out) v(pd) v(ready) v(xdut.hdrive) v(xdut.ibdac) v(xdut.vlow) v(xdut.ssense)
 + v(xdut.vsink) v(xdut.xdac.string) v(xdut.tap1) v(xdut.xdac.string1)

@@ -2,10 +2,12 @@
 .include $ROOT/cells/tautbias.sp
 .include $ROOT/benches/parts.sp
 
-.param ireffixed=0 rsource=0.42
+.param trim=16 ireffixed=0 rsource=0.42
 
 x1 out iref vdd 0 vddd on off on off on off on off
-+ on off on off on off on off on off on off tautbias rsource={rsource}
++ on off on off on off on off on off on off
++ t0 tb0 t1 tb1 t2 tb2 t3 tb3 t4 tb4 off on off on tautbias rsource={rsource}
+xtrim t0 tb0 t1 tb1 t2 tb2 t3 tb3 t4 tb4 vddd 0 trim_bits code={trim}
 xiref iref 0 iref_source fixed={ireffixed}
 vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}

@@ -2,7 +2,7 @@
 .include $ROOT/cells/tautbias.sp
 .include $ROOT/benches/parts.sp
 
-.param hold=200n edge=100p lag=1n skew=25p start=400n maxstep=20n rsource=0.42 irefscale=1 passes=2
+.param trim=16 hold=200n edge=100p lag=1n skew=25p start=400n maxstep=20n rsource=0.42 irefscale=1 passes=2
 .csparam hold={hold}
 .csparam maxstep={maxstep}
 .csparam start={start}
@@ -10,7 +10,9 @@
 .csparam vddd={vddd}
 
 x1 out iref vdd 0 vddd on off on off on off off on
-+ q0 qb0 q1 qb1 q2 qb2 q3 qb3 q4 qb4 q5 qb5 tautbias rsource={rsource}
++ q0 qb0 q1 qb1 q2 qb2 q3 qb3 q4 qb4 q5 qb5
++ t0 tb0 t1 tb1 t2 tb2 t3 tb3 t4 tb4 off on off on tautbias rsource={rsource}
+xtrim t0 tb0 t1 tb1 t2 tb2 t3 tb3 t4 tb4 vddd 0 trim_bits code={trim}
 xiref iref 0 iref_source scale={irefscale}
 vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}

@@ -1,5 +1,5 @@
 * Drain regulation loop gain, broken at VPASS (Tian's double injection)
-.param code=63
+.param code=63 trim=16
 .csparam code={code}
 
 .include $ROOT/benches/parts.sp
@@ -33,11 +33,12 @@ vhbb5 hbb5 0 {vdd*(1-floor(code/32)+2*floor(code/64))}
 
 * leaf blocks, wired as in the top level
 xbias iref hbias hbiasb ibdac ibota vcas vpre vdd 0 bias
-xvlow vlow ssense ibdac ioffr hbias hbiasb vdd 0 vlow
+xvlow vlow ssense ibdac ioffr hbias hbiasb htb0 htb1 htb2 htb3 htb4 vdd 0 vlow
+xtrim ht0 htb0 ht1 htb1 ht2 htb2 ht3 htb3 ht4 htb4 vdd 0 trim_bits code={trim}
 xoffset ioff ioffr ibdac hbias hbiasb vdd 0 offset
 xdac hb0 hb1 hb2 hb3 hb4 hb5 hbb0 hbb1 hbb2 hbb3 hbb4 hbb5 hbias hbiasb hbias hbiasb ibdac ioff vsink tap1 tap2 tap3 ssense vdd 0 dac
 xota vlow drain vdrive ibota hota hotab vdd 0 ota
-xsink sinkout drain ssense vpass vcas vpre vsink tap1 tap2 tap3 hdrive hdriveb hota hotab 0 sink
+xsink sinkout drain ssense vpass vcas vpre vsink tap1 tap2 tap3 hdrive hdriveb hota hotab 0 mid sink
 rsource ssense 0 0.42  ; metal outside the sink, as in the top level
 rout sinkout out 1.136
 cdrain drain 0 100f

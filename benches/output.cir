@@ -2,8 +2,12 @@
 .include $ROOT/cells/tautbias.sp
 .include $ROOT/benches/parts.sp
 
+.param trim=16
+
 x1 out iref vdd 0 vddd high low high low high low high low
-+ high low high low high low high low high low high low tautbias
++ high low high low high low high low high low high low
++ t0 tb0 t1 tb1 t2 tb2 t3 tb3 t4 tb4 low high low high tautbias
+xtrim t0 tb0 t1 tb1 t2 tb2 t3 tb3 t4 tb4 vddd 0 trim_bits code={trim}
 xiref iref 0 iref_source
 vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}

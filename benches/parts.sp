@@ -24,3 +24,17 @@ cpackage VLD cathode 0.5p
 lbond cathode bond 1n
 rbond bond OUT 0.628
 .ends vcsel
+
+* TRIM code as logic levels at the voltage of HIGH, true and complement
+.subckt trim_bits Q0 QB0 Q1 QB1 Q2 QB2 Q3 QB3 Q4 QB4 HIGH VSS params: code=16
+e0 Q0 VSS HIGH VSS {floor(code/1) - 2*floor(code/2)}
+eb0 QB0 VSS HIGH VSS {1 - floor(code/1) + 2*floor(code/2)}
+e1 Q1 VSS HIGH VSS {floor(code/2) - 2*floor(code/4)}
+eb1 QB1 VSS HIGH VSS {1 - floor(code/2) + 2*floor(code/4)}
+e2 Q2 VSS HIGH VSS {floor(code/4) - 2*floor(code/8)}
+eb2 QB2 VSS HIGH VSS {1 - floor(code/4) + 2*floor(code/8)}
+e3 Q3 VSS HIGH VSS {floor(code/8) - 2*floor(code/16)}
+eb3 QB3 VSS HIGH VSS {1 - floor(code/8) + 2*floor(code/16)}
+e4 Q4 VSS HIGH VSS {floor(code/16) - 2*floor(code/32)}
+eb4 QB4 VSS HIGH VSS {1 - floor(code/16) + 2*floor(code/32)}
+.ends trim_bits

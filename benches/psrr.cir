@@ -2,13 +2,15 @@
 .include $ROOT/cells/tautbias.sp
 .include $ROOT/benches/parts.sp
 
-.param ripple_mv=100 ripple_mhz=10
+.param trim=16 ripple_mv=100 ripple_mhz=10
 .csparam ripple_mv={ripple_mv}
 .csparam ripple_mhz={ripple_mhz}
 
 * running at code 63 with READY high, so every filter is engaged
 x1 out iref vdd 0 vddd on off on off on off on off
-+ on off on off on off on off on off on off tautbias
++ on off on off on off on off on off on off
++ t0 tb0 t1 tb1 t2 tb2 t3 tb3 t4 tb4 off on off on tautbias
+xtrim t0 tb0 t1 tb1 t2 tb2 t3 tb3 t4 tb4 vddd 0 trim_bits code={trim}
 xiref iref 0 iref_source
 vdd vdd 0 dc {vdd} ac 1 sin({vdd} {ripple_mv*0.5e-3} {ripple_mhz*1e6} 0 0 0)
 vddd vddd 0 {vddd}

@@ -21,7 +21,7 @@ vbb3 bb3 0 {vdd}
 vbb4 bb4 0 {vdd}
 vbb5 bb5 0 {vdd}
 xbias iref en enb ibdac ibota vcas vpre vdd 0 bias
-xvlow vlow 0 ibdac ioffr en enb vdd 0 vlow
+xvlow vlow 0 ibdac ioffr en enb vdd vdd vdd vdd 0 vdd 0 vlow
 xoffset ioff ioffr ibdac en enb vdd 0 offset
 xdac b0 b1 b2 b3 b4 b5 bb0 bb1 bb2 bb3 bb4 bb5 en enb en enb ibdac ioff vsink tap1 tap2 tap3 0 vdd 0 dac
 
@@ -32,7 +32,7 @@ etap1 gtap1 0 gate 0 0.4303
 etap2 gtap2 0 gate 0 0.8213
 etap3 gtap3 0 gate 0 0.9337
 vdrain drain 0 0.1
-xsink out drain 0 off vcas vpre gate gtap1 gtap2 gtap3 vdd 0 0 vdd 0 sink
+xsink out drain 0 off vcas vpre gate gtap1 gtap2 gtap3 vdd 0 0 vdd 0 mid sink
 vout out 0 1.5
 voff off 0 0
 

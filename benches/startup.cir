@@ -25,13 +25,15 @@ vreset rst_n 0 pwl(0 0 10.05u 0 10.0501u {vddd})
 * The sequencer's outputs come 5 ns after the clock edge, the transient's
 * largest step, so d_cosim never cuts a step: with 1 ns the run stopped at
 * READY's rise at tt ("timestep too small" at VDDD).
-xseq clk rst_n 0 vddd vddd vddd vddd vddd vddd vddd 0
+xseq clk rst_n 0 0 vddd vddd vddd vddd vddd vddd 0 0 0 0 vddd vddd 0
 + en_bias en_biasb en_ota en_otab en_drive en_driveb
-+ q0 qb0 q1 qb1 q2 qb2 q3 qb3 q4 qb4 q5 qb5 ready readyb sequencer output_delay=5n
++ q0 qb0 q1 qb1 q2 qb2 q3 qb3 q4 qb4 q5 qb5
++ t0 tb0 t1 tb1 t2 tb2 t3 tb3 t4 tb4 ready readyb sb sbb park parkb sequencer output_delay=5n
 
 xdut out iref vdd 0 vddd
 + en_bias en_biasb en_ota en_otab en_drive en_driveb ready readyb
-+ q0 qb0 q1 qb1 q2 qb2 q3 qb3 q4 qb4 q5 qb5 tautbias
++ q0 qb0 q1 qb1 q2 qb2 q3 qb3 q4 qb4 q5 qb5
++ t0 tb0 t1 tb1 t2 tb2 t3 tb3 t4 tb4 sb sbb park parkb tautbias
 
 .save i(vout_probe) v(xdut.vlow) v(xdut.ssense)
 

@@ -8,7 +8,8 @@
 .csparam fall={fall}
 
 x1 out iref vdd 0 vddd_ip en_bias en_biasb en_ota en_otab en_drive en_driveb ready readyb
-+ q0 qb0 q1 qb1 q2 qb2 q3 qb3 q4 qb4 q5 qb5 tautbias
++ q0 qb0 q1 qb1 q2 qb2 q3 qb3 q4 qb4 q5 qb5
++ low lowb low lowb low lowb low lowb t4 tb4 low lowb low lowb tautbias
 xiref iref 0 iref_source
 xlaser vld out vcsel
 vdd vdd 0 {vdd}
@@ -63,6 +64,13 @@ xq4 q4 code vddd 0 sg13g2_buf_1
 xqb4 qb4 code vddd 0 sg13g2_inv_1
 xq5 q5 code vddd 0 sg13g2_buf_1
 xqb5 qb5 code vddd 0 sg13g2_inv_1
+xt4 t4 code vddd 0 sg13g2_buf_1
+xtb4 tb4 code vddd 0 sg13g2_inv_1
+
+* TRIM at 16 (its other bits low, as the code register's), standby off
+vzero zero 0 0
+xlow low zero vddd 0 sg13g2_buf_1
+xlowb lowb zero vddd 0 sg13g2_inv_1
 
 * The VCSEL passes only picoamperes in power-down, so OUT would sag below VLD
 * by a volt or so. A 1 ohm bench switch (conductance v(hold) in siemens) holds
@@ -72,7 +80,7 @@ vhold hold 0 pwl(0 0 {sleep+100n} 0 {sleep+110n} 1 {wake-100n} 1 {wake-90n} 0)
 
 .control
 set num_threads=1
-save i(vdd) i(vddd_meter) i(vld) v(out) v(x1.drain) v(x1.xsink.mid) v(x1.sinkout)
+save i(vdd) i(vddd_meter) i(vld) v(out) v(x1.drain) v(x1.mid) v(x1.sinkout)
 let loss_end = loss + fall
 let stop = loss_end + 1.1e-6
 tran 10n $&stop
@@ -95,8 +103,8 @@ let vddd_pd_ua = 1e6*mean(logic*powerdown)/mean(powerdown)
 let active_ma = 1e3*mean(supply*running)/mean(running)
 let vddd_active_ma = 1e3*mean(logic*running)/mean(running)
 let iout_ma = 1e3*mean(laser*running)/mean(running)
-let m2_vds = v(x1.xsink.mid) - v(x1.drain)
-let m3_vds = v(x1.sinkout) - v(x1.xsink.mid)
+let m2_vds = v(x1.mid) - v(x1.drain)
+let m3_vds = v(x1.sinkout) - v(x1.mid)
 let m2_vds_max_pd = vecmax(m2_vds*powerdown)
 let m3_vds_max_pd = vecmax(m3_vds*powerdown)
 let vout_pd = vecmax(v(out)*powerdown)

@@ -1,6 +1,6 @@
 * sink: triode VCR sink with linearizers, regulated cascode and power-down parts
 
-.subckt sink OUT DRAIN SOURCE VPASS VCAS VPRE VSINK TAP1 TAP2 TAP3 EN_DRIVE EN_DRIVEB EN_OTA EN_OTAB VSS
+.subckt sink OUT DRAIN SOURCE VPASS VCAS VPRE VSINK TAP1 TAP2 TAP3 EN_DRIVE EN_DRIVEB EN_OTA EN_OTAB VSS MID
 
 * DRAIN and SOURCE are taken at M1's fingers. The OTA senses DRAIN, and the
 * VLOW resistor and the DAC string return to SOURCE, so the drain, source and
@@ -15,8 +15,8 @@ xm1b DRAIN TAP2  SOURCE VSS sg13_hv_nmos w=46.8u l=1u ng=5    ; TAP2 at 0.822, l
 xm1c DRAIN TAP3  SOURCE VSS sg13_hv_nmos w=140.4u l=1u ng=15  ; TAP3 at 0.934, triode like M1 with a later onset
 
 * regulated cascode and shield
-xm2 mid VPASS DRAIN VSS sg13_hv_nmos w=450u l=0.5u ng=45   ; 0.2 V across it at 6 mA, slow_cold, 0.35 V out
-xm3 OUT VCAS mid VSS sg13_hv_nmos w=450u l=0.5u ng=45     ; deep triode at 0.35 V out, keeps M2 below 1.4 V
+xm2 MID VPASS DRAIN VSS sg13_hv_nmos w=450u l=0.5u ng=45   ; 0.2 V across it at 6 mA, slow_cold, 0.35 V out
+xm3 OUT VCAS MID VSS sg13_hv_nmos w=450u l=0.5u ng=45     ; deep triode at 0.35 V out, keeps M2 below 1.4 V
 
 * gate clamps, held until the OTA step
 * The gates rise while VPASS is still held at VPRE, so M2 passes at most about

@@ -8,7 +8,7 @@ vdd vdd 0 {vdd}
 ven en 0 {vdd}
 venb enb 0 0
 xbias iref en enb ibdac ibota vcas vpre vdd 0 bias
-xvlow vlow 0 ibdac ioffr en enb vdd 0 vlow
+xvlow vlow 0 ibdac ioffr en enb vdd vdd vdd vdd 0 vdd 0 vlow
 xoffset ioff ioffr ibdac en enb vdd 0 offset
 xdac b0 b1 b2 b3 b4 b5 bb0 bb1 bb2 bb3 bb4 bb5 en enb en enb ibdac ioff vsink tap1 tap2 tap3 0 vdd 0 dac
 

@@ -3,8 +3,12 @@
 .include $ROOT/cells/tautbias.sp
 .include $ROOT/benches/parts.sp
 
+.param trim=16
+
 x1 out iref vdd 0 vddd on off on off on off on off
-+ on off on off on off on off on off on off tautbias
++ on off on off on off on off on off on off
++ t0 tb0 t1 tb1 t2 tb2 t3 tb3 t4 tb4 off on off on tautbias
+xtrim t0 tb0 t1 tb1 t2 tb2 t3 tb3 t4 tb4 vddd 0 trim_bits code={trim}
 xiref iref 0 iref_source
 vdd vdd 0 dc {vdd} ac 1
 vddd vddd 0 {vddd}

@@ -12,7 +12,7 @@ etap3 gtap3 0 gate 0 {ratio3}
 vdrain drain 0 {drainlevel}
 vpass pass 0 0
 vout out 0 1.5
-xsink out drain 0 pass vcas vpre gate gtap1 gtap2 gtap3 vdd 0 vdd 0 0 sink
+xsink out drain 0 pass vcas vpre gate gtap1 gtap2 gtap3 vdd 0 vdd 0 0 mid sink
 
 .csparam drainlevel={drainlevel}
 .csparam gatefs={gatefs}

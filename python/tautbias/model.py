@@ -344,13 +344,13 @@ def mismatch_deck():
         lines.append(f"vunit{copy} unit{copy} 0 {{gatemid}}")
     lines.append("\n* sink groups, each drain held at VLOW")
     for copy in range(SINK_COPIES):
-        lines.append(f"xsink{copy} out drain{copy} 0 zero vcas vpre gate gtap1 gtap2 gtap3 vdd zero vdd zero 0 sink")
+        lines.append(f"xsink{copy} out drain{copy} 0 zero vcas vpre gate gtap1 gtap2 gtap3 vdd zero vdd zero 0 mid{copy} sink")
         lines.append(f"vdrain{copy} drain{copy} 0 {{drainlevel}}")
     lines.append("\n* offset and VLOW references in pairs, IOFF into a node at the code-0 gate voltage")
     for copy in range(REFERENCE_COPIES):
         lines.append(f"xoffset{copy} ioff{copy} ioffr{copy} ibdac en enb vdd 0 offset")
         lines.append(f"vioff{copy} ioff{copy} 0 {{gatezero}}")
-        lines.append(f"xvlow{copy} vlow{copy} 0 ibdac ioffr{copy} en enb vdd 0 vlow")
+        lines.append(f"xvlow{copy} vlow{copy} 0 ibdac ioffr{copy} en enb vdd vdd vdd vdd 0 vdd 0 vlow")
     lines.append("\n* IREF mirrors on an exact 10 uA, the DAC output held 1 V below VDD")
     for copy in range(BIAS_COPIES):
         lines.append(f"iref{copy} 0 iref{copy} 10u")
