@@ -7,7 +7,7 @@ CONFIG := signoff/tautbias.toml
 CORNER ?= tt
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: setup test burst sim linearity-tran sink-sweep iref-error crossings signoff layout flow wake-vs-out datasheet clean
+.PHONY: setup test burst sim linearity-tran sink-sweep iref-error trim-ends crossings signoff layout flow wake-vs-out datasheet clean
 
 # A fresh machine's system Python refuses a root pip install, so every
 # target runs the project's own virtual environment.
@@ -44,6 +44,19 @@ sink-sweep: setup layout
 # INL at slow_cold with IREF 3% low and 3% high, recorded in doc/design_review.rst
 iref-error: setup layout
 	$(SIGNOFF) sim $(CONFIG) linearity --corner slow_cold --samples 0 --at irefscale=0.97,1.03 | grep -E '^linearity|^row inl'
+
+# headroom, INL, wake and phase margin at the lowest and highest TRIM codes,
+# recorded in doc/design_review.rst; every run is made and printed before a
+# missed row fails the target
+TRIM_ENDS := 0,31
+TRIM_CORNERS := tt,slow_cold,fast_hot
+trim-ends: setup layout
+	status=0; \
+	$(SIGNOFF) sim $(CONFIG) output --corner slow_cold --at trim=$(TRIM_ENDS) -j 2 || status=1; \
+	$(SIGNOFF) sim $(CONFIG) linearity --corner $(TRIM_CORNERS) --samples 0 --at trim=$(TRIM_ENDS) -j 6 || status=1; \
+	$(SIGNOFF) sim $(CONFIG) burst --corner $(TRIM_CORNERS) --at trim=$(TRIM_ENDS) -j 6 || status=1; \
+	$(SIGNOFF) sim $(CONFIG) loop --corner $(TRIM_CORNERS) --at trim=$(TRIM_ENDS) -j 6 || status=1; \
+	exit $$status
 
 # the specification's crossings that the sign-off corners do not pair
 crossings: setup layout

@@ -18,15 +18,15 @@ vforce out 0 dc 1.5 ac 1
 .control
 set num_threads=1
 set filetype=binary
-save v(out) i(vforce) v(x1.drain) v(x1.xsink.mid) v(x1.sinkout)
+save v(out) i(vforce) v(x1.drain) v(x1.mid) v(x1.sinkout)
 
 * large signal, and the stress on the cascodes up to 3.6 V
 dc vforce 0 3.6 0.01
 let vout = v(out)
 let iout = -i(vforce)
 write output_sweep.raw vout iout
-let m2_vds = v(x1.xsink.mid) - v(x1.drain)
-let m3_vds = v(x1.sinkout) - v(x1.xsink.mid)
+let m2_vds = v(x1.mid) - v(x1.drain)
+let m3_vds = v(x1.sinkout) - v(x1.mid)
 let m2_vds_max = vecmax(m2_vds)
 let m3_vds_max = vecmax(m3_vds)
 echo "m2_vds_max = $&m2_vds_max"

@@ -44,8 +44,8 @@ xsink sinkout drain ssense vpass vcas vpre vsink tap1 tap2 tap3 hdrive hdriveb h
 * its buses, as printed by layout/core.py, is placed here. The drain bus
 * between M1 and M2 carries the output current too, so it is lumped with the
 * output metal: both only eat headroom.
-rsource ssense VSS {rsource}  ; source bus 0.318 ohm drawn, 0.1 ohm estimated to the ground pad
-rout sinkout OUT 1.136        ; drain bus 0.697 ohm and output bus 0.439 ohm, drawn
+rsource ssense VSS {rsource}  ; source bus 0.324 ohm drawn, 0.1 ohm estimated to the ground pad
+rout sinkout OUT 1.163        ; drain bus 0.714 ohm and output bus 0.449 ohm, drawn
 cdrain drain VSS 100f         ; estimated wire load, sense route from the sink to the OTA
 cvpass vpass VSS 100f         ; estimated wire load, VPASS route from the OTA to the sink
 

@@ -15,6 +15,7 @@ SINK_GATES = {"m1": "VSINK", "m1a": "TAP1", "m1b": "TAP2", "m1c": "TAP3"}
 SINK_AMPS = 6e-3   # full scale that the source, drain and output metal carry
 BUS = 6.0          # width of those buses, Metal3 and Metal4 together
 KELVIN = 2.0       # width of the SOURCE strap, Metal3 and Metal4
+MID_STRAP = 2.0    # width of the MID strap to the standby dummy, Metal3 and Metal4
 
 # OTA sizes from cells/ota.sp: total width, length, fingers drawn (um)
 OTA = {
@@ -588,11 +589,12 @@ def build_sink():
     length = SINK["m1"][1]
 
     up = ["VSINK", "TAP1", "TAP2", "TAP3", "VPASS", "VCAS", "EN_DRIVEB", "EN_OTAB", "VSS"]
-    down = ["DRAIN", "SOURCE", "mid", "DRAIN.bus", "SOURCE.bus", "OUT",
+    down = ["DRAIN", "SOURCE", "MID", "DRAIN.bus", "SOURCE.bus", "OUT",
             "VSS", "VSINK", "TAP1", "TAP2", "TAP3", "VPASS", "VPRE"]
     # The VLOW resistor and the DAC string return through the SOURCE strap, so it is
     # wide and doubled on Metal4, and its port sits at its middle.
-    wide = {"DRAIN.bus": BUS, "SOURCE.bus": BUS, "OUT": BUS, "SOURCE": KELVIN}
+    # MID carries the whole current to the standby dummy while the part is parked.
+    wide = {"DRAIN.bus": BUS, "SOURCE.bus": BUS, "OUT": BUS, "SOURCE": KELVIN, "MID": MID_STRAP}
     row = Row(b, sum(wide.get(n, LINE) + GAP for n in down) + 0.8)
     row.tap("VSS", finger, False)
 
@@ -606,7 +608,7 @@ def build_sink():
 
     # M2 and M3 in series, sharing the diffusion between them
     w2, l2, n2 = SINK["m2"]
-    cycle_nets, cycle_gates = ["DRAIN.bus", "mid", "OUT", "mid"], ["VPASS", "VCAS", "VCAS", "VPASS"]
+    cycle_nets, cycle_gates = ["DRAIN.bus", "MID", "OUT", "MID"], ["VPASS", "VCAS", "VCAS", "VPASS"]
     gates = [cycle_gates[i % 4] for i in range(2 * n2)]
     nets = [cycle_nets[j % 4] for j in range(2 * n2 + 1)]
     m2_left, m2_right = row.fingers("nmosHV", w2 / n2, l2, ["tie"] + gates + ["tie"], [nets[0]] + nets + [nets[-1]])
@@ -636,7 +638,7 @@ def build_sink():
         metal, box = strap(name)
         middle = (m1_left + m1_right) / 2
         b.label(metal, name, pya.DBox(middle - 1.0, box.bottom, middle + 1.0, box.top))
-    for name in ["VCAS", "VPRE", "EN_DRIVEB", "EN_OTAB", "OUT"]:
+    for name in ["VCAS", "VPRE", "EN_DRIVEB", "EN_OTAB", "OUT", "MID"]:
         metal, box = strap(name)
         b.label(metal, name.split(".")[0], pya.DBox(max(box.left, box.right - 2.0), box.bottom, box.right, box.top))
     for net in shared:
@@ -673,6 +675,7 @@ def build_sink():
     density("source bus", m1_source, SINK_AMPS, BUS, 2)
     density("drain bus", m1_drain, SINK_AMPS, BUS, 2)
     density("output bus", m3_drain, SINK_AMPS, BUS, 2)
+    density("MID strap", row.links["MID"], SINK_AMPS, MID_STRAP, 2)
     return b
 
 
