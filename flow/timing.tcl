@@ -7,6 +7,10 @@ read_spef $::env(RESULTS)/6_final.spef
 read_sdc $::env(SDC)
 set_propagated_clock [all_clocks]
 
+# PD drops the enables through the kill latch's asynchronous set, so the
+# set and clear arcs are timed as well
+set sta_preset_clear_arcs_enabled 1
+
 check_setup -verbose
 report_checks -path_delay max -group_path_count 3 -fields {slew cap fanout} -digits 3
 report_checks -path_delay min -group_path_count 3 -fields {slew cap fanout} -digits 3
