@@ -7,7 +7,7 @@ CONFIG := signoff/tautbias.toml
 CORNER ?= tt
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: setup test burst sim linearity-tran sink-sweep iref-error trim-ends crossings signoff layout flow wake-vs-out datasheet clean
+.PHONY: setup test burst sim linearity-tran sink-sweep iref-error trim-ends trim-drift crossings signoff layout flow wake-vs-out datasheet clean
 
 # A fresh machine's system Python refuses a root pip install, so every
 # target runs the project's own virtual environment.
@@ -57,6 +57,13 @@ trim-ends: setup layout
 	$(SIGNOFF) sim $(CONFIG) burst --corner $(TRIM_CORNERS) --at trim=$(TRIM_ENDS) -j 6 || status=1; \
 	$(SIGNOFF) sim $(CONFIG) loop --corner $(TRIM_CORNERS) --at trim=$(TRIM_ENDS) -j 6 || status=1; \
 	exit $$status
+
+# drift of full scale for a die trimmed at tt and kept at its code at the
+# other corners, from the model's 200 dies, recorded in doc/datasheet.rst
+DRIFT_RUNS := build/signoff/trim_drift/spec/model
+trim-drift: setup layout
+	$(SIGNOFF) sim $(CONFIG) model --corner tt,slow_cold,fast_hot -j 3 --out build/signoff/trim_drift
+	$(PYTHON) -m tautbias.trim_drift $(DRIFT_RUNS)/tt $(DRIFT_RUNS)/slow_cold $(DRIFT_RUNS)/fast_hot
 
 # the specification's crossings that the sign-off corners do not pair
 crossings: setup layout

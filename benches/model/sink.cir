@@ -1,4 +1,4 @@
-* model block sweep: M1 group against gate voltage at VDS = VLOW, and M2
+* model block sweep: M1 group against gate voltage at VDS = VLOW and around it, and M2
 
 .include $ROOT/benches/parts.sp
 
@@ -32,6 +32,21 @@ dc vgate 0 2.6 0.005
 let vgate = v(gate)
 let isink = -i(vdrain)
 write model_sink_below.raw vgate isink
+
+* M1 group near the full-scale gate against drain voltage, for the TRIM codes:
+* 41 drain levels from 0.6 to 1.4 of VLOW, 9 gates from 0.96 to 1.04 of full
+* scale, each stop half a step past the end so that rounding keeps the last point
+let drainlow = 0.6 * drainlevel
+let drainhigh = 1.41 * drainlevel
+let drainstep = 0.02 * drainlevel
+let gatelow = 0.96 * gatefs
+let gatehigh = 1.045 * gatefs
+let gatestep = 0.01 * gatefs
+dc vdrain $&drainlow $&drainhigh $&drainstep vgate $&gatelow $&gatehigh $&gatestep
+let vgate = v(gate)
+let vdrain = v(drain)
+let isink = -i(vdrain)
+write model_sink_trim.raw vgate vdrain isink
 
 * M2 against its gate, drain held at VLOW, M1 group at full scale
 alter vdrain dc = $&drainlevel

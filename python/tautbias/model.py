@@ -23,6 +23,15 @@ MASTER_UNITS = 12             # cells/dac.sp
 DRAIN_STEP = 2e-3             # V, sink sweep below VLOW for the drain conductance
 NOISE_BAND = (10e3, 100e6)    # Hz
 
+# production trim of full scale
+TRIM_BITS = 5
+TRIM_CODES = 1 << TRIM_BITS
+TRIM_NOMINAL = 16
+TRIM = np.arange(TRIM_CODES)
+TRIM_SEED = 20261223          # trim cell draws, apart from the dies' own so that their untrimmed full scale stays put
+TABLE_DRAINS = 41             # benches/model/sink.cir, 0.6 to 1.4 of VLOW
+TABLE_GATES = 9               # benches/model/sink.cir, 0.96 to 1.04 of the full-scale gate
+
 # mismatch run copies, one draw each
 UNIT_COPIES = 64
 SINK_COPIES = 16
@@ -30,6 +39,7 @@ REFERENCE_COPIES = 16
 BIAS_COPIES = 16
 OTA_COPIES = 16
 STRING_COPIES = 16
+TRIM_COPIES = 16
 IREF_STEP = 0.01              # relative IREF step for full scale's sensitivity to the common unit current
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -110,7 +120,7 @@ def die_gates(gate, sigma, generator, dies):
 
 
 def die_currents(gate, vlow, sweeps, sigma, common, dies=DIES, seed=DIE_SEED):
-    """Current at each code for each die.
+    """Current at each code for each die, and the draws that the trim needs.
 
     DAC, offset and string mismatch act at the gate; the IREF mirror and the
     pMOS master scale every unit current together, which moves the gate and
@@ -120,14 +130,130 @@ def die_currents(gate, vlow, sweeps, sigma, common, dies=DIES, seed=DIE_SEED):
     generator = np.random.default_rng(seed)
     gates = die_gates(gate, sigma, generator, dies)
     currents = np.empty((dies, CODES))
+    parts = {name: np.empty(dies) for name in ("gate", "scale", "vlow", "ota")}
     for die in range(dies):
         scale = generator.normal(0, sigma["iref"]) + generator.normal(0, sigma["unit"] / np.sqrt(MASTER_UNITS))
-        current, conductance, _ = code_current(gates[die] + common["gate"] * scale, vlow, sweeps)
+        die_gate = gates[die] + common["gate"] * scale
+        current, conductance, _ = code_current(die_gate, vlow, sweeps)
         sink = generator.normal(0, sigma["sink"])
-        drain_shift = (vlow * generator.normal(0, sigma["vlow"]) + common["vlow"] * scale
-                       + generator.normal(0, sigma["ota"]))
-        currents[die] = current * (1 + sink) + conductance * drain_shift
-    return currents
+        vlow_error = generator.normal(0, sigma["vlow"])
+        ota = generator.normal(0, sigma["ota"])
+        currents[die] = current * (1 + sink) + conductance * (vlow * vlow_error + common["vlow"] * scale + ota)
+        parts["gate"][die] = die_gate[FULL_SCALE]
+        parts["scale"][die] = scale
+        parts["vlow"][die] = vlow_error
+        parts["ota"][die] = ota
+    return currents, parts
+
+
+# --- the trim ------------------------------------------------------------
+
+def trim_bits(codes):
+    """Bits of each TRIM code, least significant first."""
+    return (np.asarray(codes)[:, None] >> np.arange(TRIM_BITS)) & 1
+
+
+def check_trim_sweep(vlow):
+    """VLOW must rise at every TRIM code, each step within half the mean step of it.
+
+    The circuit's own steps stay within about 15% of their mean. A swapped
+    pair of bits or a bit of twice its weight moves a step far outside.
+    """
+    vlow = np.asarray(vlow, dtype=float)
+    if vlow.shape != (TRIM_CODES,):
+        raise cli.MeasurementError(f"a TRIM sweep needs {TRIM_CODES} levels, got {vlow.shape}")
+    steps = np.diff(vlow)
+    mean = (vlow[-1] - vlow[0]) / (TRIM_CODES - 1)
+    wrong = np.flatnonzero((steps < 0.5 * mean) | (steps > 1.5 * mean))
+    if not mean > 0 or len(wrong):
+        code = int(wrong[0]) if len(wrong) else 0
+        raise cli.MeasurementError(
+            f"VLOW steps by {steps[code] * 1e3:.4g} mV from TRIM {code} to {code + 1}, "
+            f"the mean step is {mean * 1e3:.4g} mV")
+
+
+def bit_slopes(vlow):
+    """VLOW added by each TRIM bit, from a straight fit of the sweep on the bits."""
+    design = np.column_stack([np.ones(TRIM_CODES), trim_bits(TRIM)])
+    coefficients, *_ = np.linalg.lstsq(design, np.asarray(vlow, dtype=float), rcond=None)
+    return coefficients[1:]
+
+
+def table_current(table, gate, drain):
+    """M1 group current from the table at each die's gate (dies) and drain levels (dies x codes)."""
+    gate = np.asarray(gate, dtype=float)
+    drain = np.asarray(drain, dtype=float)
+    for name, value in (("gate", gate), ("drain", drain)):
+        axis = table[name]
+        if np.min(value) < axis[0] or np.max(value) > axis[-1]:
+            raise cli.MeasurementError(
+                f"{name} {np.min(value):.5g}..{np.max(value):.5g} V lies outside the trim table "
+                f"{axis[0]:.5g}..{axis[-1]:.5g} V")
+    rows = np.array([np.interp(drain, table["drain"], row) for row in table["current"]])
+    upper = np.clip(np.searchsorted(table["gate"], gate), 1, len(table["gate"]) - 1)
+    fraction = (gate - table["gate"][upper - 1]) / (table["gate"][upper] - table["gate"][upper - 1])
+    dies = np.arange(len(gate))
+    low, high = rows[upper - 1, dies], rows[upper, dies]
+    return low + fraction[:, None] * (high - low)
+
+
+def trim_drains(vlow_trim, vlow, gate_fs, table, sweeps, iterations=3):
+    """Drain voltage that the loop settles at for every TRIM code, nominal die.
+
+    M2's sweep holds its source at VLOW of TRIM 16, so its gate is moved by the
+    change of VLOW; the OTA's sweep gives the input error for that gate.
+    """
+    drain = np.array(vlow_trim, dtype=float)
+    for _ in range(iterations):
+        current = table_current(table, [gate_fs], drain[None, :])[0]
+        vpass = interpolate(current, sweeps["pass"]["ipass"], sweeps["pass"]["vpass"], "M2 current")
+        sense = interpolate(vpass + vlow_trim - vlow, sweeps["ota"]["vpass"][::-1], sweeps["ota"]["vsense"][::-1],
+                            "OTA output")
+        drain = vlow_trim + sense - vlow
+    return drain
+
+
+def die_trim_full_scale(full_scale, parts, cells, trim, table):
+    """Full scale of each die at every TRIM code (dies x codes).
+
+    The die's drain level at each code is the nominal one with the die's VLOW
+    error, trim cell errors (cells, relative, dies x bits), IREF share and OTA
+    offset. Full scale at TRIM 16 is the untrimmed model's, and the other codes
+    follow the table's current at the die's own gate and drain.
+    """
+    cell_shift = (cells * trim["slope"]) @ trim_bits(TRIM).T
+    drain = ((1 + parts["vlow"])[:, None] * (trim["vlow"] + cell_shift)
+             + np.outer(parts["scale"], trim["common"]) + parts["ota"][:, None] + trim["loop"])
+    current = table_current(table, parts["gate"], drain)
+    trimmed = np.asarray(full_scale)[:, None] * current / current[:, [TRIM_NOMINAL]]
+    falling = np.flatnonzero(np.any(np.diff(trimmed, axis=1) <= 0, axis=1))
+    if len(falling):
+        raise cli.MeasurementError(f"full scale of die {falling[0]} does not rise at every TRIM code")
+    return trimmed
+
+
+def trim_codes(full_scale, target=TARGET_FS):
+    """Each die's TRIM code whose full scale is nearest the target, the lower one on a tie."""
+    full_scale = np.asarray(full_scale, dtype=float)
+    if full_scale.ndim != 2 or full_scale.shape[1] != TRIM_CODES:
+        raise cli.MeasurementError(f"a trim needs {TRIM_CODES} full-scale values a die, got {full_scale.shape}")
+    return np.argmin(np.abs(full_scale - target), axis=1)
+
+
+def worst_trimmed(full_scale, codes, target=TARGET_FS):
+    """Largest error from the target over the dies at the given codes, in %, and the die where it falls."""
+    full_scale = np.asarray(full_scale, dtype=float)
+    chosen = full_scale[np.arange(len(full_scale)), codes]
+    error = np.abs(chosen / target - 1) * 100
+    die = int(np.argmax(error))
+    return float(error[die]), die
+
+
+def trim_step(full_scale):
+    """Mean full-scale step a TRIM code over the dies, in % of full scale at TRIM 16."""
+    full_scale = np.asarray(full_scale, dtype=float)
+    span = (full_scale[:, -1] - full_scale[:, 0]) / (TRIM_CODES - 1)
+    return float(np.mean(span / full_scale[:, TRIM_NOMINAL]) * 100)
 
 
 def band_rms(frequency, density, band=NOISE_BAND):
@@ -277,6 +403,9 @@ def block_sweeps(runner):
     ratios = tap_ratios(dac)
     vlow = float(np.median(dac["vlow"]))
     gate = dac["vsink"]
+    trim = read_trim_sweep(runner.folder / "model_vlow_trim.raw")
+    if np.ptp(trim["vsink"]) > 1e-4 * gate[FULL_SCALE] or abs(trim["vsink"][0] / gate[FULL_SCALE] - 1) > 1e-4:
+        raise cli.MeasurementError("the full-scale gate voltage moves with TRIM")
 
     params = {"ratio1": ratios[0], "ratio2": ratios[1], "ratio3": ratios[2], "drainlevel": vlow, "gatefs": gate[FULL_SCALE]}
     runner.run("sink", runner.deck("sink"), params)
@@ -284,13 +413,15 @@ def block_sweeps(runner):
         "sink_vlow": read_sweep(runner.folder / "model_sink_vlow.raw", ["vgate", "isink"], 521),
         "sink_below": read_sweep(runner.folder / "model_sink_below.raw", ["vgate", "isink"], 521),
         "pass": read_sweep(runner.folder / "model_pass.raw", ["vpass", "ipass"], 1101),
+        "table": read_table(runner.folder / "model_sink_trim.raw"),
+        "trim": trim,
     }
     runner.run("ota", runner.deck("ota"), {"drainlevel": vlow})
     sweeps["ota"] = read_sweep(runner.folder / "model_ota.raw", ["vsense", "vpass"], 2001)
     return dac, ratios, vlow, gate, sweeps
 
 
-def common_sensitivity(runner, dac):
+def common_sensitivity(runner, dac, trim):
     """Gate and VLOW per unit of relative change of every unit current, from the DAC run with IREF stepped."""
     runner.run("dac_step", runner.deck("dac"), {"irefscale": 1 + IREF_STEP})
     stepped = read_sweep(runner.folder / "model_dac.raw", ["code", "vsink", "vlow"], CODES)
@@ -298,7 +429,31 @@ def common_sensitivity(runner, dac):
     vlow = float(np.median(stepped["vlow"]) - np.median(dac["vlow"])) / IREF_STEP
     if not np.all(gate > 0):
         raise cli.MeasurementError("the gate voltage does not rise with IREF at every code")
-    return {"gate": gate, "vlow": vlow}
+    vlow_trim = (read_trim_sweep(runner.folder / "model_vlow_trim.raw")["vlow"] - trim["vlow"]) / IREF_STEP
+    return {"gate": gate, "vlow": vlow, "vlow_trim": vlow_trim}
+
+
+def read_trim_sweep(path):
+    """VLOW, the full-scale gate and the DAC's master line against TRIM, codes 0 to 31 in order."""
+    sweep = read_sweep(path, ["trim", "vsink", "vlow", "master"], TRIM_CODES)
+    if not np.allclose(sweep["trim"], TRIM, atol=0.01):
+        raise cli.MeasurementError(f"{path} does not hold TRIM codes 0 to {TRIM_CODES - 1} in order")
+    check_trim_sweep(sweep["vlow"])
+    return sweep
+
+
+def read_table(path):
+    """M1 group current on a grid of gate (rows) and drain (columns) voltages."""
+    sweep = read_sweep(path, ["vgate", "vdrain", "isink"], TABLE_GATES * TABLE_DRAINS)
+    shape = (TABLE_GATES, TABLE_DRAINS)
+    gate, drain, current = (sweep[name].reshape(shape) for name in ("vgate", "vdrain", "isink"))
+    if np.ptp(gate, axis=1).max() > 1e-9 or np.ptp(drain, axis=0).max() > 1e-9:
+        raise cli.MeasurementError(f"{path} is not a grid of {TABLE_GATES} gates by {TABLE_DRAINS} drains")
+    if np.any(np.diff(gate[:, 0]) <= 0) or np.any(np.diff(drain[0]) <= 0):
+        raise cli.MeasurementError(f"{path}: the grid's gate and drain voltages do not rise")
+    if np.any(np.diff(current, axis=1) <= 0) or np.any(np.diff(current, axis=0) <= 0):
+        raise cli.MeasurementError(f"{path}: the sink current does not rise with gate and drain voltage")
+    return {"gate": gate[:, 0], "drain": drain[0], "current": current}
 
 
 def interpolate(value, x, y, what):
@@ -424,6 +579,73 @@ def mismatch_sigmas(runner, gate, ratios, vlow):
     }
 
 
+TRIM_MISMATCH_BODY = """* model mismatch run: VLOW references at TRIM 0 and at each TRIM bit alone, one draw each
+
+.include $ROOT/benches/model/trim_sweep.sp
+
+* The DAC's master line is a source at its nominal level, because the idle DAC
+* made this run about seven times as long at slow_cold. The master's own
+* mismatch is common to every copy and leaves the bits' relative steps alone.
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+venb enb 0 0
+vmaster ibdac 0 {masterline}
+
+* TRIM 0, 1, 2, 4, 8 and 16 from an index swept from 0 to 5
+vindex index 0 0
+btrim trim 0 v = floor(pow(2, floor(v(index) + 0.5) - 1))
+xtrim trim tb0 tb1 tb2 tb3 tb4 vdd 0 trim_sweep
+"""
+
+
+def trim_mismatch_deck():
+    lines = [TRIM_MISMATCH_BODY, "* offset and VLOW references in pairs, IOFF into a node at the code-0 gate voltage"]
+    names = [f"vlow{copy}" for copy in range(TRIM_COPIES)]
+    for copy in range(TRIM_COPIES):
+        lines.append(f"xoffset{copy} ioff{copy} ioffr{copy} ibdac en enb vdd 0 offset")
+        lines.append(f"vioff{copy} ioff{copy} 0 {{gatezero}}")
+        lines.append(f"xvlow{copy} vlow{copy} 0 ibdac ioffr{copy} en enb tb0 tb1 tb2 tb3 tb4 vdd 0 vlow")
+    lines.append(f"\n.control\nset num_threads=1\nset filetype=binary\ndc vindex 0 {TRIM_BITS} 1\nlet trim = v(trim)")
+    lines += [f"let {name} = v({name})" for name in names]
+    for start in range(0, len(names), 16):
+        lines.append(f"write model_trim_mismatch_{start // 16}.raw trim {' '.join(names[start:start + 16])}")
+    lines.append(".endc\n.end")
+    return "\n".join(lines), names
+
+
+def cell_errors(levels):
+    """Each copy's error of each TRIM bit's VLOW step (copies x bits), relative to the copies' mean.
+
+    levels holds each copy's VLOW at TRIM 0, 1, 2, 4, 8 and 16. A bit's step is
+    taken over the copy's own VLOW at TRIM 16, because the copy's error as a
+    whole is the VLOW reference's own sigma.
+    """
+    levels = np.asarray(levels, dtype=float)
+    if levels.ndim != 2 or levels.shape[1] != TRIM_BITS + 1:
+        raise cli.MeasurementError(f"a trim cell run needs VLOW at {TRIM_BITS + 1} codes a copy, got {levels.shape}")
+    steps = (levels[:, 1:] - levels[:, :1]) / levels[:, -1:]
+    ratios = steps[:, 1:] / steps[:, :-1]
+    if np.any(steps <= 0) or np.any(ratios < 1.5) or np.any(ratios > 2.5):
+        raise cli.MeasurementError("the TRIM bits' VLOW steps of a copy are not binary-weighted")
+    return steps / steps.mean(axis=0) - 1
+
+
+def trim_cell_sigmas(runner, gate, master_line):
+    """Relative sigma of each TRIM bit's VLOW step, from VLOW references at each bit alone."""
+    mismatch = runner.folder / "header_mismatch.spice"
+    mismatch.write_text(mismatch_header(runner.header.read_text()))
+    body, names = trim_mismatch_deck()
+    runner.run("trim_mismatch", body, {"gatezero": gate[0], "masterline": master_line}, header=mismatch)
+    levels = []
+    for start in range(0, len(names), 16):
+        chunk = names[start:start + 16]
+        sweep = read_sweep(runner.folder / f"model_trim_mismatch_{start // 16}.raw", ["trim"] + chunk, TRIM_BITS + 1)
+        if not np.allclose(sweep["trim"], [0] + [1 << bit for bit in range(TRIM_BITS)], atol=0.01):
+            raise cli.MeasurementError("the trim cell run does not hold TRIM 0 and each bit alone in order")
+        levels += [sweep[name] for name in chunk]
+    return np.std(cell_errors(levels), axis=0, ddof=1)
+
+
 def transistor_sweep(runner):
     """The whole circuit's linearity bench, up pass only, for comparison."""
     body = (ROOT / "benches" / "linearity.cir").read_text()
@@ -467,6 +689,19 @@ def write_codes(path, corner, current, inl, dnl, inl_transistors, die_inl, die_d
                 die_inl[:, code].min(), die_inl[:, code].max(), dnl_low, dnl_high)])
 
 
+TRIM_TABLE_LINE = re.compile(r"^# written by python/tautbias/model\.py at (\S+), dies from seed (\d+): ")
+
+
+def write_trim_table(path, corner, full_scale, seed=DIE_SEED):
+    with open(path, "w", newline="") as handle:
+        handle.write(f"# written by python/tautbias/model.py at {corner}, dies from seed {seed}: "
+                     f"full scale at code 63 of each die against TRIM, mA\n")
+        writer = csv.writer(handle)
+        writer.writerow(["die"] + [f"fs_trim{code}_ma" for code in TRIM])
+        for die, row in enumerate(full_scale):
+            writer.writerow([die] + [f"{value * 1e3:.7g}" for value in row])
+
+
 def write_noise_blocks(path, corner, total, blocks):
     with open(path, "w", newline="") as handle:
         handle.write(f"# written by python/tautbias/model.py at {corner}: .noise at code 63, 10 kHz to 100 MHz, by block\n")
@@ -490,11 +725,24 @@ def bench():
     inl, dnl = inl_dnl(current)
 
     sigma = mismatch_sigmas(runner, gate, ratios, vlow)
-    common = common_sensitivity(runner, dac)
-    dies = die_currents(gate, vlow, sweeps, sigma, common)
+    sigma["trim"] = trim_cell_sigmas(runner, gate, float(np.median(sweeps["trim"]["master"])))
+    common = common_sensitivity(runner, dac, sweeps["trim"])
+    dies, parts = die_currents(gate, vlow, sweeps, sigma, common)
     die_lines = [inl_dnl(die) for die in dies]
     die_inl = np.array([line[0] for line in die_lines])
     die_dnl = np.array([line[1] for line in die_lines])
+    full_scale = dies[:, FULL_SCALE]
+
+    # trim
+    vlow_trim = sweeps["trim"]["vlow"]
+    drains = trim_drains(vlow_trim, vlow, gate[FULL_SCALE], sweeps["table"], sweeps)
+    trim = {"vlow": vlow_trim, "slope": bit_slopes(vlow_trim), "common": common["vlow_trim"], "loop": drains - vlow_trim}
+    cells = np.random.default_rng(TRIM_SEED).standard_normal((DIES, TRIM_BITS)) * sigma["trim"]
+    trimmed = die_trim_full_scale(full_scale, parts, cells, trim, sweeps["table"])
+    codes = trim_codes(trimmed)
+    trim_error, _ = worst_trimmed(trimmed, codes)
+    nominal = table_current(sweeps["table"], [gate[FULL_SCALE]], drains[None, :])[0]
+    nominal *= current[FULL_SCALE] / nominal[TRIM_NOMINAL]
 
     transistors = transistor_sweep(runner)
     inl_transistors, _ = inl_dnl(transistors)
@@ -504,7 +752,7 @@ def bench():
 
     write_codes(folder / "model_codes.csv", corner, current, inl, dnl, inl_transistors, die_inl, die_dnl)
     write_noise_blocks(folder / "model_noise_blocks.csv", corner, noise, blocks)
-    full_scale = dies[:, FULL_SCALE]
+    write_trim_table(folder / "model_trim.csv", corner, trimmed)
     figures = {
         "inl_agree_lsb": agreement,
         "agree_code": agreement_code,
@@ -518,6 +766,12 @@ def bench():
         "fs_sigma_pct": float(np.std(full_scale, ddof=1) / np.mean(full_scale) * 100),
         "inl_dies_lsb": float(np.abs(die_inl).max()),
         "dnl_dies_lsb": float(np.abs(die_dnl).max()),
+        "trim_error_pct": trim_error,
+        "trim_code_low": int(codes.min()),
+        "trim_code_high": int(codes.max()),
+        "trim_step_pct": trim_step(trimmed),
+        "fs_model_trim0_ma": nominal[0] * 1e3,
+        "fs_model_trim31_ma": nominal[-1] * 1e3,
         "vlow_mv": vlow * 1e3,
         "drain_error_mv": float((vlow - drain[FULL_SCALE]) * 1e3),
         "sigma_unit_pct": sigma["unit"] * 100,
@@ -527,6 +781,7 @@ def bench():
         "sigma_iref_pct": sigma["iref"] * 100,
         "sigma_ota_mv": sigma["ota"] * 1e3,
         "sigma_string_pct": sigma["string"] * 100,
+        **{f"sigma_trim{bit}_pct": value * 100 for bit, value in enumerate(sigma["trim"])},
         "noise_ua_rms": noise * 1e6,
     }
     cli.print_figures(figures)
