@@ -10,17 +10,20 @@
 + READY READYB SB_ON SB_ONB PARK PARKB params: output_delay=1n
 
 * inputs and outputs in the module's declaration order, vectors MSB first
+* Node names are not case-sensitive, so no digital node may share a name with
+* a port: a digital node named standby was the STANDBY pin itself, and the
+* module saw that input as unknown throughout.
 ain [CLK RST_N PD STANDBY CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0]
-+ [clock reset_n power_down standby code_in5 code_in4 code_in3 code_in2 code_in1 code_in0
++ [clock reset_n power_down standby_in code_in5 code_in4 code_in3 code_in2 code_in1 code_in0
 + trim_in4 trim_in3 trim_in2 trim_in1 trim_in0] sequencer_input
-aseq [clock reset_n power_down standby code_in5 code_in4 code_in3 code_in2 code_in1 code_in0
+aseq [clock reset_n power_down standby_in code_in5 code_in4 code_in3 code_in2 code_in1 code_in0
 + trim_in4 trim_in3 trim_in2 trim_in1 trim_in0]
 + [bias_on ota_on drive_on code_out5 code_out4 code_out3 code_out2 code_out1 code_out0
 + trim_out4 trim_out3 trim_out2 trim_out1 trim_out0 ready_out standby_on park_on]
 + sequencer_rtl
 aout [bias_on ota_on drive_on code_out5 code_out4 code_out3 code_out2 code_out1 code_out0
 + trim_out4 trim_out3 trim_out2 trim_out1 trim_out0 ready_out standby_on park_on]
-+ [bias ota drive b5 b4 b3 b2 b1 b0 t4 t3 t2 t1 t0 ready sb park] sequencer_output
++ [bias ota drive b5 b4 b3 b2 b1 b0 t4 t3 t2 t1 t0 ready_q standby_q park_q] sequencer_output
 
 * The bridges default to 1 ns delays and edges, a sixth of a clock period,
 * so they are set to 100 ps here.
@@ -65,11 +68,11 @@ xt3 TRIM_Q3 t3 VDDD VSS sg13g2_buf_1
 xtb3 TRIM_QB3 t3 VDDD VSS sg13g2_inv_1
 xt4 TRIM_Q4 t4 VDDD VSS sg13g2_buf_1
 xtb4 TRIM_QB4 t4 VDDD VSS sg13g2_inv_1
-xready READY ready VDDD VSS sg13g2_buf_1
-xreadyb READYB ready VDDD VSS sg13g2_inv_1
-xsb SB_ON sb VDDD VSS sg13g2_buf_1
-xsbb SB_ONB sb VDDD VSS sg13g2_inv_1
-xpark PARK park VDDD VSS sg13g2_buf_1
-xparkb PARKB park VDDD VSS sg13g2_inv_1
+xready READY ready_q VDDD VSS sg13g2_buf_1
+xreadyb READYB ready_q VDDD VSS sg13g2_inv_1
+xsb SB_ON standby_q VDDD VSS sg13g2_buf_1
+xsbb SB_ONB standby_q VDDD VSS sg13g2_inv_1
+xpark PARK park_q VDDD VSS sg13g2_buf_1
+xparkb PARKB park_q VDDD VSS sg13g2_inv_1
 
 .ends sequencer

@@ -37,7 +37,10 @@ xdac hb0 hb1 hb2 hb3 hb4 hb5 hbb0 hbb1 hbb2 hbb3 hbb4 hbb5 hbias hbiasb hready h
 
 * drain regulation
 xota vlow drain vpass ibota hota hotab VDD VSS ota
-xsink sinkout drain ssense vpass vcas vpre vsink tap1 tap2 tap3 hdrive hdriveb hota hotab VSS mid sink
+xsink sinkout drain ssense vpass g3 vpre vsink tap1 tap2 tap3 hdrive hdriveb hota hotab VSS mid sink
+
+* standby: M3's gate from VCAS, or steered with the dummy cascode while armed
+xpark mid g3 vcas hsb hsbb hpark hparkb ibdac VDD VSS park
 
 * metal of the sink outside its Kelvin taps
 * Extraction of the drawn sink gives capacitance only, so the resistance of

@@ -25,6 +25,7 @@ def test_known_answers(simulate, module_cli):
     assert figures["parked_ua"] == pytest.approx(5.0, rel=1e-3)
     assert figures["overshoot_pct"] == pytest.approx(0, abs=1e-3)
     assert figures["fs_ma"] == pytest.approx(6.0, rel=1e-4)
+    # on a drift of 40 mV a microsecond, which the trend before each edge removes
     assert figures["vcas_mv"] == pytest.approx(7.0, rel=1e-3)
     assert figures["supply_parked_ma"] == pytest.approx(7.0, rel=1e-4)
     assert figures["vddd_loss_ua"] == pytest.approx(3.0, rel=1e-3)
@@ -32,9 +33,9 @@ def test_known_answers(simulate, module_cli):
     assert figures["vddd_loss_peak_ua"] == pytest.approx(4.0, rel=1e-2)
 
 
-@pytest.mark.parametrize("dip, leak", [(2e-3, 9e-6), (12e-3, 1e-6)])
-def test_values_follow_the_signal(simulate, module_cli, dip, leak):
-    raw = simulate("standby_rc.cir", vcasdip=dip, leak=leak) / "standby.raw"
+@pytest.mark.parametrize("dip, leak, drift", [(2e-3, 9e-6, 0), (12e-3, 1e-6, -2e5)])
+def test_values_follow_the_signal(simulate, module_cli, dip, leak, drift):
+    raw = simulate("standby_rc.cir", vcasdip=dip, leak=leak, vcasdrift=drift) / "standby.raw"
     figures = module_cli("standby", raw)
     assert figures["vcas_mv"] == pytest.approx(dip * 1e3, rel=1e-3)
     assert figures["parked_ua"] == pytest.approx(leak * 1e6, rel=1e-3)

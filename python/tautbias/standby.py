@@ -9,7 +9,7 @@ from . import burst, cli
 VECTORS = ["time", "iout", "ivdd", "pd", "vddd", "vcas"]
 PARK_SETTLE_NS = 50.0     # the parked current and supply are read from this long after PD rises
 EDGE_GUARD_NS = 1.0       # and up to this long before the next edge of PD or VDDD
-VCAS_SPAN_NS = 100.0      # VCAS is watched this long after each edge of PD
+VCAS_SPAN_NS = 20.0       # VCAS is watched this long after each edge of PD, against its trend before it
 LOSS_TAIL_NS = 20.0       # the output after the VDDD loss is the mean of the run's last stretch
 
 
@@ -22,9 +22,16 @@ def window(time, start, stop, what):
 
 
 def vcas_move(time, vcas, edge, span_ns):
-    """Largest departure of VCAS from its value at an edge, over span_ns after it."""
-    inside = window(time, edge, edge + span_ns * 1e-9, "VCAS after an edge")
-    return float(np.max(np.abs(vcas[inside] - np.interp(edge, time, vcas))))
+    """Largest departure of VCAS from its trend over span_ns after an edge.
+
+    VCAS still drifts by tens of millivolts a microsecond after a wake, as its
+    reservoir refills, so the line fitted over span_ns before the edge is
+    carried on and the departure from it is what the edge did."""
+    span = span_ns * 1e-9
+    before = window(time, edge - span, edge, "VCAS before an edge")
+    slope, offset = np.polyfit(time[before] - edge, vcas[before], 1)
+    inside = window(time, edge, edge + span, "VCAS after an edge")
+    return float(np.max(np.abs(vcas[inside] - (offset + slope * (time[inside] - edge)))))
 
 
 def vddd_fall(time, vddd):
