@@ -261,6 +261,30 @@ READY before the wake
   31.7 ns after READY (burst bench, schematic). The count is set from the
   bench's ready_margin_ns.
 
+Short PD pulses and the kill latch
+  With the wake synchroniser sampling the kill latch's output, the latch
+  could only clear at a clock edge in OFF and the synchroniser saw the clear
+  one edge later, so every wake from OFF took one more cycle (6.43 ns), which
+  would have taken the slowest wake at the corners (145.5 ns, burst,
+  slow_cold) past the 150 ns aim. The synchroniser's first stage now samples
+  the value the latch will hold after the edge, which in OFF is PD itself.
+  A pulse inside a wake or a live burst is still held until OFF.
+
+Wake with PD still high after a park
+  A shutdown entered from a park left the kill latch clear, because the
+  latch is masked while standby is armed, so OFF would have started a new
+  wake with PD still high (logic bench). OFF now waits for the synchronised
+  PD as well as the latch.
+
+STANDBY unknown in the co-simulation
+  The first standby bench at tt never parked: PARK stayed at half of VDDD
+  while PD was high (standby, tt, schematic). The harness named its bridge
+  node for the STANDBY pin standby, the same node once case is ignored, so
+  Icarus saw STANDBY as unknown and so was SB_ON. The READY buffer had the
+  same fault since the harness was written, its input node ready being the
+  READY pin, so the bridge drove READY directly against the buffer's output.
+  Every digital node of the harness now has a name that no pin has.
+
 Benches
 -------
 

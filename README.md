@@ -46,6 +46,33 @@ takes over at EN_DRIVE with the gates already settled.
    VDDD ─► lost ─► lshift x10 (power-down state while VDDD is absent)
 ```
 
+## Pins and modes
+
+| Pin | Type | Function |
+|---|---|---|
+| OUT | analog | sink output, to the VCSEL cathode |
+| IREF | analog input | 10 uA reference current from the chip's bias generator |
+| VDD, VSS | supply | analog supply 3.0 to 3.6 V, and ground |
+| VDDD | supply | logic supply of the sequencer, 1.2 V |
+| CLK, RST_N | logic input | 155.52 MHz clock, asynchronous reset (active low) |
+| PD | logic input | power-down, or park while standby is armed; asynchronous |
+| STANDBY | logic input | sampled at a wake: PD then parks the part instead of powering it down |
+| CODE[5:0] | logic input | current code, 0 to 63 |
+| TRIM[4:0] | logic input | production trim of full scale, about 1.5 % a step, 16 nominal |
+| READY | logic output | the current has settled |
+
+The part has three modes. In the normal burst mode PD powers the part down
+and a release runs the whole wake (below 150 ns at the corners). PD sets a
+kill latch at once, which drops the drive and clamps the sink's gates, so the
+laser goes dark within about 7 ns of PD, and every PD pulse, however short,
+runs a full shutdown and a fresh wake. With STANDBY high at a wake, PD parks
+the part warm instead: the references, the OTA and the gates stay live and
+the sink current is steered from OUT to a dummy cascode on VDD, and PD
+falling steers it back within a few nanoseconds. Parking costs full scale
+plus the quiescent current from VDD. TRIM sets full scale at production
+test: it is registered with CODE and scales the VLOW replica's current, and
+with it full scale, from 75 % (TRIM 0) to 123 % (TRIM 31) of nominal.
+
 ## Results
 
 Figures from the whole `signoff run signoff/tautbias.toml` of the committed
