@@ -42,6 +42,11 @@ voff off 0 0
 * figures moved by less than 1e-4 LSB and it ran about a quarter faster
 * (tt, and slow_cold with IREF 3% low).
 .option reltol=1e-3
+* Once the top level held 18 level shifters, mismatch sample 14 at tt
+* stopped with "timestep too small" at the VDDD detector's node, whose only
+* paths are a 0.4 uA pMOS and off channels. A 1 pS shunt on every node, as in
+* the burst bench, carries it through.
+.options rshunt=1e12
 
 * Code n is held from start + n*hold. Bit k counts up through step 63 and
 * then follows the complement of the count, which steps the codes back down.

@@ -4,6 +4,12 @@ tautbias startup: both supplies ramp from zero, then reset release and wake at c
 .include $ROOT/benches/sequencer.sp
 .include $ROOT/cells/tautbias.sp
 
+* During the ramp the nodes between off switches float on leakage. With
+* the standby block in place the run at slow_cold crawled (4 us of the ramp
+* in 15 minutes); a 1 pS shunt on every node, as in the burst bench, brings
+* it back to about 3 minutes.
+.options rshunt=1e12
+
 * supplies ramp together in 10 us
 vdd vdd 0 pwl(0 0 10u {vdd})
 vddd vddd 0 pwl(0 0 10u {vddd})

@@ -30,6 +30,11 @@ vddd_meter vddd vddd_ip 0
 * fast_hot, against a limit of 10 uA).
 .options maxord=1 trtol=50
 
+* At fast_hot the power-down step stopped with "timestep too small" at the
+* laser's junction once the standby block was in place. A 1 pS shunt on
+* every node and junctions' gmin of 10 pS, as in the burst bench, carry it.
+.options rshunt=1e12 gmin=1e-11
+
 * The run starts at code 63, because the operating point of the power-down
 * state often fails to converge. The enables then fall in reverse order one
 * clock cycle apart (6.43 ns at 155.52 MHz), the code goes to 0, and the wake
