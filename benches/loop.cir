@@ -49,6 +49,12 @@ cvpass vpass 0 100f
 vprobe vpass vdrive dc 0 ac 0
 iprobe 0 vpass dc 0 ac 0
 
+* Operating points at slow_cold fell back on gmin stepping once the standby
+* block and the trim shifters were in place (output bench: 878 s against
+* 97 s with the shunt). A 1 pS shunt on every node, as in the burst bench,
+* converges them directly and moves no printed figure in its fourth digit.
+.options rshunt=1e12
+
 .control
 set num_threads=1
 set filetype=binary

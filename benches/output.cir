@@ -15,6 +15,12 @@ vhigh high 0 {vddd}
 vlow low 0 0
 vforce out 0 dc 1.5 ac 1
 
+* Operating points at slow_cold fell back on gmin stepping once the standby
+* block and the trim shifters were in place (output bench: 878 s against
+* 97 s with the shunt). A 1 pS shunt on every node, as in the burst bench,
+* converges them directly and moves no printed figure in its fourth digit.
+.options rshunt=1e12
+
 .control
 set num_threads=1
 set filetype=binary

@@ -20,9 +20,12 @@ cpad out 0 0.3p
 * clock edge; the first park is released at the same phase and the second
 * half a cycle later. The part is parked a third time and VDDD then falls.
 .param period=6.430041n edge=0.1n
-.param release0={41.02*period} park1={110.02*period} release1={141.02*period}
-.param park2={190.52*period} release2={221.52*period} park3={270.02*period}
-.param loss={park3 + 100n} fall=100n tstop={park3 + 700n}
+* Each burst is live for about 160 ns before it parks, and each park lasts
+* about 100 ns: the releases settle within 20 ns, and the settled value is
+* the mean of the last 100 ns before the next park.
+.param release0={8.02*period} park1={55.02*period} release1={71.02*period}
+.param park2={96.52*period} release2={112.52*period} park3={138.02*period}
+.param loss={park3 + 100n} fall=100n tstop={park3 + 500n}
 .csparam tstop={tstop}
 vclock clock_source 0 pulse(0 {vddd} 0 100p 100p {period/2 - 100p} {period})
 rclock clock_source clk 200

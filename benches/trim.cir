@@ -13,6 +13,12 @@ von on 0 {vddd}
 voff off 0 0
 vout out 0 1.5
 
+* Operating points at slow_cold fell back on gmin stepping once the standby
+* block and the trim shifters were in place (output bench: 878 s against
+* 97 s with the shunt). A 1 pS shunt on every node, as in the burst bench,
+* converges them directly and moves no printed figure in its fourth digit.
+.options rshunt=1e12
+
 .control
 set num_threads=1
 op
