@@ -3,11 +3,13 @@ tautbias datasheet
 
 tautbias is a 6-bit programmable sink for the bias current of a VCSEL in the
 burst-mode transmitter of a passive-optical-network unit, in IHP SG13G2. It
-sinks about 1.4 mA at code 0 and 6.05 mA at code 63 from the laser's cathode
+sinks about 1.4 mA at code 0 and 6.04 mA at code 63 from the laser's cathode
 at typical, holds that current within 1% down to 0.35 V at OUT, and wakes
 from power-down to within 1% of full scale in at most 200 ns, inside a burst
 preamble. In power-down it draws a few microamps from VDD and the laser is
-dark.
+dark. Full scale is trimmed at production test in steps of about 1.5%, PD
+turns the laser off within 8 ns, and a standby mode parks the part warm so
+that a release takes about 14 ns.
 
 Operation
 ---------
@@ -53,6 +55,42 @@ VLOW
   moves with the corner (lower at slow_cold, higher at fast_hot), and DRAIN
   is always regulated to it. VLOW and the DAC string return to SOURCE, M1's
   own source tap.
+
+Production trim
+  TRIM[4:0] adds binary-weighted copies of the DAC's unit cell (3/8, 3/4,
+  3/2, 3 and 6 units) to 18 fixed units in the VLOW replica, so TRIM 16
+  gives the nominal 24 units and each step adds 1/64 of them. VLOW, and
+  full scale with it, follow the replica current, while the DAC's gate range
+  is untouched. The sequencer registers TRIM with CODE, and TRIM is 0 with
+  every trim cell off in power-down. With an exact 10 uA at IREF at tt
+  (fullscale bench, schematic):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - TRIM
+       - 0
+       - 8
+       - 16
+       - 24
+       - 31
+     * - full scale
+       - 4.528 mA
+       - 5.263 mA
+       - 5.993 mA
+       - 6.717 mA
+       - 7.349 mA
+     * - from TRIM 16
+       - -24.4%
+       - -12.2%
+       - 0
+       - +12.1%
+       - +22.6%
+
+  The step is 1.52% of nominal full scale (1.50 to 1.53% at the three
+  corners, model). Relative to the trimmed value it is larger at low codes
+  (2.1% at TRIM 0), so a part that needs a low code can be left up to
+  about 1% off 6 mA.
 
 Power-down and wake
   PD high holds the IP in OFF. The bias branches open in series switches
@@ -100,6 +138,71 @@ Power-down and wake
   EN_DRIVE the gates have settled and the rest of the wake is the loop
   moving VPASS to its level and VLOW settling.
 
+Fast turn-off
+  PD sets a kill latch in the sequencer without waiting for the clock. The
+  latch drops EN_DRIVE, EN_OTA and READY at once, so the gate clamps pull
+  M1 and its linearizers off and the precharge takes VPASS, and the current
+  is below 1% of full scale 7.0, 7.8 and 6.7 ns after PD rises at tt,
+  slow_cold and fast_hot (burst, extracted sink and OTA), and within 9.1 ns
+  at every crossing (burst, schematic). The latch is cleared only at a clock
+  edge in OFF, so every PD pulse, however short, runs the whole shutdown and
+  a fresh wake, and EN_DRIVE never returns outside a wake.
+
+Standby
+  With STANDBY high when a wake starts, the sequencer arms standby (SB_ON)
+  and PD parks the part instead of powering it down. The references, the
+  OTA, the DAC and the gates stay live, and the park block steers the sink
+  current from MID, between M2 and M3, through a dummy cascode to VDD. PD
+  reaches the steering through one gate of the sequencer and a level
+  shifter of its own in both directions, so the clock plays no part in it.
+  While standby is armed, M3's gate and the dummy's gate are driven from a
+  VCAS buffer, and the gate that turns off is pulled to MID only once the
+  other one conducts, so M2 always has a path and the drain loop is not
+  disturbed. The buffer takes over M3's gate from the VCAS reservoir 81 to
+  109 ns after standby is armed, once it has settled (the park block with
+  the sink, OTA and bias on a test jig, three corners). READY falls while
+  parked and returns four clock cycles after the synchronised release.
+  STANDBY low while live disarms standby; STANDBY low while parked runs the
+  normal shutdown with the current kept in the dummy. From the standby bench
+  (two releases half a clock cycle apart, extracted sink and OTA):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - Release to 1%
+       - Overshoot
+       - Park to below 1%
+       - OUT while parked
+       - VDD while parked
+     * - tt
+       - 13.5 ns
+       - 2.6%
+       - 7.7 ns
+       - 0.88 uA
+       - 7.25 mA
+     * - slow_cold
+       - 14.3 ns
+       - 1.9%
+       - 8.7 ns
+       - 0.77 uA
+       - 6.57 mA
+     * - fast_hot
+       - 12.7 ns
+       - 2.8%
+       - 7.5 ns
+       - 1.02 uA
+       - 8.11 mA
+
+  The VCAS reservoir moves by at most 0.77 mV at a park or release. Parking
+  costs full scale, the quiescent current and the buffer's 0.2 to 0.3 mA
+  from VDD. If VDDD is lost while parked, every level shifter falls to its
+  power-down state, OUT peaks at 71 to 74 uA as they fall, and 500 ns later
+  it carries at most 0.3 uA. A PD during a wake in standby,
+  before the buffer has taken over M3's gate, steers to the dummy while M3's
+  gate is still on the reservoir and then shuts the part down; that case
+  has not been simulated.
+
 Gate filters
   Each gate takes its string tap through 190 kOhm of rhigh, a corner near
   1 MHz with the gate's capacitance, so supply ripple that the DAC cells
@@ -110,16 +213,19 @@ Gate filters
   filter's time constant of about 160 ns.
 
 Sequencer
-  tautbias_seq (SystemVerilog, on VDDD) passes PD through a two-flop
-  synchroniser and counts each state in cycles of the 155.52 MHz clock. On
-  PD the enables fall in reverse order one cycle apart, and a shutdown once
-  begun runs through OFF before a new wake starts. READY is counted from
-  EN_DRIVE, so its margin over the wake does not depend on where the release
-  falls in the clock cycle. CODE_Q follows CODE on every clock while EN_BIAS
-  is set and is 0 otherwise. Ten level shifters take the enables, READY and
-  the code to VDD, and a VDDD detector on VDD (cells/lost.sp) holds all of them
-  in the power-down state while VDDD is absent, so losing the logic supply
-  turns the laser off.
+  tautbias_seq (SystemVerilog, on VDDD) passes the kill latch, PD and
+  STANDBY through two-flop synchronisers and counts each state in cycles of
+  the 155.52 MHz clock. On PD the registered enables fall in reverse order
+  one cycle apart, behind the kill latch, and a shutdown once begun runs
+  through OFF before a new wake starts. READY is counted from EN_DRIVE, so
+  its margin over the wake does not depend on where the release falls in
+  the clock cycle. CODE_Q and TRIM_Q follow CODE and TRIM on every clock
+  while EN_BIAS is set and are 0 otherwise. Two states serve standby:
+  PARKED (all enables high, READY low) and RESUME (four cycles after the
+  release, READY low). Eighteen level shifters take the enables, READY,
+  the code, the trim, SB_ON and PARK to VDD, and a VDDD detector on VDD
+  (cells/lost.sp) holds all of them in the power-down state while VDDD is
+  absent, so losing the logic supply turns the laser off.
 
 Code to current
   The current rises by one LSB a code on the line through codes 0 and 63.
@@ -134,24 +240,90 @@ Code to current
        - LSB
      * - tt
        - 1.403 mA
-       - 6.040 mA
+       - 6.043 mA
        - 73.6 uA
      * - slow_cold
-       - 1.159 mA
-       - 5.478 mA
+       - 1.160 mA
+       - 5.481 mA
        - 68.6 uA
      * - fast_hot
-       - 1.664 mA
-       - 6.761 mA
+       - 1.665 mA
+       - 6.764 mA
        - 80.9 uA
 
-  Full scale is not trimmed. Most of its spread over the corners is that of
-  IREF, which is a bandgap voltage over an rppd resistor and so follows the
+  These are untrimmed (TRIM 16). Most of the spread over the corners is that
+  of IREF, which is a bandgap voltage over an rppd resistor and so follows the
   sheet resistance. IREF enters through a common-gate pMOS into a mirror of
   degenerated 10 uA units, whose mismatch gives the DAC master a sigma of
   0.38% (model bench, tt). With an exact 10 uA at IREF, full scale is 5.94
   to 6.16 mA at the three corners (fullscale bench, extracted sink and OTA).
   The crossings configuration has no fixed-IREF run.
+
+Trimmed full scale
+  The trim bench searches TRIM as a tester would, deciding the bits from
+  the top with an operating point of the whole circuit at code 63 and OUT at
+  1.5 V for each, then keeps the nearer of the code found and the one above
+  it. With the bench's rppd IREF generator (trim bench, extracted sink and
+  OTA at the corners, schematics at the crossings):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - Untrimmed
+       - TRIM
+       - Trimmed
+       - Error
+     * - tt
+       - 6.043 mA
+       - 16
+       - 6.043 mA
+       - 0.71%
+     * - slow_cold
+       - 5.481 mA
+       - 22
+       - 5.979 mA
+       - 0.35%
+     * - fast_hot
+       - 6.764 mA
+       - 8
+       - 5.947 mA
+       - 0.88%
+     * - slow_hot_3v0
+       - 5.509 mA
+       - 22
+       - 6.003 mA
+       - 0.05%
+     * - fast_hot_3v0
+       - 6.802 mA
+       - 8
+       - 5.981 mA
+       - 0.32%
+     * - fast_cold_3v6
+       - 6.723 mA
+       - 9
+       - 6.012 mA
+       - 0.19%
+     * - slow_cold_bcs
+       - 6.850 mA
+       - 8
+       - 6.015 mA
+       - 0.25%
+     * - fast_hot_wcs
+       - 5.461 mA
+       - 23
+       - 6.039 mA
+       - 0.65%
+
+  The model trims each of its 200 dies the same way. The worst trimmed
+  error is 0.85, 0.75 and 0.91% at tt, slow_cold and fast_hot and at most
+  0.94% at the crossings, with TRIM 7 to 26 in use at the corners (model).
+  A die trimmed at tt, 27 C and 3.3 V that keeps its code moves by up to
+  10.4% at slow_cold and 13.3% at fast_hot (``make trim-drift``, model,
+  extracted sink and OTA). Almost all of that is the generator's rppd,
+  which follows temperature: with a fixed 10 uA at IREF, full scale stays
+  within 5.94 to 6.16 mA over the corners (fullscale bench), so a trimmed
+  part holds its full scale as well as its reference current does.
 
 Pins
 ----
@@ -187,12 +359,20 @@ Pins
    * - PD
      - logic input
      - power-down, asserted high, asynchronous
+   * - STANDBY
+     - logic input
+     - sampled when a wake starts; while armed, PD parks the part instead of
+       powering it down
    * - CODE[5:0]
      - logic input
      - current code, 0 to 63
+   * - TRIM[4:0]
+     - logic input
+     - production trim of full scale, 1/64 of nominal a step, 16 nominal
    * - READY
      - logic output
-     - asserted 17 clock cycles after EN_DRIVE, when the current has settled
+     - asserted 17 clock cycles after EN_DRIVE, when the current has settled,
+       and 4 cycles after a release from standby; low while parked
 
 Operating conditions
 --------------------
@@ -539,25 +719,25 @@ READY.
      - slow_cold
      - fast_hot
    * - largest sensitivity, 1 kHz to 100 MHz (limit 0.6 mA/V)
-     - 0.25 mA/V
-     - 0.20 mA/V
-     - 0.30 mA/V
+     - 0.28 mA/V
+     - 0.23 mA/V
+     - 0.33 mA/V
    * - at frequency
      - 20 MHz
      - 20 MHz
      - 20 MHz
    * - sensitivity at 1 kHz
-     - 0.050 mA/V
-     - 0.036 mA/V
-     - 0.039 mA/V
+     - 0.051 mA/V
+     - 0.037 mA/V
+     - 0.040 mA/V
    * - shift of the mean current, 100 mV ripple at 10 MHz
+     - 0.0008%
+     - 0.0021%
      - 0.0009%
-     - 0.0022%
-     - 0.0010%
    * - peak-to-peak swing of the current with that ripple
-     - 0.30%
-     - 0.28%
      - 0.33%
+     - 0.32%
+     - 0.36%
 
 .. image:: datasheet_supply.png
 
@@ -567,14 +747,15 @@ Sequencer layout
 The sequencer tautbias_seq goes through the stock OpenROAD flow on the kit's
 sg13g2_stdcell library with ``make flow`` (flow/run.sh, bench ``flow``). The
 clock is 155.52 MHz with 0.2 ns of setup and 0.05 ns of hold uncertainty.
-The flow repairs and times at the slow (1.08 V, 125 C) and fast (1.32 V,
--40 C) corners with a 5% derate, early and late. The routed block is 97.0
-by 97.0 um around a 61.4 by 60.5 um core and holds 149 standard cells, among
-them 24 flip-flops (synthesis encodes the state one-hot). OpenSTA times the
-routed netlist with the flow's extracted parasitics, one corner at a time:
-the worst slack is 0.318 ns at the slow corner and 0.103 ns at the fast
-corner, both on hold paths, and the layout has no routing or antenna
-violations. The flow has one parasitic rule set, so both corners use the
+PD, STANDBY and the kill latch's path from PD to the outputs are timed as
+asynchronous inputs with their own bounds. The flow repairs and times at the
+slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners with a 5% derate,
+early and late. The routed block is 107.7 by 107.7 um around a 72.0 by 68.0
+um core and holds 160 standard cells from synthesis (2,903 um2), among them
+33 flip-flops. OpenSTA times the routed netlist with the flow's extracted
+parasitics, one corner at a time: the worst slack is 0.412 ns at the slow
+corner and 0.143 ns at the fast corner, and the layout has no routing or
+antenna violations. The flow has one parasitic rule set, so both corners use the
 same parasitics.
 
 Drawn core

@@ -285,6 +285,36 @@ STANDBY unknown in the co-simulation
   READY pin, so the bridge drove READY directly against the buffer's output.
   Every digital node of the harness now has a name that no pin has.
 
+Standby
+-------
+
+Gates pulled to VSS
+  The first park block pulled the gate of whichever cascode was off to VSS.
+  With OUT at 3.6 V that left more than 3.3 V across M3 while parked. The
+  off gate is now pulled to MID, so neither M3 nor the dummy sees more than
+  3.04 V (park block with the sink, OTA and bias on a test jig, fast_hot).
+
+VCAS shift at the handover
+  Moving M3's gate from the VCAS reservoir to the buffer and back left VCAS
+  6 mV off, from the charge of the switches' channels. Two half-size dummy
+  switches take that charge back, and the handover waits 81 to 109 ns after
+  SB rises, until the buffer is within 1.4 mV of VCAS (same jig, three
+  corners).
+
+Release slower than the first cut
+  The first park block, with plain drivers, released in 6.0 ns with 0.8%
+  overshoot (standby, tt, schematic). The block that keeps MID on a path at
+  every instant, by letting the gate turning off fall only once the other
+  conducts, takes 12.7 to 14.3 ns with 1.9 to 2.8% overshoot (standby,
+  three corners, extracted sink and OTA). The 25 ns row holds; the aim of
+  12.8 ns is met at fast_hot only.
+
+Buffer at VDD while standby is off
+  With SB low the buffer's output rests at VDD, so its output nMOS and the
+  input device on that node see up to 3.65 V at fast_hot, as the level
+  shifters' own devices already do. A diode to hold the node lower leaked
+  it back towards VDD at fast_hot and was not kept.
+
 Benches
 -------
 

@@ -36,7 +36,7 @@ Findings on the plan
      - output bench swept to 3.6 V (output_resistance row, m2_vds_max and
        m3_vds_max); supply bench prints the largest M2 and M3 drain-source
        voltage in power-down with OUT at VLD
-     - holds: Rout at least 1.90 MOhm from 0.6 to 2.5 V (output, fast_hot, extracted sink and OTA); largest M2 drain-source voltage 0.91 V active, 1.02 V in power-down with OUT at VLD (output and supply benches, slow_cold, extracted sink and OTA)
+     - holds: Rout at least 1.89 MOhm from 0.6 to 2.5 V (output, fast_hot, extracted sink and OTA); largest M2 drain-source voltage 0.91 V active, 1.02 V in power-down with OUT at VLD (output and supply benches, slow_cold, extracted sink and OTA)
    * - R2
      - First wake after reset with a slow VLOW filter (10 uA into 10 kOhm,
        20 pF) takes about 1 us.
@@ -68,7 +68,7 @@ Findings on the plan
      - major
      - Branches open in series, gate lines stay biased by a trickle.
      - burst bench at slow_cold (wake_time), supply bench at fast_hot
-     - holds for the wake (145.5 ns at slow_cold, burst, extracted sink and OTA); power-down current at most 3.69 uA (supply, tt, extracted sink and OTA)
+     - holds for the wake (145.5 ns at slow_cold, burst, extracted sink and OTA); power-down current at most 3.70 uA (supply, tt, extracted sink and OTA)
    * - R6
      - At EN_OTA the drain floats above VLOW with M1 off, so the OTA drives
        VPASS to its floor and slews back.
@@ -82,7 +82,7 @@ Findings on the plan
      - major
      - Unit cell of 3.5 um2 for 2% sigma, each unit its own instance.
      - dnl row, 20 fixed-seed samples
-     - holds: worst DNL 0.209 LSB over the 20 samples (linearity, tt, sample 13, extracted sink and OTA)
+     - holds: worst DNL 0.221 LSB over the 20 samples (linearity, tt, sample 11, extracted sink and OTA)
    * - R8
      - A clocked 15 us start-up transient costs about 10 minutes a corner.
      - major
@@ -205,7 +205,7 @@ Findings on the whole circuit
      - Every shifter must fall to its power-down state without VDDD.
      - supply bench case with VDDD falling to 0 V at code 63, the project's
        row vddd_loss (at most 10 uA after 1 us)
-     - holds: a VDDD detector on VDD (cells/lost.sp) pulls every shifter's latch to OUT low while VDDD is absent; 1 us after VDDD reaches 0 V the output carries 0.093 to 0.123 uA (supply, every corner, extracted sink and OTA); the detector added 0.54 uA in power-down when it was built
+     - holds: a VDDD detector on VDD (cells/lost.sp) pulls every shifter's latch to OUT low while VDDD is absent; 1 us after VDDD reaches 0 V the output carries 0.103 to 0.135 uA (supply, every corner, extracted sink and OTA); the detector added 0.54 uA in power-down when it was built
    * - R20
      - INL has no room for mismatch or reference error (0.98 LSB nominal at
        slow_cold, 1.18 LSB with IREF 3% high).
@@ -214,7 +214,7 @@ Findings on the whole circuit
        crossings together.
      - inl row at every corner and crossing; the project's row inl_mismatch
        over the 20 samples at tt; ``make iref-error``
-     - holds: nominal INL at most 0.54 LSB (linearity, slow_cold, extracted sink and OTA) and 0.71 LSB at the crossings (linearity, slow_cold_bcs, schematic); worst of the 20 mismatch samples 0.433 LSB (linearity, tt, sample 9, extracted sink and OTA); at slow_cold 0.39 LSB with IREF 3% low and 0.70 LSB with IREF 3% high (``make iref-error``, extracted sink and OTA)
+     - holds: nominal INL at most 0.54 LSB (linearity, slow_cold, extracted sink and OTA) and 0.71 LSB at the crossings (linearity, slow_cold_bcs, schematic); worst of the 20 mismatch samples 0.521 LSB (linearity, tt, sample 11, extracted sink and OTA); at slow_cold 0.39 LSB with IREF 3% low and 0.70 LSB with IREF 3% high (``make iref-error``, extracted sink and OTA)
    * - R21
      - The wake waits for VLOW's core, which starts about 55 ns after
        release; 217 ns at slow transistors, 85 C and 3.0 V.
@@ -231,7 +231,7 @@ Findings on the whole circuit
      - VLOW from a replica of M1 at the full-scale gate voltage, carrying
        24 unit currents, so full scale follows IREF.
      - function rows at every corner and at the crossings (signoff/tautbias_crossings.toml, ``make crossings``)
-     - holds: 5.48 to 6.76 mA at the corners (burst, extracted sink and OTA) and 5.46 to 6.85 mA at the crossings (burst, schematic); with a fixed 10 uA IREF it is 5.94 to 6.16 mA at the corners (fullscale, extracted sink and OTA, R31), and the rest is the bench generator's spread. The model's untrimmed full-scale error over 200 dies (stretch row) is 4.4 to 16.4% at the corners and up to 17.4% at slow_cold_bcs (model bench)
+     - holds: 5.48 to 6.76 mA at the corners (burst, extracted sink and OTA) and 5.46 to 6.85 mA at the crossings (burst, schematic); with a fixed 10 uA IREF it is 5.94 to 6.16 mA at the corners (fullscale, extracted sink and OTA, R31), and the rest is the bench generator's spread. The model's untrimmed full-scale error over 200 dies (stretch row) is 4.0 to 16.2% at the corners and up to 17.8% at slow_cold_bcs (model bench); with the production trim the whole circuit comes within 0.88% (trim bench) and every die of the model within 0.94% (model)
    * - R23
      - Wake near the headroom edge takes a slow tail (211 ns at tt with OUT
        near 0.4 V).
@@ -260,7 +260,7 @@ Findings on the finished specification
 The whole circuit was reviewed again once every row of the specification
 was met, with an AC run from VDD, a fixed reference current, 16 further
 mismatch seeds, further PD clock phases and the CI time. The plan that
-followed was reviewed too (R36 and R37).
+followed was reviewed too (R34 to R37).
 
 .. list-table::
    :header-rows: 1
@@ -286,7 +286,7 @@ followed was reviewed too (R36 and R37).
      - psrr bench (AC from VDD, 1 kHz to 100 MHz, and a 100 mV, 10 MHz
        ripple), the project's row supply_rejection (at most 0.6 mA/V) at
        every corner; phase_margin at codes 1, 32 and 63
-     - holds: at most 0.25, 0.20 and 0.30 mA/V at tt, slow_cold and fast_hot, each at 20 MHz, and 0.036 to 0.050 mA/V at 1 kHz (psrr, extracted sink and OTA); a 100 mV ripple at 10 MHz shifts the mean current by at most 0.0022% and swings it by 0.28 to 0.33% peak to peak (psrr); phase margin at least 67.3 degrees (loop, fast_hot, code 1, extracted sink and OTA). Each path was found with VDD moved on one block at a time (doc/design_notes.rst)
+     - holds: at most 0.28, 0.23 and 0.33 mA/V at tt, slow_cold and fast_hot, each at 20 MHz, and 0.037 to 0.051 mA/V at 1 kHz (psrr, extracted sink and OTA); a 100 mV ripple at 10 MHz shifts the mean current by at most 0.0021% and swings it by 0.32 to 0.36% peak to peak (psrr); phase margin at least 67.3 degrees (loop, fast_hot, code 1, extracted sink and OTA). Each path was found with VDD moved on one block at a time (doc/design_notes.rst)
    * - R27
      - Full scale over mismatch had a sigma of 3.6% at tt over 36 dies,
        three times the model's, because the IREF input mirror (5 um2 into
@@ -299,7 +299,7 @@ followed was reviewed too (R36 and R37).
        cells, the pMOS master, the sink groups, the offset and VLOW.
      - model bench (fs_sigma_pct) against the sigma of full scale over the
        dnl row's 20 transistor samples (linearity, tt)
-     - holds: the model's full-scale sigma over 200 dies is 1.61% at tt (model, extracted sink and OTA), against 1.40% over the dnl row's 20 transistor samples (linearity, tt, samples 1 to 20, 5.87 to 6.23 mA, extracted sink and OTA), 15% apart; the IREF mirror's share is 0.38% (model, tt). The stretch row fullscale_error is still missed: 16.4% at fast_hot and 17.4% at the slow_cold_bcs crossing, from the bench's rppd generator (R31)
+     - holds: the model's full-scale sigma over 200 dies is 1.45% at tt (model, extracted sink and OTA, with the VLOW replica's trim cells), against 1.40% over the dnl row's 20 transistor samples (linearity, tt, samples 1 to 20, 5.87 to 6.23 mA, extracted sink and OTA, run before the trim cells were added), 4% apart; the IREF mirror's share is 0.38% (model, tt). The stretch row fullscale_error is still missed untrimmed: 16.2% at fast_hot and 17.8% at the slow_cold_bcs crossing, from the bench's rppd generator (R31). Trimmed, every die of the model is within 0.91% at the corners and 0.94% at the crossings (model), and the trim search brings the whole circuit within 0.88% (trim bench, fast_hot, extracted sink and OTA)
    * - R28
      - Output noise 6.0 to 6.25 uA rms against the 1.2 uA stretch row.
      - major (stretch)
@@ -317,7 +317,7 @@ followed was reviewed too (R36 and R37).
        releases PD at its worst clock phase.
      - the project's row wake_aim (at most 150 ns) at every corner and
        crossing; three attempts in doc/design_notes.rst
-     - met at the corners, missed at two crossings and pending: 127.8, 145.5 and 131.1 ns at tt, slow_cold and fast_hot (burst, extracted sink and OTA); 113.2 to 167.7 ns at the crossings, 167.7 ns at slow_hot_3v0 and 154.1 ns at fast_hot_wcs (burst, schematic), with three attempts in doc/design_notes.rst and the row in signoff/pending. READY follows the wake by at least 28.7 ns at the corners and 6.5 ns at slow_hot_3v0
+     - met at the corners, missed at two crossings and pending: 127.8, 145.5 and 131.4 ns at tt, slow_cold and fast_hot (burst, extracted sink and OTA); 113.2 to 167.8 ns at the crossings, 167.8 ns at slow_hot_3v0 and 154.3 ns at fast_hot_wcs (burst, schematic), with three attempts in doc/design_notes.rst and the row in signoff/pending. READY follows the wake by at least 28.8 ns at the corners and 6.5 ns at slow_hot_3v0
    * - R30
      - CI took 41 minutes 16 seconds against 30; the 23 linearity runs were
        25.6 us transients.
@@ -342,13 +342,54 @@ followed was reviewed too (R36 and R37).
      - minor
      - Printed; a fast turn-off is planned with the production trim.
      - burst bench prints turnoff_ns
-     - printed: 32.1 to 32.8 ns at the corners (burst, extracted sink and OTA) and 30.5 to 34.2 ns at the crossings (burst, schematic); no fast turn-off yet
+     - holds, see R34: the fast turn-off takes 6.7 to 7.8 ns at the corners (burst, extracted sink and OTA) and 5.2 to 9.1 ns at the crossings (burst, schematic), against 32.1 to 32.8 ns before the kill latch
    * - R33
      - The drawn OTA covered 24,447 um2, mostly empty.
      - minor
      - Redrawn compactly with its new sizes.
      - layout/core.py, signoff/tautbias_ota.toml (DRC, LVS, phase margin)
      - holds: the OTA is 10,119 um2 (70.4 by 142.6 um) and the sink 8,914 um2; DRC and LVS pass, phase margin at least 67.1 degrees on the extracted OTA and output resistance at least 1.96 MOhm on the extracted sink (signoff/tautbias_ota.toml and signoff/tautbias_sink.toml)
+   * - R34
+     - Fast turn-off that only clears EN_DRIVE from PD: a 3 ns PD pulse
+       between two edges of the 6.43 ns clock is never sampled, so EN_DRIVE
+       drops, the gates empty and EN_DRIVE returns while the sequencer stays
+       live with READY high, and the current then recovers for up to
+       129 ns under a high READY.
+     - major
+     - PD sets a kill latch asynchronously. The latch clears EN_DRIVE,
+       EN_OTA and READY at once and is cleared only at a clock edge in OFF,
+       and the wake synchroniser samples it (its next value, so a wake from
+       OFF is no slower). EN_OTA is cleared as well because the gate clamps
+       that replaced the keep-alive (R29) act at EN_OTA. The kill acts only
+       while standby is not armed.
+     - logic bench: PD in every state and mid-step, pulses of 0.3, 1 and
+       1.5 cycles at eight clock phases with STANDBY low and high, failing
+       if EN_DRIVE rises outside a wake, READY is high while EN_DRIVE is low
+       or PARK is high, or a pulse does not end in a full shutdown; planted
+       fault seq_kill_ignored; the project's row turnoff (at most 10 ns) at
+       every corner and crossing
+     - holds: turn-off 7.0, 7.8 and 6.7 ns at tt, slow_cold and fast_hot (burst, extracted sink and OTA) and 5.2 to 9.1 ns at the crossings, 9.1 ns at slow_hot_3v0 (burst, schematic); logic bench 0 failures and 0 unknowns after reset; the planted fault is caught by logic_bench
+   * - R35
+     - Standby release through the synchroniser takes 12.9 to 19.3 ns before
+       anything moves. Switching M3's gate (about 1.3 pF) from the 2 pF VCAS
+       reservoir would pull VCAS down by up to 0.85 V for microseconds. If
+       the fast clear also acted in standby, the release would have to
+       recharge the string.
+     - major
+     - In standby PD reaches the steering through the sequencer's
+       combinational PARK output and a level shifter of its own, in both
+       directions. The park block (cells/park.sp) drives M3's gate and the
+       dummy cascode's gate from a VCAS buffer that runs only while standby
+       is armed and takes over M3's gate from the reservoir only once it has
+       settled; the gate turning off is pulled to MID only once the other
+       conducts, so MID always has a path. The fast clear is masked while
+       standby is armed.
+     - standby bench: a wake with STANDBY high, two parks and releases half
+       a clock cycle apart, then VDDD lost while parked; the project's rows
+       standby_wake (25 ns), standby_overshoot (5%), parked_current
+       (10 uA), standby_vcas (10 mV) and vddd_loss_parked (10 uA) at every
+       corner
+     - holds: release to 1% in 13.5, 14.3 and 12.7 ns at tt, slow_cold and fast_hot, overshoot at most 2.8%, at most 1.0 uA into OUT while parked, VCAS moved by at most 0.77 mV, 0.3 uA into OUT 500 ns after VDDD is lost while parked (standby, extracted sink and OTA). The aim of 12.8 ns is met at fast_hot only. A PD during a standby wake, before the buffer has taken over M3's gate (about 100 ns after EN_BIAS), steers to the dummy while M3's gate is still on the reservoir; the sequencer then shuts down through the synchroniser. That case is not simulated
    * - R36
      - About 120 cells start on the DAC line at EN_BIAS; behind a filter
        that kick would outlast the wake.

@@ -40,10 +40,11 @@ takes over at EN_DRIVE with the gates already settled.
                             SOURCE (Kelvin at M1's source fingers) ── source bus ── VSS
    IREF ─► bias ─► dac (21 pedestal + 63 coded unit pMOS cells ─► rppd string ─► 190 kOhm filters, bypassed until READY ─► VSINK, TAP1..3)
                 │     └► unit-cell line ─► offset (replica VGS over the string) ─► string top
-                │                     └► vlow (replica string and replica current)
+                │                     └► vlow (replica string and replica current, TRIM cells)
                 └► ota bias, VCAS, VPRE
-   CLK, RST_N, PD, CODE[5:0] ─► tautbias_seq (1.2 V) ─► lshift x10 ─► enables, READY and code (VDD)
-   VDDD ─► lost ─► lshift x10 (power-down state while VDDD is absent)
+   CLK, RST_N, PD, STANDBY, CODE[5:0], TRIM[4:0] ─► tautbias_seq (1.2 V) ─► lshift x18 ─► enables, READY, code, trim, SB_ON, PARK (VDD)
+   MID (between M2 and M3) ─► park ─► dummy cascode to VDD while parked; drives M3's gate from a VCAS buffer while standby is armed
+   VDDD ─► lost ─► lshift x18 (power-down state while VDDD is absent)
 ```
 
 ## Pins and modes
@@ -85,12 +86,12 @@ falls.
 | Row | Limit | Result | Bench, corner | Netlist |
 |---|---|---|---|---|
 | headroom (droop from 1.5 V down to 0.35 V, code 63) | at most 1 % | 0.0025 % | output, slow_cold | extracted sink and OTA |
-| output resistance, 0.6 to 2.5 V | at least 1 MOhm | 1.90 MOhm | output, fast_hot | extracted sink and OTA |
+| output resistance, 0.6 to 2.5 V | at least 1 MOhm | 1.89 MOhm | output, fast_hot | extracted sink and OTA |
 | endpoint INL | at most 1 LSB | 0.54 LSB | linearity, slow_cold | extracted sink and OTA |
-| DNL, 20 mismatch samples | at most 0.7 LSB | 0.209 LSB | linearity, tt, sample 13 | extracted sink and OTA |
+| DNL, 20 mismatch samples | at most 0.7 LSB | 0.221 LSB | linearity, tt, sample 11 | extracted sink and OTA |
 | wake to 1 %, worse of two wakes | at most 200 ns | 145.5 ns | burst, slow_cold | extracted sink and OTA |
-| wake overshoot | under 5 % | 0.76 % | burst, fast_hot | extracted sink and OTA |
-| power-down VDD current | at most 5 uA | 3.63 uA | supply, fast_hot | extracted sink and OTA |
+| wake overshoot | under 5 % | 0.74 % | burst, fast_hot | extracted sink and OTA |
+| power-down VDD current | at most 5 uA | 3.65 uA | supply, fast_hot | extracted sink and OTA |
 | quiescent VDD current, code 63 | at most 1.2 mA | 0.956 mA | supply, tt | extracted sink and OTA |
 | full scale after a wake, typical | 5.82 to 6.18 mA | 6.040 mA | burst, tt | extracted sink and OTA |
 | full scale after a wake, corners | 4.5 to 7.5 mA | 5.48 to 6.76 mA | burst, slow_cold and fast_hot | extracted sink and OTA |
@@ -100,23 +101,31 @@ falls.
 | low-code step (project row) | at least 0.9 | 0.909 | sinksweep, slow_cold | extracted sink |
 | INL with 1 Ohm of source metal (project row) | at most 1 LSB | 0.34 LSB | linearity, tt | extracted sink and OTA |
 | full scale with 1 Ohm of source metal (project row) | 5.82 to 6.18 mA | 6.04 mA | fullscale, tt | extracted sink and OTA |
-| INL over 20 mismatch samples (project row) | at most 1 LSB | 0.433 LSB | linearity, tt, sample 9 | extracted sink and OTA |
-| READY after the wake (project row) | at least 0 ns | 28.7 ns | burst, slow_cold | extracted sink and OTA |
+| INL over 20 mismatch samples (project row) | at most 1 LSB | 0.521 LSB | linearity, tt, sample 11 | extracted sink and OTA |
+| READY after the wake (project row) | at least 0 ns | 28.8 ns | burst, slow_cold | extracted sink and OTA |
 | wake with PD at its slowest clock phase (project row) | at most 150 ns | 145.5 ns | burst, slow_cold | extracted sink and OTA |
-| output 1 us after VDDD is lost at code 63 (project row) | at most 10 uA | 0.123 uA | supply, fast_hot | extracted sink and OTA |
-| supply sensitivity, VDD to output current, 1 kHz to 100 MHz (project row) | at most 0.6 mA/V | 0.30 mA/V at 20 MHz | psrr, fast_hot | extracted sink and OTA |
+| output 1 us after VDDD is lost at code 63 (project row) | at most 10 uA | 0.135 uA | supply, fast_hot | extracted sink and OTA |
+| supply sensitivity, VDD to output current, 1 kHz to 100 MHz (project row) | at most 0.6 mA/V | 0.33 mA/V at 20 MHz | psrr, fast_hot | extracted sink and OTA |
 | full scale with a fixed 10 uA IREF (project row) | 5.7 to 6.3 mA | 5.94 to 6.16 mA | fullscale, fast_hot and slow_cold | extracted sink and OTA |
 | current step when the gate filters engage (project row) | at most 0.1 % | 0.044 % | burst, slow_cold | extracted sink and OTA |
+| turn-off, PD to below 1 % (project row) | at most 10 ns | 7.8 ns | burst, slow_cold | extracted sink and OTA |
+| trimmed full-scale error, trim search (project row) | at most 1 % | 0.88 % | trim, fast_hot | extracted sink and OTA |
+| trimmed full-scale error, 200 dies (project row) | at most 1.5 % | 0.91 % | model, fast_hot | model, from sweeps of the extracted sink and OTA |
+| release from standby to 1 % (project row) | at most 25 ns | 14.3 ns | standby, slow_cold | extracted sink and OTA |
+| overshoot after a release from standby (project row) | under 5 % | 2.8 % | standby, fast_hot | extracted sink and OTA |
+| output current while parked (project row) | at most 10 uA | 1.02 uA | standby, fast_hot | extracted sink and OTA |
+| VCAS move at a park or release (project row) | at most 10 mV | 0.77 mV | standby, fast_hot | extracted sink and OTA |
+| output 300 ns after VDDD is lost while parked (project row) | at most 10 uA | 0.29 uA | standby, fast_hot | extracted sink and OTA |
 | model INL against the whole circuit's, any code | at most 0.3 LSB | 0.0075 LSB | model, fast_hot | model, from sweeps of the extracted sink and OTA |
-| untrimmed full-scale error, 200 dies (stretch) | within 15 % | 16.4 %, missed | model, fast_hot | model, from sweeps of the extracted sink and OTA |
+| untrimmed full-scale error, 200 dies (stretch) | within 15 % | 16.2 %, missed | model, fast_hot | model, from sweeps of the extracted sink and OTA |
 | output noise, 10 kHz to 100 MHz, code 63 (stretch) | at most 1.2 uA rms | 3.21 uA rms, missed | model (.noise estimate), fast_hot | .noise of the whole circuit, extracted sink and OTA |
-| sequencer slack, slow corner, 5 % derate | at least 0 ns | 0.399 ns | flow (routed, ORFS) | routed sequencer |
-| sequencer slack, fast corner, 5 % derate | at least 0 ns | 0.138 ns | flow (routed, ORFS) | routed sequencer |
+| sequencer slack, slow corner, 5 % derate | at least 0 ns | 0.412 ns | flow (routed, ORFS) | routed sequencer |
+| sequencer slack, fast corner, 5 % derate | at least 0 ns | 0.143 ns | flow (routed, ORFS) | routed sequencer |
 | routing and antenna violations | 0 | 0 | flow (routed, ORFS) | routed sequencer |
 
 The drawn blocks pass their own configurations: signoff/tautbias_sink.toml
-(DRC, LVS, output resistance 1.96 to 6.28 MOhm on the extracted sink, 8,914
-um2) and signoff/tautbias_ota.toml (DRC, LVS, phase margin at least 67.1
+(DRC, LVS, output resistance on the extracted sink, 9,178 um2 with the MID
+strap to the standby dummy) and signoff/tautbias_ota.toml (DRC, LVS, phase margin at least 67.1
 degrees on the extracted OTA, 10,119 um2).
 
 The crossings of the specification's ranges run in
@@ -127,14 +136,17 @@ crossings and stands in signoff/pending with three recorded attempts:
 | Row | Limit | Worst | Corner (schematic) |
 |---|---|---|---|
 | full scale after a wake | 4.5 to 7.5 mA | 5.46 to 6.85 mA | fast_hot_wcs and slow_cold_bcs |
-| wake to 1 % | at most 200 ns | 167.7 ns | slow_hot_3v0 |
-| wake overshoot | under 5 % | 0.83 % | fast_hot_3v0 |
+| wake to 1 % | at most 200 ns | 167.8 ns | slow_hot_3v0 |
+| wake overshoot | under 5 % | 0.82 % | fast_hot_3v0 |
 | endpoint INL | at most 1 LSB | 0.71 LSB | slow_cold_bcs |
 | phase margin, code 1 | at least 55 deg | 65.9 deg | fast_hot_3v0 |
 | READY after the wake (project row) | at least 0 ns | 6.5 ns | slow_hot_3v0 |
-| wake with PD at its slowest clock phase (project row) | at most 150 ns | 167.7 ns, missed (pending) | slow_hot_3v0; 154.1 ns at fast_hot_wcs |
+| wake with PD at its slowest clock phase (project row) | at most 150 ns | 167.8 ns, missed (pending) | slow_hot_3v0; 154.3 ns at fast_hot_wcs |
+| turn-off, PD to below 1 % (project row) | at most 10 ns | 9.1 ns | slow_hot_3v0 |
+| trimmed full-scale error, trim search (project row) | at most 1 % | 0.65 % | fast_hot_wcs |
+| trimmed full-scale error, 200 dies (project row) | at most 1.5 % | 0.94 % | slow_cold_bcs |
 | model INL against the whole circuit's | at most 0.3 LSB | 0.0075 LSB | fast_cold_3v6 |
-| untrimmed full-scale error, 200 dies (stretch) | within 15 % | 17.4 %, missed | slow_cold_bcs |
+| untrimmed full-scale error, 200 dies (stretch) | within 15 % | 17.8 %, missed | slow_cold_bcs |
 
 The wake at typical into the VCSEL load (burst bench, tt, extracted sink and
 OTA, from the whole sign-off run; `make burst` runs and draws the same). The
@@ -158,22 +170,25 @@ one fixed-seed run of the kit's mismatch libraries with 64 unit cells, 16 sink
 groups, 16 pairs of offset and VLOW references, 16 IREF mirrors, 16 OTAs and
 16 DAC strings, spread over 200 virtual dies. Its INL agrees with the whole
 circuit's within 0.0075 LSB at every corner and crossing. Its full-scale
-sigma at tt is 1.61 %, against 1.40 % over the dnl row's 20 transistor
-samples (model and linearity benches, tt, extracted sink and OTA). The two
-stretch rows are missed. Untrimmed full scale is 4.4 % (tt) to 16.4 %
-(fast_hot) off 6 mA over the 200 dies, and 17.4 % at the slow_cold_bcs
-crossing, because full scale follows IREF and the bench's IREF comes from an
-rppd resistor with its own process and temperature spread; with a fixed
-10 uA IREF full scale is 5.94 to 6.16 mA at the corners (fullscale bench).
+sigma at tt is 1.45 % (model bench, tt, extracted sink and OTA), against
+1.40 % over the dnl row's 20 transistor samples in the run before the trim
+cells were added (linearity bench, tt). The model trims each die to the TRIM
+code nearest 6 mA, and every die is then within 0.91 % at the corners and
+0.94 % at the crossings. The two stretch rows are missed. Untrimmed full
+scale is 4.0 % (tt) to 16.2 % (fast_hot) off 6 mA over the 200 dies, and
+17.8 % at the slow_cold_bcs crossing, because full scale follows IREF and
+the bench's IREF comes from an rppd resistor with its own process and
+temperature spread; with a fixed 10 uA IREF full scale is 5.94 to 6.16 mA at
+the corners (fullscale bench).
 The output noise is 2.6 to 3.2 uA rms, an estimate from .noise, because M1's
 drain conductance (about 64 mS at full scale) turns VLOW's and the OTA's
 noise into current; three attempts to meet the stretch aim are recorded in
 doc/design_notes.rst.
 
 The supply sensitivity from VDD to the output current at code 63 peaks at
-0.20 to 0.30 mA/V near 20 MHz and is 0.04 to 0.05 mA/V at 1 kHz; a 100 mV
-ripple at 10 MHz shifts the mean current by at most 0.0022 % and swings it
-by 0.28 to 0.33 % peak to peak (psrr bench, every corner, extracted sink and
+0.23 to 0.33 mA/V near 20 MHz and is 0.04 to 0.05 mA/V at 1 kHz; a 100 mV
+ripple at 10 MHz shifts the mean current by at most 0.0021 % and swings it
+by 0.32 to 0.36 % peak to peak (psrr bench, every corner, extracted sink and
 OTA).
 
 ## Blocks
@@ -184,12 +199,13 @@ OTA).
 | ota | cells/ota.sp, layout/core.py | pMOS-input folded cascode with a 155 uA tail driving VPASS, output parked when off; drawn |
 | dac | cells/dac.sp | 84 unit pMOS cells steered into the rppd string or a dump; master line held at its running density in power-down; gate filters bypassed until READY |
 | offset | cells/offset.sp | replica of M1 biased from the unit-cell line, its VGS copied over the string by a follower |
-| vlow | cells/vlow.sp | replica of M1 at the full-scale gate voltage carrying 24 unit currents, returned to M1's source sense |
+| vlow | cells/vlow.sp | replica of M1 at the full-scale gate voltage carrying 18 unit currents and the TRIM cells (24 at TRIM 16), returned to M1's source sense |
+| park | cells/park.sp | standby steering: dummy cascode from MID to VDD, make-before-break gate drivers and a VCAS buffer that runs only while standby is armed |
 | bias | cells/bias.sp | IREF common-gate input, degenerated unit mirrors with a power-down trickle, VCAS and VPRE |
-| lshift | cells/lshift.sp | 1.2 V to VDD level shifter, ten of them |
+| lshift | cells/lshift.sp | 1.2 V to VDD level shifter, eighteen of them |
 | lost | cells/lost.sp | VDDD detector that holds the level shifters in power-down while VDDD is absent |
 | tautbias | cells/tautbias.sp | top level, wires the blocks and the drawn bus resistances of the sink |
-| tautbias_seq | rtl/tautbias_seq.sv | power sequencer with PD synchroniser and registered code |
+| tautbias_seq | rtl/tautbias_seq.sv | power sequencer with synchronisers, kill latch, standby park and resume, registered code and trim |
 
 ## Running it
 
@@ -223,7 +239,10 @@ sweep of the linearity bench, `make iref-error` runs the
 linearity at slow_cold with IREF 3% low and 3% high, `make crossings` runs the
 crossings configuration, `make flow` takes the sequencer through the stock
 OpenROAD flow into build/flow, `make wake-vs-out` runs the wake at typical
-for eight settled OUT voltages from 0.35 to 2.5 V, `make datasheet` draws the
+for eight settled OUT voltages from 0.35 to 2.5 V, `make trim-ends` runs
+the headroom, linearity, burst and loop benches at TRIM 0 and 31, `make
+trim-drift` runs the model at the three corners and prints the drift of a
+die trimmed at tt, `make datasheet` draws the
 datasheet's curves and results table from the last whole sign-off run, and
 `make signoff` runs the whole sign-off. CI
 (.ci/run) runs the tests and then all four configurations, the whole
