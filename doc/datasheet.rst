@@ -783,6 +783,14 @@ noise) printed as missed, and its planted faults were each caught.
 whole run. The figures at the crossings come from the last ``signoff run
 signoff/tautbias_crossings.toml``, on schematics.
 
+The trim, turn-off and standby figures come from the same whole run, the
+table of full scale against TRIM from the fullscale bench at tt on
+schematics, and the drift of a trimmed die from ``make trim-drift``.
+``make trim-ends``, which runs the headroom, linearity, burst and loop
+benches at TRIM 0 and 31, has not been run to the end: its first runs were
+stopped while CI had the machine. The headroom, INL, wake and phase margin
+at the ends of the trim range are therefore not yet shown.
+
 The wake against settled OUT is ``make wake-vs-out``, eight burst runs at tt
 written to build/wake_vs_out.csv, with the extracted sink and OTA. It was not
 run at slow_cold or fast_hot, where the READY margin at 0.35 V could be

@@ -371,6 +371,24 @@ Supply bench at slow_cold
   tried on the linearity bench to cut the factoring time; its first
   operating point ended in NaN at tt, so the benches keep Sparse.
 
+CI over 30 minutes with the trim and standby
+  With the trim search, the standby bench, 18 level shifters and the park
+  block, CI on a clean clone took 33 min 17 s (printed by .ci/run): the
+  whole sign-off 32 min 8 s, the crossings beside it 17 min 45 s. Under
+  that load one burst run of the crossings passed signoff's 10-minute
+  cut-off each time CI ran, at fast_hot_wcs once and fast_cold_3v6 the next
+  time, where the same run had finished alone. Operating points at slow_cold
+  had fallen back on gmin stepping (output bench 878 s, 97 s with a 1 pS
+  shunt on every node), so every operating-point bench now carries that
+  shunt. The standby run was shortened from 2.4 to 1.4 us and its rows
+  moved first among the project's rows, and the swapped-taps fault is caught
+  by the fixed-IREF full-scale row (three operating points) instead of the
+  model (three model runs), which cut the faults from about 7.5 minutes to
+  one. The burst and standby runs may now take 20 minutes. CI then took
+  31 min 49 s on a clean clone: the whole sign-off 30 min 23 s, the
+  crossings 17 min 48 s beside it. The 24 linearity runs, the eight burst
+  runs and the eight model runs are still most of the time.
+
 wake-vs-out stopped at a missed row
   ``make wake-vs-out`` stopped after its eight runs, before writing its
   table, because ``signoff sim`` exits non-zero when a row is missed and

@@ -89,7 +89,7 @@ Findings on the plan
      - Start-up ramps with CLK still and RST_N low, then at most 2 us
        clocked; burst at most 3 us.
      - CI prints the time of the whole signoff run
-     - holds, see R30: CI took 27 min 2 s on 8 cores on a clean clone (printed by .ci/run)
+     - see R30: CI took 31 min 49 s on 8 cores on a clean clone (printed by .ci/run), over the 30-minute aim
    * - R9
      - Output noise at code 63 of 2.2 to 3.6 uA rms against the 1.2 uA
        stretch row.
@@ -327,7 +327,7 @@ followed was reviewed too (R34 to R37).
        point (a point in a second state fails); the transient kept as
        ``make linearity-tran``; faults aimed at short benches.
      - CI prints each configuration's time and its own
-     - holds: CI took 27 min 2 s on 8 cores on a clean clone with an empty HOME (printed by .ci/run), the whole sign-off 26 min 8 s (spec 18 min 36 s, faults 7 min 31 s) beside the crossings (10 min 7 s), the sink (1 min 29 s) and the OTA (46 s). The linearity bench is 64 operating points a pass; the transient (``make linearity-tran``) gives INL 0.34592 against 0.34597 LSB and DNL 0.05624 against 0.05622 LSB at tt (linearity_tran and linearity, extracted sink and OTA). The faults run the fullscale bench at tt, the logic bench and the model
+     - missed again with the trim and standby: CI took 31 min 49 s on 8 cores on a clean clone with an empty HOME (printed by .ci/run), the whole sign-off 30 min 23 s (spec 29 min 34 s, faults 48 s) beside the crossings (17 min 48 s), the sink (2 min 12 s) and the OTA (44 s); before the trim and standby it took 27 min 2 s. The linearity bench is 64 operating points a pass; the transient (``make linearity-tran``) gives INL 0.34592 against 0.34597 LSB and DNL 0.05624 against 0.05622 LSB at tt (linearity_tran and linearity, extracted sink and OTA). The faults run the fullscale bench at tt, the logic bench and the model
    * - R31
      - fullscale_error reads the bench's rppd IREF generator, not the IP.
      - minor

@@ -248,10 +248,10 @@ datasheet's curves and results table from the last whole sign-off run, and
 (.ci/run) runs the tests and then all four configurations, the whole
 sign-off beside the crossings and the two drawn blocks in turn, and prints
 the time of each. On 8 cores, on a clean clone with an empty HOME, CI took
-27 minutes 2 seconds: the whole sign-off 26 minutes 8 seconds (18 minutes 36
-seconds of rows and 7 minutes 31 seconds of planted faults, the model fault
-rerunning the model at each corner), beside the crossings (10 minutes 7
-seconds), the sink (1 minute 29 seconds) and the OTA (46 seconds). The
+31 minutes 49 seconds, over its 30-minute aim: the whole sign-off 30 minutes
+23 seconds (29 minutes 34 seconds of rows and 48 seconds of planted faults),
+beside the crossings (17 minutes 48 seconds), the sink (2 minutes 12
+seconds) and the OTA (44 seconds). The
 linearity bench
 holds each of the 64 codes for 10 us in one transient and takes each point
 once it is still; the 200 ns transient of `make linearity-tran` gives the
