@@ -327,7 +327,7 @@ followed was reviewed too (R34 to R37).
        point (a point in a second state fails); the transient kept as
        ``make linearity-tran``; faults aimed at short benches.
      - CI prints each configuration's time and its own
-     - missed again with the trim and standby: CI took 31 min 49 s on 8 cores on a clean clone with an empty HOME (printed by .ci/run), the whole sign-off 30 min 23 s (spec 29 min 34 s, faults 48 s) beside the crossings (17 min 48 s), the sink (2 min 12 s) and the OTA (44 s); before the trim and standby it took 27 min 2 s. The linearity bench is 64 operating points a pass; the transient (``make linearity-tran``) gives INL 0.34592 against 0.34597 LSB and DNL 0.05624 against 0.05622 LSB at tt (linearity_tran and linearity, extracted sink and OTA). The faults run the fullscale bench at tt, the logic bench and the model
+     - missed again with the trim and standby: CI took 31 min 49 s on 8 cores on a clean clone with an empty HOME (printed by .ci/run), the whole sign-off 30 min 23 s (spec 29 min 34 s, faults 48 s) beside the crossings (17 min 48 s), the sink (2 min 12 s) and the OTA (44 s); before the trim and standby it took 27 min 2 s. The linearity bench is 64 operating points a pass; the transient (``make linearity-tran``) gives INL 0.34592 against 0.34597 LSB and DNL 0.05624 against 0.05622 LSB at tt (linearity_tran and linearity, extracted sink and OTA). The faults run the fullscale and logic benches only
    * - R31
      - fullscale_error reads the bench's rppd IREF generator, not the IP.
      - minor
