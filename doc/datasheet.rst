@@ -786,10 +786,15 @@ signoff/tautbias_crossings.toml``, on schematics.
 The trim, turn-off and standby figures come from the same whole run, the
 table of full scale against TRIM from the fullscale bench at tt on
 schematics, and the drift of a trimmed die from ``make trim-drift``.
-``make trim-ends``, which runs the headroom, linearity, burst and loop
-benches at TRIM 0 and 31, has not been run to the end: its first runs were
-stopped while CI had the machine. The headroom, INL, wake and phase margin
-at the ends of the trim range are therefore not yet shown.
+``make trim-ends`` runs the headroom, linearity, burst and loop benches at
+TRIM 0 and 31 (extracted sink and OTA). At both ends the headroom droop is
+at most 0.0027% (slow_cold), the INL at most 0.57 LSB (slow_cold, TRIM 0),
+the wake at most 148.0 ns with 26.2 ns of READY margin (slow_cold, TRIM 0),
+the overshoot at most 0.81% and the turn-off at most 8.5 ns. The full-scale
+rows are missed there, as they must be, since the trim moves full scale
+(4.13 to 8.28 mA). The phase margin is not shown: 6 of the 18 loop runs
+stopped with an ngspice error (first at slow_cold, code 1, TRIM 0), which
+has not been looked into.
 
 The wake against settled OUT is ``make wake-vs-out``, eight burst runs at tt
 written to build/wake_vs_out.csv, with the extracted sink and OTA. It was not
