@@ -65,14 +65,14 @@ takes over at EN_DRIVE with the gates already settled.
 The part has three modes. In the normal burst mode PD powers the part down
 and a release runs the whole wake (below 150 ns at the corners). PD sets a
 kill latch at once, which drops the drive and clamps the sink's gates, so the
-laser goes dark within about 7 ns of PD, and every PD pulse, however short,
+laser goes dark within 6.7 to 7.8 ns of PD (burst bench, three corners, extracted sink and OTA), and every PD pulse, however short,
 runs a full shutdown and a fresh wake. With STANDBY high at a wake, PD parks
 the part warm instead: the references, the OTA and the gates stay live and
 the sink current is steered from OUT to a dummy cascode on VDD, and PD
-falling steers it back within a few nanoseconds. Parking costs full scale
+falling steers it back to 1 % in 12.7 to 14.3 ns (standby bench, three corners, extracted sink and OTA). Parking costs full scale
 plus the quiescent current from VDD. TRIM sets full scale at production
 test: it is registered with CODE and scales the VLOW replica's current, and
-with it full scale, from 75 % (TRIM 0) to 123 % (TRIM 31) of nominal.
+with it full scale, from 75.6 % (TRIM 0) to 122.6 % (TRIM 31) of nominal (fullscale bench, tt, schematic).
 
 ## Results
 
