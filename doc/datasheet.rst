@@ -323,7 +323,9 @@ Trimmed full scale
   extracted sink and OTA). Almost all of that is the generator's rppd,
   which follows temperature: with a fixed 10 uA at IREF, full scale stays
   within 5.94 to 6.16 mA over the corners (fullscale bench), so a trimmed
-  part holds its full scale as well as its reference current does.
+  part holds its full scale as well as its reference current does; such a
+  fixed IREF, however, fails the INL row at slow_cold (see Operating
+  conditions).
 
 Pins
 ----
@@ -340,7 +342,8 @@ Pins
      - sink output, to the VCSEL cathode
    * - IREF
      - analog input
-     - 10 uA reference current from the chip's bias generator
+     - 10 uA reference current that follows the rppd sheet resistance (see
+       Operating conditions)
    * - VDD
      - supply
      - analog supply, 3.0 to 3.6 V
@@ -403,12 +406,17 @@ Operating conditions
      - 3.6 V
    * - IREF
      -
-     - 10 uA
+     - 10 uA at typical, a bandgap voltage over an rppd resistor, so that it
+       follows the sheet resistance
      -
    * - CLK
      -
      - 155.52 MHz
      -
+
+The INL row holds with IREF within 3% of such a generator's current (make
+iref-error). With a fixed 10 uA the endpoint INL fails the 1 LSB limit at
+slow_cold.
 
 The sign-off corners are tt (typical devices, 3.3 V, 27 C), slow_cold (slow
 devices, 3.0 V, -20 C, passives at wcs) and fast_hot (fast devices, 3.6 V,

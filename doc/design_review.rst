@@ -408,3 +408,11 @@ followed was reviewed too (R34 to R37).
        not in question.
      - model bench breakdown by block
      - measured: the DAC line gives 0.68 uA and the offset 0.92 uA at tt (model, extracted sink and OTA); the total misses the stretch row (R28)
+   * - R38
+     - The INL row holds only with an IREF that follows the rppd sheet
+       resistance; with a fixed 10 uA it is 1.035 LSB at slow_cold.
+     - major
+     - The datasheet and README give IREF as rppd-tracking and say that a
+       fixed IREF fails the INL row at slow_cold.
+     - make iref-error (INL with IREF 3% either side)
+     - documented; no circuit change

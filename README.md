@@ -52,7 +52,7 @@ takes over at EN_DRIVE with the gates already settled.
 | Pin | Type | Function |
 |---|---|---|
 | OUT | analog | sink output, to the VCSEL cathode |
-| IREF | analog input | 10 uA reference current from the chip's bias generator |
+| IREF | analog input | 10 uA reference current that follows the rppd sheet resistance (see Operating conditions in doc/datasheet.rst) |
 | VDD, VSS | supply | analog supply 3.0 to 3.6 V, and ground |
 | VDDD | supply | logic supply of the sequencer, 1.2 V |
 | CLK, RST_N | logic input | 155.52 MHz clock, asynchronous reset (active low) |
@@ -179,7 +179,8 @@ scale is 4.0 % (tt) to 16.2 % (fast_hot) off 6 mA over the 200 dies, and
 17.8 % at the slow_cold_bcs crossing, because full scale follows IREF and
 the bench's IREF comes from an rppd resistor with its own process and
 temperature spread; with a fixed 10 uA IREF full scale is 5.94 to 6.16 mA at
-the corners (fullscale bench).
+the corners (fullscale bench), but such a fixed IREF fails the INL row at
+slow_cold.
 The output noise is 2.6 to 3.2 uA rms, an estimate from .noise, because M1's
 drain conductance (about 64 mS at full scale) turns VLOW's and the OTA's
 noise into current; three attempts to meet the stretch aim are recorded in
