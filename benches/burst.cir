@@ -30,15 +30,20 @@ cpad out 0 0.3p
 
 * logic stimuli: 155.52 MHz clock, reset released at 20 ns, then two bursts
 * of 70 cycles (450.1 ns). The first wake starts from the power-down operating
-* point, which is the slower one, and the second after 1.1 us of power-down.
+* point, which is the slower one, and the second after 171 cycles (1.1 us) of
+* power-down, or as many cycles as a run sets in gap.
 * Every edge of PD comes 0.02 of a cycle (0.13 ns) after a rising clock edge.
 * That edge just misses it, so the synchroniser adds almost a whole cycle to
 * each wake and turn-off. In a sweep of the release over one cycle, with the
 * sequencer alone, EN_DRIVE moved a cycle later once the release came 0.002
 * to 0.005 cycle after the edge, so 0.02 cycle gives away 0.1 ns of the
 * slowest phase and stays clear of the step.
-.param period=6.430041n
-.param release1={41.02*period} release2={282.02*period} burst={70*period} edge=0.1n
+.param period=6.430041n gap=171
+.param release1={41.02*period} burst={70*period} edge=0.1n
+.param release2={release1 + burst + gap*period}
+* the transient ends 136.49 ns after the second burst, 2.4 us with the default gap
+.param stop={release2 + burst + 136.49n}
+.csparam stop={stop}
 vclock clock_source 0 pulse(0 {vddd} 0 100p 100p {period/2 - 100p} {period})
 rclock clock_source clk 200
 vreset rst_n 0 pwl(0 0 20n 0 20.1n {vddd})
@@ -65,7 +70,7 @@ xdut out iref vdd 0 vddd
 .control
 set num_threads=1
 shell iverilog -g2012 -o seq.vvp $ROOT/rtl/tautbias_seq.sv
-tran 0.1n 2.4u 0 0.5n
+tran 0.1n $&stop 0 0.5n
 
 let iout = i(vout_probe)
 let hdrive = v(xdut.hdrive)
@@ -77,7 +82,7 @@ write burst.raw iout v(out) v(pd) v(ready) hdrive vlow_sense bias_line gate_filt
 
 * a transient that stopped early still writes what it has
 let last = time[length(time) - 1]
-if last < 2.399u
+if last < $&stop - 1n
   echo "burst: the transient stopped at $&last s"
   quit 1
 end
