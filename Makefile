@@ -7,7 +7,7 @@ CONFIG := signoff/tautbias.toml
 CORNER ?= tt
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: setup test burst sim linearity-tran sink-sweep iref-error trim-ends trim-drift crossings signoff layout flow wake-vs-out datasheet clean
+.PHONY: setup test burst sim linearity-tran sink-sweep iref-error trim-ends trim-drift crossings headroom signoff layout flow wake-vs-out datasheet clean
 
 # A fresh machine's system Python refuses a root pip install, so every
 # target runs the project's own virtual environment.
@@ -68,6 +68,11 @@ trim-drift: setup layout
 # the specification's crossings that the sign-off corners do not pair
 crossings: setup layout
 	$(SIGNOFF) run signoff/tautbias_crossings.toml
+
+# the wake with OUT settled at 0.35 V at code 63, at the corners, the
+# crossings and typical transistors at 3.0 V and 85 C, TRIM 16 and searched
+headroom: setup layout
+	$(SIGNOFF) run signoff/tautbias_headroom.toml
 
 # drawn sink and OTA: GDS in build/gds, pictures in doc/
 layout:

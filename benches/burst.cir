@@ -29,20 +29,21 @@ vout_probe cathode out 0
 cpad out 0 0.3p
 
 * logic stimuli: 155.52 MHz clock, reset released at 20 ns, then two bursts
-* of 70 cycles (450.1 ns). The first wake starts from the power-down operating
-* point, which is the slower one, and the second after 171 cycles (1.1 us) of
-* power-down, or as many cycles as a run sets in gap.
+* of 70 cycles (450.1 ns), the first released after 41 cycles (or lead). The
+* first wake starts from the power-down operating point, which is the slower
+* one, and the second after 171 cycles (1.1 us) of power-down, or as many
+* cycles as a run sets in gap.
 * Every edge of PD comes 0.02 of a cycle (0.13 ns) after a rising clock edge.
 * That edge just misses it, so the synchroniser adds almost a whole cycle to
 * each wake and turn-off. In a sweep of the release over one cycle, with the
 * sequencer alone, EN_DRIVE moved a cycle later once the release came 0.002
 * to 0.005 cycle after the edge, so 0.02 cycle gives away 0.1 ns of the
 * slowest phase and stays clear of the step.
-.param period=6.430041n gap=171
-.param release1={41.02*period} burst={70*period} edge=0.1n
+.param period=6.430041n lead=41 gap=171 tail=136.49n
+.param release1={(lead + 0.02)*period} burst={70*period} edge=0.1n
 .param release2={release1 + burst + gap*period}
-* the transient ends 136.49 ns after the second burst, 2.4 us with the default gap
-.param stop={release2 + burst + 136.49n}
+* the transient ends tail after the second burst, 2.4 us with the defaults
+.param stop={release2 + burst + tail}
 .csparam stop={stop}
 vclock clock_source 0 pulse(0 {vddd} 0 100p 100p {period/2 - 100p} {period})
 rclock clock_source clk 200

@@ -37,12 +37,12 @@ xpca xa vcp pa VDD sg13_hv_pmos w=30u l=0.5u ng=2
 xpcb OUT vcp pb VDD sg13_hv_pmos w=30u l=0.5u ng=2
 
 * load and supply compensation
-* The load sets the crossover with M2's gate (about 11 MHz at code 63, tt).
+* The load sets the crossover with M2's gate (about 14 MHz at code 63, tt).
 * VDD reaches OUT through the junctions and overlaps of PCB and NCA, as if
 * through about 30 fF. The capacitor from VDD to FA takes the same charge out
 * of the mirror side and cancels it, 60 fF being the best value for the
 * whole circuit.
-xcload OUT VSS cap_cmim w=54u l=54u                       ; 4.4 pF
+xcload OUT VSS cap_cmim w=32u l=32u                       ; 1.5 pF, with M2's gate about twice as much again
 xcsupply VDD fa cap_cmim w=7u l=7u                        ; 74 fF
 
 * VBN: replica of a folding sink at a sixth of its current. Its always-on part

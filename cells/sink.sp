@@ -15,8 +15,11 @@ xm1b DRAIN TAP2  SOURCE VSS sg13_hv_nmos w=46.8u l=1u ng=5    ; TAP2 at 0.822, l
 xm1c DRAIN TAP3  SOURCE VSS sg13_hv_nmos w=140.4u l=1u ng=15  ; TAP3 at 0.934, triode like M1 with a later onset
 
 * regulated cascode and shield
-xm2 MID VPASS DRAIN VSS sg13_hv_nmos w=450u l=0.5u ng=45   ; 0.2 V across it at 6 mA, slow_cold, 0.35 V out
-xm3 OUT VCAS MID VSS sg13_hv_nmos w=450u l=0.5u ng=45     ; deep triode at 0.35 V out, keeps M2 below 1.4 V
+* M2 is four times M3 so that it stays near saturation with 0.35 V at OUT:
+* in triode its transconductance falls with its drain voltage, and at 450 um
+* the drain loop's crossover fell to 2.4 MHz there (ss, 3.0 V, 85 C).
+xm2 MID VPASS DRAIN VSS sg13_hv_nmos w=1920u l=0.5u ng=64   ; 0.16 V across it at 6 mA, 85 C, 0.35 V out
+xm3 OUT VCAS MID VSS sg13_hv_nmos w=480u l=0.5u ng=16       ; deep triode at 0.35 V out, keeps M2 below 1.4 V
 
 * gate clamps, held until the OTA step
 * The gates rise while VPASS is still held at VPRE, so M2 passes at most about

@@ -8,7 +8,7 @@ import pya
 # sink sizes from cells/sink.sp: total width, length, fingers (um)
 SINK = {
     "m1": (131, 1, 14), "m1a": (131, 1, 14), "m1b": (46.8, 1, 5), "m1c": (140.4, 1, 15),
-    "m2": (450, 0.5, 45), "m3": (450, 0.5, 45),
+    "m2": (1920, 0.5, 64), "m3": (480, 0.5, 16),
     "cl0": (4, 0.5, 1), "cl1": (1, 0.5, 1), "cl2": (1, 0.5, 1), "cl3": (1, 0.5, 1), "pre": (4, 0.5, 1),
 }
 SINK_GATES = {"m1": "VSINK", "m1a": "TAP1", "m1b": "TAP2", "m1c": "TAP3"}
@@ -32,7 +32,7 @@ OTA = {
 OTA_RES = {"ra": (2, 14.7, 1), "rb": (2, 14.7, 1), "rbn": (2, 100, 7), "rcn": (0.5, 85, 6),
            "rcp": (0.5, 160, 11), "rtail": (0.5, 29, 2)}
 # OTA capacitors, side of the square cmim (um): load on OUT, supply compensation on FA
-OTA_CAP = {"cload": 54, "csupply": 7}
+OTA_CAP = {"cload": 32, "csupply": 7}
 
 OUT_DIR = os.environ.get("GDS_DIR", "build/gds")
 PNG_DIR = os.environ.get("PNG_DIR", "doc")
@@ -606,11 +606,16 @@ def build_sink():
     m1_left, m1_right = row.fingers("nmosHV", finger, length, gates, nets)
     row.tap("VSS", finger, False)
 
-    # M2 and M3 in series, sharing the diffusion between them
+    # M2 and M3 in series, sharing the diffusion between them: a period of
+    # 2k M2 fingers between DRAIN and MID, then two M3 fingers out to OUT and
+    # back, for k M2 fingers to each M3 finger
     w2, l2, n2 = SINK["m2"]
-    cycle_nets, cycle_gates = ["DRAIN.bus", "MID", "OUT", "MID"], ["VPASS", "VCAS", "VCAS", "VPASS"]
-    gates = [cycle_gates[i % 4] for i in range(2 * n2)]
-    nets = [cycle_nets[j % 4] for j in range(2 * n2 + 1)]
+    w3, l3, n3 = SINK["m3"]
+    k = n2 // n3
+    assert (w2 / n2, l2) == (w3 / n3, l3) and n2 == k * n3 and n3 % 2 == 0, "M2 and M3 share one finger"
+    cycle_nets = ["DRAIN.bus", "MID"] * k + ["OUT", "MID"]
+    nets = [cycle_nets[j % len(cycle_nets)] for j in range(n2 + n3 + 1)]
+    gates = ["VCAS" if "OUT" in (a, b) else "VPASS" for a, b in zip(nets, nets[1:])]
     m2_left, m2_right = row.fingers("nmosHV", w2 / n2, l2, ["tie"] + gates + ["tie"], [nets[0]] + nets + [nets[-1]])
     row.tap("VSS", finger, False)
 

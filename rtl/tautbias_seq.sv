@@ -17,14 +17,15 @@
 // PD falls, depending on where the release falls in the cycle, and the wake
 // moves with it, so READY is counted in whole cycles from EN_DRIVE and its
 // margin over the wake does not depend on that phase. READY_CYCLES puts READY
-// about one cycle after the slowest wake measured (165.9 ns from release,
-// first wake at slow transistors, 85 C and 3.0 V, burst bench of the
-// crossings, schematic, margin 8.3 ns). It must be set again from the bench's
-// ready_margin_ns whenever the wake or BIAS_CYCLES and OTA_CYCLES change.
+// about three cycles after the slowest wake measured (170.3 ns from release,
+// first wake at slow transistors, 85 C and 3.0 V with OUT settled at 0.35 V,
+// TRIM 22, headroom bench, extracted sink and OTA, margin 4.0 ns at 17
+// cycles). It must be set again from the ready_margin_ns of the burst and
+// headroom benches whenever the wake or BIAS_CYCLES and OTA_CYCLES change.
 module tautbias_seq #(
     parameter int BIAS_CYCLES   = 1,    // EN_BIAS to EN_OTA
     parameter int OTA_CYCLES    = 6,    // EN_OTA to EN_DRIVE
-    parameter int READY_CYCLES  = 17,   // EN_DRIVE to READY
+    parameter int READY_CYCLES  = 20,   // EN_DRIVE to READY
     parameter int RESUME_CYCLES = 4     // RESUME to READY
 ) (
     input  logic       CLK,

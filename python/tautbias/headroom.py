@@ -19,8 +19,14 @@ from .model import ROOT, Runner
 OUT_LEVEL_V = 0.35
 # largest distance of the settled OUT from its level that a run accepts
 OUT_TOLERANCE_V = 0.005
-# power-down between the bursts, in clock cycles (103 ns)
+# Power-down before the first burst and between the bursts, in clock cycles,
+# and the time after the second burst. The part rests at its power-down
+# operating point from the start, so 11 cycles (71 ns) before the first
+# release are enough; 16 cycles (103 ns) between bursts, and 40 ns for the
+# last turn-off, which takes about 12 ns.
+LEAD_CYCLES = 11
 GAP_CYCLES = 16
+TAIL_S = 40e-9
 OP_DECK = ROOT / "benches" / "headroom.cir"
 BURST_DECK = ROOT / "benches" / "burst.cir"
 
@@ -107,7 +113,8 @@ def bench():
     runner = Runner(Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
     code = trim_code(runner, searched)
     supply, current = laser_supply(runner, code)
-    body = set_params(BURST_DECK.read_text(), {"trim": code, "vlaser": supply, "gap": GAP_CYCLES})
+    body = set_params(BURST_DECK.read_text(), {"trim": code, "vlaser": supply, "lead": LEAD_CYCLES,
+                                                "gap": GAP_CYCLES, "tail": TAIL_S})
     runner.run("burst", body)
     figures, _ = burst.measure(runner.folder / "burst.raw")
     check_out(figures)
