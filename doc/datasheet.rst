@@ -22,6 +22,10 @@ Sink
   device M2, so M1 sees the same small drain voltage whatever OUT does. A
   second cascode M3, with its gate at the fixed VCAS, shields M2 from OUT.
   With the three devices stacked the output stays regulated down to 0.35 V.
+  M2 (1920 um) is four times M3 (480 um), so that it stays near saturation
+  with 0.35 V at OUT and the drain loop keeps its speed there: at 450 um,
+  with M2 in triode, the wake at slow transistors, 3.0 V and 85 C took
+  345.9 ns at that OUT (headroom bench, extracted sink and OTA).
   DRAIN and SOURCE are Kelvin taps at M1's fingers, so the metal of the
   drain, source and output buses stays out of the regulated 100 mV.
 
@@ -131,7 +135,7 @@ Power-down and wake
        - 1
        - 1
        - the precharge is released, the loop takes over and the cells
-         follow CODE_Q; READY rises 17 cycles later
+         follow CODE_Q; READY rises 20 cycles later
 
   While VPASS is held at VPRE, M2 passes at most about half the code-0
   current, so M1 cannot surge in saturation while the gates rise. At
@@ -374,7 +378,8 @@ Pins
      - production trim of full scale, 1/64 of nominal a step, 16 nominal
    * - READY
      - logic output
-     - asserted 17 clock cycles after EN_DRIVE, when the current has settled,
+     - asserted 20 clock cycles after EN_DRIVE, after the current has
+       settled within 1% in every case of the burst and headroom benches,
        and 4 cycles after a release from standby; low while parked
 
 Operating conditions

@@ -505,6 +505,52 @@ Wake aim at the slow_hot_3v0 crossing
   at slow_hot_3v0 and 154.1 ns at fast_hot_wcs (burst, schematic); both
   stay on the pending list with these figures.
 
+Wake at the headroom edge
+  What failed: with the laser supply set so that OUT settles at 0.35 V at
+  code 63, the wake at slow transistors, 3.0 V and 85 C took 345.9 ns at
+  TRIM 22 and 330.4 ns at TRIM 16, and READY rose 156 to 172 ns before the
+  current was within 1% (headroom bench, slow_hot_3v0, extracted sink and
+  OTA). The burst bench ran with the laser supply at VDD only, so OUT
+  settled at 0.9 to 1.5 V, and the wake against settled OUT had been run at
+  tt alone.
+
+  Cause: M2 (450 um) and M3 were both in triode there, M2 with about 0.16 V
+  across it. In triode M2's transconductance falls with its drain voltage
+  and its drain conductance rises, and the laser's series resistance above
+  it then takes most of the loop gain: the drain loop's crossover at code 63
+  fell from 7.9 MHz to 2.4 MHz, and the last percent settled with a time
+  constant near 60 ns. The current in the precharge phase was also lower in
+  the extracted sink than on the schematic, and the extracted sink wakes
+  about 40 ns later at this corner. Removing every extracted capacitor of
+  the sink gives back 9 ns of that, the strap coupling DRAIN to MID none.
+
+  Fix, over two attempts (slow_hot_3v0, TRIM 22, first wake):
+
+  1. M2 four times M3 (1840 um against 460 um, 10 um fingers), OTA load
+     2.4 pF: 211.1 ns extracted, 161.7 ns on the schematic. With 30 um
+     fingers (M2 1920 um, M3 480 um, 80 fingers instead of 230, so the
+     extracted runs stay short): 205.2 ns.
+  2. The OTA's load capacitor cut from 4.4 to 1.5 pF, since M2's larger gate
+     now adds about twice as much at VPASS: 170.3 ns extracted. Phase margin
+     at code 1 falls to 60.3 deg at fast_hot (loop, extracted) and 58.8 deg
+     at fast_hot_3v0 (schematic). Taken, with READY moved from 17 to 20
+     cycles after EN_DRIVE.
+
+  Tried and not taken: VPRE raised by 0.10 and 0.15 V with an ideal source
+  (schematic, M2 1920 um, load 2.4 pF) gave 185.8 and 149.9 ns against
+  164.0 ns. The precharge stack runs at 0.5 uA and VPRE leaks into VPASS in
+  power-down, so the raised stack settled at another operating point (VCAS
+  1.74 V against 1.99 V); a precharge level would need its own stiff source.
+
+  Side effects: the turn-off at slow_hot_3v0 (burst, schematic) rose from
+  9.1 to 9.9 ns against the 10 ns row, probably because the laser current
+  must now charge M2's four times larger junctions at DRAIN and MID once M1
+  is off (not separated in a run), and the sink grew from 9,178 to 12,067
+  um2. M3's gate still
+  draws its channel charge from the 2 pF VCAS reservoir at a wake: VCAS
+  dips by 0.2 to 0.3 V and comes back over microseconds from the 0.5 uA
+  stack.
+
 Layout
 ------
 

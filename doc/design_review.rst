@@ -416,3 +416,9 @@ followed was reviewed too (R34 to R37).
        fixed IREF fails the INL row at slow_cold.
      - make iref-error (INL with IREF 3% either side)
      - documented; no circuit change
+   * - R39
+     - Wake 345.9 ns with OUT at 0.35 V (slow_hot_3v0, TRIM 22): M2 and M3 in triode.
+     - blocker
+     - M2 four times M3, OTA load 1.5 pF, READY 20 cycles after EN_DRIVE.
+     - headroom bench (signoff/tautbias_headroom.toml)
+     - STATUS

@@ -60,7 +60,7 @@ takes over at EN_DRIVE with the gates already settled.
 | STANDBY | logic input | sampled at a wake: PD then parks the part instead of powering it down |
 | CODE[5:0] | logic input | current code, 0 to 63 |
 | TRIM[4:0] | logic input | production trim of full scale, about 1.5 % a step, 16 nominal |
-| READY | logic output | the current has settled |
+| READY | logic output | 20 clock cycles after EN_DRIVE, after the current has settled within 1% in every case of the burst and headroom benches |
 
 The part has three modes. In the normal burst mode PD powers the part down
 and a release runs the whole wake (below 150 ns at the corners). PD sets a
