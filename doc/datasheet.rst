@@ -474,6 +474,161 @@ second after 1.1 us of power-down. Each legend gives the wake time to within
 
 .. image:: datasheet_wake.png
 
+Wake at the headroom edge
+-------------------------
+
+The headroom bench (signoff/tautbias_headroom.toml, ``make headroom``) runs
+the burst bench with the laser supply set so that OUT settles at 0.35 V at
+code 63, the lowest regulated OUT and the slowest wake. An operating point
+with OUT held at 0.35 V and a copy of the VCSEL carrying that current give
+the supply. The first wake comes from the power-down operating point and the
+second after 16 cycles (103 ns) of power-down; the table gives the worse of
+the two. It runs at the three sign-off corners, the five crossings and
+typical transistors at 3.0 V and 85 C (typical_hot_3v0), each at TRIM 16 and
+at the code that the trim search finds there (extracted sink and OTA, the
+other blocks on their schematics). READY margin is READY's rise after the
+release less the wake.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - TRIM
+     - Full scale
+     - VLD
+     - Wake to 1%
+     - Overshoot
+     - READY margin
+   * - tt
+     - 16
+     - 6.044 mA
+     - 2.350 V
+     - 111.3 ns
+     - 0.77%
+     - 82.3 ns
+   * - tt
+     - 16 (searched)
+     - 6.044 mA
+     - 2.350 V
+     - 111.3 ns
+     - 0.77%
+     - 82.3 ns
+   * - slow_cold
+     - 16
+     - 5.482 mA
+     - 2.237 V
+     - 121.2 ns
+     - 0.43%
+     - 72.4 ns
+   * - slow_cold
+     - 22 (searched)
+     - 5.980 mA
+     - 2.266 V
+     - 119.7 ns
+     - 0.42%
+     - 73.9 ns
+   * - fast_hot
+     - 16
+     - 6.767 mA
+     - 2.490 V
+     - 134.0 ns
+     - 0.33%
+     - 59.6 ns
+   * - fast_hot
+     - 8 (searched)
+     - 5.950 mA
+     - 2.441 V
+     - 119.6 ns
+     - 0.57%
+     - 73.9 ns
+   * - typical_hot_3v0
+     - 16
+     - 6.070 mA
+     - 2.448 V
+     - 136.3 ns
+     - 0.31%
+     - 57.3 ns
+   * - typical_hot_3v0
+     - 15 (searched)
+     - 5.981 mA
+     - 2.443 V
+     - 134.7 ns
+     - 0.33%
+     - 58.8 ns
+   * - slow_hot_3v0
+     - 16
+     - 5.510 mA
+     - 2.414 V
+     - 156.9 ns
+     - 0.37%
+     - 36.7 ns
+   * - slow_hot_3v0
+     - 22 (searched)
+     - 6.005 mA
+     - 2.445 V
+     - 170.3 ns
+     - 0.21%
+     - 23.3 ns
+   * - fast_hot_3v0
+     - 16
+     - 6.807 mA
+     - 2.493 V
+     - 138.6 ns
+     - 0.23%
+     - 54.9 ns
+   * - fast_hot_3v0
+     - 8 (searched)
+     - 5.985 mA
+     - 2.443 V
+     - 122.9 ns
+     - 0.44%
+     - 70.6 ns
+   * - fast_cold_3v6
+     - 16
+     - 6.726 mA
+     - 2.309 V
+     - 104.0 ns
+     - 0.57%
+     - 89.5 ns
+   * - fast_cold_3v6
+     - 9 (searched)
+     - 6.015 mA
+     - 2.268 V
+     - 104.3 ns
+     - 0.65%
+     - 89.2 ns
+   * - slow_cold_bcs
+     - 16
+     - 6.853 mA
+     - 2.316 V
+     - 100.0 ns
+     - 0.85%
+     - 93.6 ns
+   * - slow_cold_bcs
+     - 8 (searched)
+     - 6.017 mA
+     - 2.268 V
+     - 103.5 ns
+     - 0.57%
+     - 90.0 ns
+   * - fast_hot_wcs
+     - 16
+     - 5.464 mA
+     - 2.411 V
+     - 131.7 ns
+     - 0.53%
+     - 61.8 ns
+   * - fast_hot_wcs
+     - 23 (searched)
+     - 6.042 mA
+     - 2.447 V
+     - 138.5 ns
+     - 0.39%
+     - 55.0 ns
+
+Every case meets the 200 ns limit and the 5% overshoot, and READY rises after
+the current is within 1% in all of them.
+
 Wake against settled OUT
 ------------------------
 
@@ -807,7 +962,9 @@ the overshoot at most 0.81% and the turn-off at most 8.5 ns. The full-scale
 rows are missed there, as they must be, since the trim moves full scale
 (4.13 to 8.28 mA). The phase margin is not shown: 6 of the 18 loop runs
 stopped with an ngspice error (first at slow_cold, code 1, TRIM 0), which
-has not been looked into.
+has not been looked into. These runs were made with M2 at 450 um and the
+4.4 pF OTA load, before the change for the wake at the headroom edge, and
+have not been repeated since.
 
 The wake against settled OUT is ``make wake-vs-out``, eight burst runs at tt
 written to build/wake_vs_out.csv, with the extracted sink and OTA. It was not

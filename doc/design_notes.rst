@@ -64,7 +64,9 @@ Pair in triode at fast_hot
 Load capacitor against noise and wake
   The 4.4 pF load on VPASS sets the crossover. Larger gives less noise and a
   slower wake (tt, schematic): 1.47 uA and 152 ns with 64 um sides, 1.75 uA
-  and 129 ns with 54 um (taken), 2.03 uA and 114 ns with 46 um.
+  and 129 ns with 54 um (taken then), 2.03 uA and 114 ns with 46 um. With M2
+  made four times larger, whose gate adds about 3 pF at VPASS, the load is
+  now 32 um (1.5 pF); see Wake at the headroom edge.
 
 Supply compensation of the drawn OTA
   The extracted OTA first gave 0.17 mA/V at fast_hot against 0.05 mA/V on

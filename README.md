@@ -148,6 +148,18 @@ crossings and stands in signoff/pending with three recorded attempts:
 | model INL against the whole circuit's | at most 0.3 LSB | 0.0075 LSB | fast_cold_3v6 |
 | untrimmed full-scale error, 200 dies (stretch) | within 15 % | 17.8 %, missed | slow_cold_bcs |
 
+The wake at the headroom edge runs in signoff/tautbias_headroom.toml (`make
+headroom`): the burst bench with the laser supply set so that OUT settles at
+0.35 V at code 63, at the three corners, the five crossings and typical
+transistors at 3.0 V and 85 C, each at TRIM 16 and at the trim search's code
+(extracted sink and OTA). Every row holds:
+
+| Row | Limit | Worst | Corner |
+|---|---|---|---|
+| wake to 1 %, OUT settled at 0.35 V | at most 200 ns | 170.3 ns | slow_hot_3v0, TRIM 22 |
+| wake overshoot, OUT settled at 0.35 V | under 5 % | 0.85 % | slow_cold_bcs, TRIM 16 |
+| READY after the wake, OUT settled at 0.35 V | at least 0 ns | 23.3 ns | slow_hot_3v0, TRIM 22 |
+
 The wake at typical into the VCSEL load (burst bench, tt, extracted sink and
 OTA, from the whole sign-off run; `make burst` runs and draws the same). The
 current rises to 2 to 3 mA while the precharge holds VPASS at VPRE, and the
