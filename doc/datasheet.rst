@@ -690,7 +690,10 @@ the settled OUT of the second burst:
 
 .. image:: datasheet_wake_out.png
 
-The overshoot stays under 0.5% at every OUT, and from 0.7 V up the wake is
+These figures are from M2 at 450 um and the 4.4 pF OTA load, before the
+change for the wake at the headroom edge; they have not been repeated with
+the present circuit (see Wake at the headroom edge above for 0.35 V). The
+overshoot stays under 0.5% at every OUT, and from 0.7 V up the wake is
 within 4 ns of its value at the nominal OUT of 1.3 V. Below 0.7 V the
 current's last percent comes more slowly as OUT approaches the headroom
 edge: 150.8 ns at 0.4 V and 167.0 ns at 0.35 V, still inside the 200 ns
@@ -948,7 +951,11 @@ and the other blocks as schematics. That run's spec check passed every row,
 with the two stretch rows (untrimmed full-scale error at fast_hot and output
 noise) printed as missed, and its planted faults were each caught.
 ``make datasheet`` draws every figure and the table again from the last
-whole run. The figures at the crossings come from the last ``signoff run
+whole run. The generated table and figures in this file were last drawn
+before M2 and the OTA load were changed for the wake at the headroom edge,
+and have not been drawn again: ``make datasheet`` also needs
+build/wake_vs_out.csv, whose runs have not been repeated. The README's
+results table gives the figures of the CI run of the present circuit. The figures at the crossings come from the last ``signoff run
 signoff/tautbias_crossings.toml``, on schematics.
 
 The trim, turn-off and standby figures come from the same whole run, the
@@ -967,6 +974,8 @@ has not been looked into. These runs were made with M2 at 450 um and the
 have not been repeated since.
 
 The wake against settled OUT is ``make wake-vs-out``, eight burst runs at tt
-written to build/wake_vs_out.csv, with the extracted sink and OTA. It was not
-run at slow_cold or fast_hot, where the READY margin at 0.35 V could be
-smaller than the 7.2 ns at tt.
+written to build/wake_vs_out.csv, with the extracted sink and OTA. It was
+made with M2 at 450 um and the 4.4 pF OTA load, before the change for the
+wake at the headroom edge, and has not been repeated since. The headroom
+bench gives the wake at 0.35 V, the slowest OUT, at every corner and crossing
+with the present circuit (``make headroom``).

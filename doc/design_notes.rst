@@ -502,10 +502,10 @@ Wake aim at the slow_hot_3v0 crossing
 
   What is left is VLOW: the input pair (720 um by 1 um a side) kicks it when
   the tail starts at EN_OTA, and it returns through the replica's 1.6 kohm.
-  The last crossings run, with the later changes to the linearity and
-  supply benches and the DAC master set 4% above four IREFs, gave 167.7 ns
-  at slow_hot_3v0 and 154.1 ns at fast_hot_wcs (burst, schematic); both
-  stay on the pending list with these figures.
+  With M2 four times M3 and the 1.5 pF OTA load (see Wake at the headroom
+  edge) the crossings give 159.0 ns at slow_hot_3v0 and 159.6 ns at
+  fast_hot_wcs (burst, schematic); both stay on the pending list with these
+  figures.
 
 Wake at the headroom edge
   What failed: with the laser supply set so that OUT settles at 0.35 V at

@@ -421,4 +421,4 @@ followed was reviewed too (R34 to R37).
      - blocker
      - M2 four times M3, OTA load 1.5 pF, READY 20 cycles after EN_DRIVE.
      - headroom bench (signoff/tautbias_headroom.toml)
-     - STATUS
+     - holds (README)

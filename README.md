@@ -65,11 +65,11 @@ takes over at EN_DRIVE with the gates already settled.
 The part has three modes. In the normal burst mode PD powers the part down
 and a release runs the whole wake (below 150 ns at the corners). PD sets a
 kill latch at once, which drops the drive and clamps the sink's gates, so the
-laser goes dark within 6.7 to 7.8 ns of PD (burst bench, three corners, extracted sink and OTA), and every PD pulse, however short,
+laser goes dark within 7.3 to 8.4 ns of PD (burst bench, three corners, extracted sink and OTA), and every PD pulse, however short,
 runs a full shutdown and a fresh wake. With STANDBY high at a wake, PD parks
 the part warm instead: the references, the OTA and the gates stay live and
 the sink current is steered from OUT to a dummy cascode on VDD, and PD
-falling steers it back to 1 % in 12.7 to 14.3 ns (standby bench, three corners, extracted sink and OTA). Parking costs full scale
+falling steers it back to 1 % in 9.6 to 12.9 ns (standby bench, three corners, extracted sink and OTA). Parking costs full scale
 plus the quiescent current from VDD. TRIM sets full scale at production
 test: it is registered with CODE and scales the VLOW replica's current, and
 with it full scale, from 75.6 % (TRIM 0) to 122.6 % (TRIM 31) of nominal (fullscale bench, tt, schematic).
@@ -85,47 +85,47 @@ falls.
 
 | Row | Limit | Result | Bench, corner | Netlist |
 |---|---|---|---|---|
-| headroom (droop from 1.5 V down to 0.35 V, code 63) | at most 1 % | 0.0025 % | output, slow_cold | extracted sink and OTA |
-| output resistance, 0.6 to 2.5 V | at least 1 MOhm | 1.89 MOhm | output, fast_hot | extracted sink and OTA |
+| headroom (droop from 1.5 V down to 0.35 V, code 63) | at most 1 % | 0.0015 % | output, slow_cold | extracted sink and OTA |
+| output resistance, 0.6 to 2.5 V | at least 1 MOhm | 5.26 MOhm | output, fast_hot | extracted sink and OTA |
 | endpoint INL | at most 1 LSB | 0.54 LSB | linearity, slow_cold | extracted sink and OTA |
 | DNL, 20 mismatch samples | at most 0.7 LSB | 0.221 LSB | linearity, tt, sample 11 | extracted sink and OTA |
-| wake to 1 %, worse of two wakes | at most 200 ns | 145.5 ns | burst, slow_cold | extracted sink and OTA |
-| wake overshoot | under 5 % | 0.74 % | burst, fast_hot | extracted sink and OTA |
+| wake to 1 %, worse of two wakes | at most 200 ns | 132.5 ns | burst, fast_hot | extracted sink and OTA |
+| wake overshoot | under 5 % | 3.60 % | burst, fast_hot | extracted sink and OTA |
 | power-down VDD current | at most 5 uA | 3.65 uA | supply, fast_hot | extracted sink and OTA |
 | quiescent VDD current, code 63 | at most 1.2 mA | 0.956 mA | supply, tt | extracted sink and OTA |
-| full scale after a wake, typical | 5.82 to 6.18 mA | 6.040 mA | burst, tt | extracted sink and OTA |
+| full scale after a wake, typical | 5.82 to 6.18 mA | 6.045 mA | burst, tt | extracted sink and OTA |
 | full scale after a wake, corners | 4.5 to 7.5 mA | 5.48 to 6.76 mA | burst, slow_cold and fast_hot | extracted sink and OTA |
-| phase margin, codes 1, 32, 63 | at least 55 deg | 67.3 deg | loop, fast_hot, code 1 | extracted sink and OTA |
+| phase margin, codes 1, 32, 63 | at least 55 deg | 60.3 deg | loop, fast_hot, code 1 | extracted sink and OTA |
 | full scale after a supply ramp | 4.5 to 7.5 mA | 5.49 to 6.74 mA | startup, slow_cold and fast_hot | extracted sink and OTA |
 | sequencer bench failures, unknowns after reset | 0 and 0 | 0 and 0 | logic (Icarus) | RTL |
 | low-code step (project row) | at least 0.9 | 0.909 | sinksweep, slow_cold | extracted sink |
 | INL with 1 Ohm of source metal (project row) | at most 1 LSB | 0.34 LSB | linearity, tt | extracted sink and OTA |
 | full scale with 1 Ohm of source metal (project row) | 5.82 to 6.18 mA | 6.04 mA | fullscale, tt | extracted sink and OTA |
 | INL over 20 mismatch samples (project row) | at most 1 LSB | 0.521 LSB | linearity, tt, sample 11 | extracted sink and OTA |
-| READY after the wake (project row) | at least 0 ns | 28.8 ns | burst, slow_cold | extracted sink and OTA |
-| wake with PD at its slowest clock phase (project row) | at most 150 ns | 145.5 ns | burst, slow_cold | extracted sink and OTA |
-| output 1 us after VDDD is lost at code 63 (project row) | at most 10 uA | 0.135 uA | supply, fast_hot | extracted sink and OTA |
-| supply sensitivity, VDD to output current, 1 kHz to 100 MHz (project row) | at most 0.6 mA/V | 0.33 mA/V at 20 MHz | psrr, fast_hot | extracted sink and OTA |
+| READY after the wake (project row) | at least 0 ns | 61.0 ns | burst, fast_hot | extracted sink and OTA |
+| wake with PD at its slowest clock phase (project row) | at most 150 ns | 132.5 ns | burst, fast_hot | extracted sink and OTA |
+| output 1 us after VDDD is lost at code 63 (project row) | at most 10 uA | 0.174 uA | supply, fast_hot | extracted sink and OTA |
+| supply sensitivity, VDD to output current, 1 kHz to 100 MHz (project row) | at most 0.6 mA/V | 0.44 mA/V at 22 MHz | psrr, fast_hot | extracted sink and OTA |
 | full scale with a fixed 10 uA IREF (project row) | 5.7 to 6.3 mA | 5.94 to 6.16 mA | fullscale, fast_hot and slow_cold | extracted sink and OTA |
-| current step when the gate filters engage (project row) | at most 0.1 % | 0.044 % | burst, slow_cold | extracted sink and OTA |
-| turn-off, PD to below 1 % (project row) | at most 10 ns | 7.8 ns | burst, slow_cold | extracted sink and OTA |
-| trimmed full-scale error, trim search (project row) | at most 1 % | 0.88 % | trim, fast_hot | extracted sink and OTA |
-| trimmed full-scale error, 200 dies (project row) | at most 1.5 % | 0.91 % | model, fast_hot | model, from sweeps of the extracted sink and OTA |
-| release from standby to 1 % (project row) | at most 25 ns | 14.3 ns | standby, slow_cold | extracted sink and OTA |
-| overshoot after a release from standby (project row) | under 5 % | 2.8 % | standby, fast_hot | extracted sink and OTA |
-| output current while parked (project row) | at most 10 uA | 1.02 uA | standby, fast_hot | extracted sink and OTA |
-| VCAS move at a park or release (project row) | at most 10 mV | 0.77 mV | standby, fast_hot | extracted sink and OTA |
-| output 300 ns after VDDD is lost while parked (project row) | at most 10 uA | 0.29 uA | standby, fast_hot | extracted sink and OTA |
-| model INL against the whole circuit's, any code | at most 0.3 LSB | 0.0075 LSB | model, fast_hot | model, from sweeps of the extracted sink and OTA |
-| untrimmed full-scale error, 200 dies (stretch) | within 15 % | 16.2 %, missed | model, fast_hot | model, from sweeps of the extracted sink and OTA |
-| output noise, 10 kHz to 100 MHz, code 63 (stretch) | at most 1.2 uA rms | 3.21 uA rms, missed | model (.noise estimate), fast_hot | .noise of the whole circuit, extracted sink and OTA |
-| sequencer slack, slow corner, 5 % derate | at least 0 ns | 0.412 ns | flow (routed, ORFS) | routed sequencer |
-| sequencer slack, fast corner, 5 % derate | at least 0 ns | 0.143 ns | flow (routed, ORFS) | routed sequencer |
+| current step when the gate filters engage (project row) | at most 0.1 % | 0.043 % | burst, slow_cold | extracted sink and OTA |
+| turn-off, PD to below 1 % (project row) | at most 10 ns | 8.4 ns | burst, slow_cold | extracted sink and OTA |
+| trimmed full-scale error, trim search (project row) | at most 1 % | 0.86 % | trim, fast_hot | extracted sink and OTA |
+| trimmed full-scale error, 200 dies (project row) | at most 1.5 % | 0.94 % | model, fast_hot | model, from sweeps of the extracted sink and OTA |
+| release from standby to 1 % (project row) | at most 25 ns | 12.9 ns | standby, fast_hot | extracted sink and OTA |
+| overshoot after a release from standby (project row) | under 5 % | 4.4 % | standby, fast_hot | extracted sink and OTA |
+| output current while parked (project row) | at most 10 uA | 0.87 uA | standby, fast_hot | extracted sink and OTA |
+| VCAS move at a park or release (project row) | at most 10 mV | 0.74 mV | standby, fast_hot | extracted sink and OTA |
+| output 300 ns after VDDD is lost while parked (project row) | at most 10 uA | 0.35 uA | standby, fast_hot | extracted sink and OTA |
+| model INL against the whole circuit's, any code | at most 0.3 LSB | 0.0074 LSB | model, fast_hot | model, from sweeps of the extracted sink and OTA |
+| untrimmed full-scale error, 200 dies (stretch) | within 15 % | 16.1 %, missed | model, fast_hot | model, from sweeps of the extracted sink and OTA |
+| output noise, 10 kHz to 100 MHz, code 63 (stretch) | at most 1.2 uA rms | 3.82 uA rms, missed | model (.noise estimate), fast_hot | .noise of the whole circuit, extracted sink and OTA |
+| sequencer slack, slow corner, 5 % derate | at least 0 ns | 0.417 ns | flow (routed, ORFS) | routed sequencer |
+| sequencer slack, fast corner, 5 % derate | at least 0 ns | 0.145 ns | flow (routed, ORFS) | routed sequencer |
 | routing and antenna violations | 0 | 0 | flow (routed, ORFS) | routed sequencer |
 
 The drawn blocks pass their own configurations: signoff/tautbias_sink.toml
-(DRC, LVS, output resistance on the extracted sink, 9,178 um2 with the MID
-strap to the standby dummy) and signoff/tautbias_ota.toml (DRC, LVS, phase margin at least 67.1
+(DRC, LVS, output resistance on the extracted sink, 12,067 um2 with the MID
+strap to the standby dummy) and signoff/tautbias_ota.toml (DRC, LVS, phase margin at least 60.4
 degrees on the extracted OTA, 10,119 um2).
 
 The crossings of the specification's ranges run in
@@ -136,16 +136,16 @@ crossings and stands in signoff/pending with three recorded attempts:
 | Row | Limit | Worst | Corner (schematic) |
 |---|---|---|---|
 | full scale after a wake | 4.5 to 7.5 mA | 5.46 to 6.85 mA | fast_hot_wcs and slow_cold_bcs |
-| wake to 1 % | at most 200 ns | 167.8 ns | slow_hot_3v0 |
-| wake overshoot | under 5 % | 0.82 % | fast_hot_3v0 |
+| wake to 1 % | at most 200 ns | 159.6 ns | fast_hot_wcs |
+| wake overshoot | under 5 % | 3.34 % | slow_hot_3v0 |
 | endpoint INL | at most 1 LSB | 0.71 LSB | slow_cold_bcs |
-| phase margin, code 1 | at least 55 deg | 65.9 deg | fast_hot_3v0 |
-| READY after the wake (project row) | at least 0 ns | 6.5 ns | slow_hot_3v0 |
-| wake with PD at its slowest clock phase (project row) | at most 150 ns | 167.8 ns, missed (pending) | slow_hot_3v0; 154.3 ns at fast_hot_wcs |
-| turn-off, PD to below 1 % (project row) | at most 10 ns | 9.1 ns | slow_hot_3v0 |
-| trimmed full-scale error, trim search (project row) | at most 1 % | 0.65 % | fast_hot_wcs |
-| trimmed full-scale error, 200 dies (project row) | at most 1.5 % | 0.94 % | slow_cold_bcs |
-| model INL against the whole circuit's | at most 0.3 LSB | 0.0075 LSB | fast_cold_3v6 |
+| phase margin, code 1 | at least 55 deg | 58.8 deg | fast_hot_3v0 |
+| READY after the wake (project row) | at least 0 ns | 33.9 ns | fast_hot_wcs |
+| wake with PD at its slowest clock phase (project row) | at most 150 ns | 159.6 ns, missed (pending) | fast_hot_wcs; 159.0 ns at slow_hot_3v0 |
+| turn-off, PD to below 1 % (project row) | at most 10 ns | 9.9 ns | slow_hot_3v0 |
+| trimmed full-scale error, trim search (project row) | at most 1 % | 0.67 % | fast_hot_wcs |
+| trimmed full-scale error, 200 dies (project row) | at most 1.5 % | 0.96 % | slow_cold_bcs |
+| model INL against the whole circuit's | at most 0.3 LSB | 0.0074 LSB | fast_cold_3v6 |
 | untrimmed full-scale error, 200 dies (stretch) | within 15 % | 17.8 %, missed | slow_cold_bcs |
 
 The wake at the headroom edge runs in signoff/tautbias_headroom.toml (`make
@@ -258,13 +258,14 @@ trim-drift` runs the model at the three corners and prints the drift of a
 die trimmed at tt, `make datasheet` draws the
 datasheet's curves and results table from the last whole sign-off run, and
 `make signoff` runs the whole sign-off. CI
-(.ci/run) runs the tests and then all four configurations, the whole
-sign-off beside the crossings and the two drawn blocks in turn, and prints
-the time of each. On 8 cores, on a clean clone with an empty HOME, CI took
-31 minutes 49 seconds, over its 30-minute aim: the whole sign-off 30 minutes
-23 seconds (29 minutes 34 seconds of rows and 48 seconds of planted faults),
-beside the crossings (17 minutes 48 seconds), the sink (2 minutes 12
-seconds) and the OTA (44 seconds). The
+(.ci/run) runs the tests and then all five configurations, the whole
+sign-off beside the headroom configuration, the crossings and the two drawn
+blocks in turn, and prints the time of each. On 8 cores, on a clean clone
+with an empty HOME, CI took 55 minutes 55 seconds, well over its 30-minute
+aim: the whole sign-off 49 minutes 2 seconds beside the headroom
+configuration (36 minutes 14 seconds, 18 burst runs on the extracted sink
+and OTA), the crossings (16 minutes 18 seconds), the sink (1 minute 28
+seconds) and the OTA (27 seconds). The
 linearity bench
 holds each of the 64 codes for 10 us in one transient and takes each point
 once it is still; the 200 ns transient of `make linearity-tran` gives the
