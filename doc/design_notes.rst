@@ -437,6 +437,20 @@ Offset start-up deadlock
 Model
 -----
 
+Parameters of a command bench's own decks
+  The first headroom runs settled OUT at 1.30 V instead of 0.35 V: the runner
+  puts its .param lines before the deck's, and ngspice kept the deck's own
+  defaults (vlaser, trim, gap). The headroom bench now writes each value in
+  place of the deck's default and fails when a name has no default or two.
+
+Headroom runs cut off in CI
+  Beside the whole sign-off, two headroom runs at slow_hot_3v0 were stopped
+  at signoff's 20-minute time-out (about 10 minutes each alone). The bench
+  may now take 30 minutes and the three configurations that share the cores
+  double every time-out (patience = 2). CI then took 55 min 55 s against the
+  30-minute aim, the headroom configuration 36 min of it; the 18 extracted
+  burst runs have not been made cheaper.
+
 Figure names of command benches
   The first flow bench printed ``flow.slack_slow_ns``, and signoff read no
   figure, so the three flow rows were not measured. A command bench prints
