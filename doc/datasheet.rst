@@ -8,8 +8,8 @@ at typical, holds that current within 1% down to 0.35 V at OUT, and wakes
 from power-down to within 1% of full scale in at most 200 ns, inside a burst
 preamble. In power-down it draws a few microamps from VDD and the laser is
 dark. Full scale is trimmed at production test in steps of about 1.5%, PD
-turns the laser off within 8 ns, and a standby mode parks the part warm so
-that a release takes about 14 ns.
+turns the laser off within 10 ns, and a standby mode parks the part warm so
+that a release takes 9.6 to 12.9 ns.
 
 Operation
 ---------
@@ -67,7 +67,7 @@ Production trim
   full scale with it, follow the replica current, while the DAC's gate range
   is untouched. The sequencer registers TRIM with CODE, and TRIM is 0 with
   every trim cell off in power-down. With an exact 10 uA at IREF at tt
-  (fullscale bench, schematic):
+  (fullscale bench, schematic, on the earlier circuit; see What was run):
 
   .. list-table::
      :header-rows: 1
@@ -92,7 +92,7 @@ Production trim
        - +22.6%
 
   The step is 1.52% of nominal full scale (1.50 to 1.53% at the three
-  corners, model). Relative to the trimmed value it is larger at low codes
+  corners, model bench). Relative to the trimmed value it is larger at low codes
   (2.1% at TRIM 0), so a part that needs a low code can be left up to
   about 1% off 6 mA.
 
@@ -146,9 +146,10 @@ Fast turn-off
   PD sets a kill latch in the sequencer without waiting for the clock. The
   latch drops EN_DRIVE, EN_OTA and READY at once, so the gate clamps pull
   M1 and its linearizers off and the precharge takes VPASS, and the current
-  is below 1% of full scale 7.0, 7.8 and 6.7 ns after PD rises at tt,
-  slow_cold and fast_hot (burst, extracted sink and OTA), and within 9.1 ns
-  at every crossing (burst, schematic). The latch is cleared only at a clock
+  is below 1% of full scale 7.6, 8.4 and 7.3 ns after PD rises at tt,
+  slow_cold and fast_hot (burst, extracted sink and OTA), and within 9.9 ns
+  at every crossing (burst, schematic, worst at slow_hot_3v0). The latch is
+  cleared only at a clock
   edge in OFF, so every PD pulse, however short, runs the whole shutdown and
   a fresh wake, and EN_DRIVE never returns outside a wake.
 
@@ -164,7 +165,8 @@ Standby
   other one conducts, so M2 always has a path and the drain loop is not
   disturbed. The buffer takes over M3's gate from the VCAS reservoir 81 to
   109 ns after standby is armed, once it has settled (the park block with
-  the sink, OTA and bias on a test jig, three corners). READY falls while
+  the sink, OTA and bias on a test jig, three corners, on the earlier
+  circuit). READY falls while
   parked and returns four clock cycles after the synchronised release.
   STANDBY low while live disarms standby; STANDBY low while parked runs the
   normal shutdown with the current kept in the dummy. From the standby bench
@@ -180,29 +182,29 @@ Standby
        - OUT while parked
        - VDD while parked
      * - tt
-       - 13.5 ns
-       - 2.6%
+       - 11.2 ns
+       - 3.7%
        - 7.7 ns
-       - 0.88 uA
+       - 0.75 uA
        - 7.25 mA
      * - slow_cold
-       - 14.3 ns
-       - 1.9%
-       - 8.7 ns
-       - 0.77 uA
+       - 9.6 ns
+       - 1.6%
+       - 8.6 ns
+       - 0.65 uA
        - 6.57 mA
      * - fast_hot
-       - 12.7 ns
-       - 2.8%
-       - 7.5 ns
-       - 1.02 uA
-       - 8.11 mA
+       - 12.9 ns
+       - 4.4%
+       - 7.6 ns
+       - 0.87 uA
+       - 8.12 mA
 
-  The VCAS reservoir moves by at most 0.77 mV at a park or release. Parking
+  The VCAS reservoir moves by at most 0.74 mV at a park or release. Parking
   costs full scale, the quiescent current and the buffer's 0.2 to 0.3 mA
   from VDD. If VDDD is lost while parked, every level shifter falls to its
-  power-down state, OUT peaks at 71 to 74 uA as they fall, and 500 ns later
-  it carries at most 0.3 uA. A PD during a wake in standby,
+  power-down state, OUT peaks at 44 to 66 uA as they fall, and 300 ns after
+  VDDD is gone it carries at most 0.35 uA. A PD during a wake in standby,
   before the buffer has taken over M3's gate, steers to the dummy while M3's
   gate is still on the reservoir and then shuts the part down; that case
   has not been simulated.
@@ -252,14 +254,14 @@ Code to current
        - 68.6 uA
      * - fast_hot
        - 1.665 mA
-       - 6.764 mA
+       - 6.765 mA
        - 80.9 uA
 
   These are untrimmed (TRIM 16). Most of the spread over the corners is that
   of IREF, which is a bandgap voltage over an rppd resistor and so follows the
   sheet resistance. IREF enters through a common-gate pMOS into a mirror of
   degenerated 10 uA units, whose mismatch gives the DAC master a sigma of
-  0.38% (model bench, tt). With an exact 10 uA at IREF, full scale is 5.94
+  0.38% (model bench, tt). With an exact 10 uA at IREF, full scale is 5.95
   to 6.16 mA at the three corners (fullscale bench, extracted sink and OTA).
   The crossings configuration has no fixed-IREF run.
 
@@ -282,51 +284,52 @@ Trimmed full scale
        - 6.043 mA
        - 16
        - 6.043 mA
-       - 0.71%
+       - 0.72%
      * - slow_cold
        - 5.481 mA
        - 22
-       - 5.979 mA
-       - 0.35%
+       - 5.980 mA
+       - 0.33%
      * - fast_hot
-       - 6.764 mA
+       - 6.765 mA
        - 8
-       - 5.947 mA
-       - 0.88%
+       - 5.949 mA
+       - 0.86%
      * - slow_hot_3v0
-       - 5.509 mA
+       - 5.510 mA
        - 22
-       - 6.003 mA
-       - 0.05%
+       - 6.004 mA
+       - 0.06%
      * - fast_hot_3v0
-       - 6.802 mA
+       - 6.803 mA
        - 8
-       - 5.981 mA
-       - 0.32%
+       - 5.982 mA
+       - 0.30%
      * - fast_cold_3v6
-       - 6.723 mA
+       - 6.724 mA
        - 9
-       - 6.012 mA
-       - 0.19%
+       - 6.013 mA
+       - 0.21%
      * - slow_cold_bcs
-       - 6.850 mA
+       - 6.851 mA
        - 8
-       - 6.015 mA
-       - 0.25%
+       - 6.016 mA
+       - 0.26%
      * - fast_hot_wcs
-       - 5.461 mA
+       - 5.462 mA
        - 23
-       - 6.039 mA
-       - 0.65%
+       - 6.040 mA
+       - 0.67%
 
   The model trims each of its 200 dies the same way. The worst trimmed
-  error is 0.85, 0.75 and 0.91% at tt, slow_cold and fast_hot and at most
-  0.94% at the crossings, with TRIM 7 to 26 in use at the corners (model).
-  A die trimmed at tt, 27 C and 3.3 V that keeps its code moves by up to
-  10.4% at slow_cold and 13.3% at fast_hot (``make trim-drift``, model,
-  extracted sink and OTA). Almost all of that is the generator's rppd,
-  which follows temperature: with a fixed 10 uA at IREF, full scale stays
-  within 5.94 to 6.16 mA over the corners (fullscale bench), so a trimmed
+  error is 0.81, 0.75 and 0.94% at tt, slow_cold and fast_hot and at most
+  0.96% at the crossings, with TRIM 7 to 26 in use at the corners (model
+  bench). A die trimmed at tt, 27 C and 3.3 V that keeps its code moves by
+  up to 10.4% at slow_cold and 13.3% at fast_hot (``make trim-drift``,
+  model, extracted sink and OTA, on the earlier circuit). Almost all of
+  that is the generator's rppd, which follows temperature: with a fixed
+  10 uA at IREF, full scale stays within 5.95 to 6.16 mA over the corners
+  (fullscale bench), so a trimmed
   part holds its full scale as well as its reference current does; such a
   fixed IREF, however, fails the INL row at slow_cold (see Operating
   conditions).
@@ -420,8 +423,8 @@ Operating conditions
      -
 
 The INL row holds with IREF within 3% of such a generator's current (make
-iref-error). With a fixed 10 uA the endpoint INL fails the 1 LSB limit at
-slow_cold.
+iref-error), and with a fixed 10 uA the endpoint INL fails the 1 LSB limit
+at slow_cold; both were run on the earlier circuit (see What was run).
 
 The sign-off corners are tt (typical devices, 3.3 V, 27 C), slow_cold (slow
 devices, 3.0 V, -20 C, passives at wcs) and fast_hot (fast devices, 3.6 V,
@@ -441,10 +444,11 @@ laser supply VLD through a bond wire of 1 nH with Q = 10 at 1 GHz, and
 Results
 -------
 
-The table below is generated from the last whole sign-off run
-(``signoff run signoff/tautbias.toml``) by ``make datasheet``. Each line is
-one figure of spec/values.csv at one corner, sample or parameter, with the
-limit of its row. The netlist column gives what the run simulated, read from
+The table below was generated by ``make datasheet``
+(python/tautbias/datasheet.py) from the whole sign-off run (``signoff run signoff/tautbias.toml``) of
+.ci/run on a clean clone of commit fc34bdb, the present circuit. Each line
+is one figure of spec/values.csv at one corner, sample or parameter, with
+the limit of its row. The netlist column gives what the run simulated, read from
 the cells that signoff handed to it: the drawn sink and OTA from their
 extracted netlists (capacitance only, with the drawn bus resistances in
 cells/tautbias.sp) and every other block as a schematic with estimated wire
@@ -462,8 +466,8 @@ sweep):
 .. image:: datasheet_current_code.png
 
 Current against OUT at code 63 (output bench, OUT swept from 0 to 3.6 V).
-From 1.5 V down to 0.35 V the current moves by at most 0.011% (fast_hot),
-and it collapses only below about 0.2 V:
+From 1.5 V down to 0.35 V the current moves by at most 0.0026% (fast_hot),
+and it falls by more than 1% only below 0.19 V:
 
 .. image:: datasheet_current_out.png
 
@@ -634,8 +638,9 @@ Wake against settled OUT
 
 The settled OUT voltage is the laser supply minus the drop of the VCSEL,
 about 2.0 V at 6 mA at typical, so it depends on the laser and its supply.
-We moved it from 0.35 to 2.5 V by setting the laser supply VLD of the burst
-bench (parameter vlaser) from 2.35 to 4.5 V, at tt with the extracted sink
+``make wake-vs-out`` moved it from 0.35 to 2.5 V by setting the laser
+supply VLD of the burst bench (parameter vlaser) from 2.35 to 4.5 V, at tt
+with the extracted sink
 and OTA, two wakes a run. The table gives the worse of the two wakes and
 the settled OUT of the second burst:
 
@@ -690,9 +695,9 @@ the settled OUT of the second burst:
 
 .. image:: datasheet_wake_out.png
 
-These figures are from M2 at 450 um and the 4.4 pF OTA load, before the
-change for the wake at the headroom edge; they have not been repeated with
-the present circuit (see Wake at the headroom edge above for 0.35 V). The
+The table and the curve show the earlier circuit (see What was run), and
+have not been repeated on the present one; the headroom table above gives
+the present circuit at 0.35 V. The
 overshoot stays under 0.5% at every OUT, and from 0.7 V up the wake is
 within 4 ns of its value at the nominal OUT of 1.3 V. Below 0.7 V the
 current's last percent comes more slowly as OUT approaches the headroom
@@ -719,7 +724,7 @@ and extracted sink and OTA as the whole-circuit benches:
 For a code the model takes the gate voltage, finds the sink current at VLOW,
 finds the VPASS that M2 needs for it and the drain voltage at which the OTA
 delivers that VPASS, and corrects the current by the drain conductance. At
-full scale the drain sits 0.04 to 0.22 mV above VLOW. The model's INL is then
+full scale the drain sits 0.07 to 0.21 mV above VLOW. The model's INL is then
 compared with the whole circuit's, from the linearity bench's up pass run in
 the same bench.
 
@@ -743,48 +748,48 @@ the sensitivities of a second DAC run with IREF 1% high.
      - fast_hot
    * - INL against the whole circuit's, worst code
      - 0.0059 LSB
-     - 0.0050 LSB
-     - 0.0075 LSB
+     - 0.0051 LSB
+     - 0.0074 LSB
    * - INL, nominal model
-     - 0.351 LSB
-     - 0.544 LSB
-     - 0.401 LSB
+     - 0.350 LSB
+     - 0.543 LSB
+     - 0.402 LSB
    * - INL, worst of 200 dies
      - 0.57 LSB
-     - 0.79 LSB
+     - 0.81 LSB
      - 0.60 LSB
    * - DNL, worst of 200 dies
      - 0.41 LSB
      - 0.45 LSB
      - 0.37 LSB
    * - full scale over 200 dies
-     - 5.74 to 6.25 mA
-     - 5.17 to 5.68 mA
-     - 6.47 to 6.98 mA
+     - 5.75 to 6.23 mA
+     - 5.18 to 5.66 mA
+     - 6.48 to 6.96 mA
    * - full-scale sigma over 200 dies
+     - 1.47%
      - 1.61%
-     - 1.73%
-     - 1.49%
+     - 1.34%
    * - untrimmed full-scale error (stretch, within 15%)
-     - 4.4%
-     - 13.9%
-     - 16.4%, missed
+     - 4.2%
+     - 13.7%
+     - 16.1%, missed
    * - sigma of a DAC unit cell
      - 1.62%
      - 1.78%
      - 1.44%
    * - sigma of the sink group at full scale
-     - 0.070%
-     - 0.070%
-     - 0.069%
+     - 0.065%
+     - 0.065%
+     - 0.065%
    * - sigma of the offset current
-     - 0.57%
-     - 0.58%
-     - 0.56%
+     - 0.70%
+     - 0.70%
+     - 0.69%
    * - sigma of VLOW
-     - 1.23%
-     - 1.25%
-     - 1.19%
+     - 0.96%
+     - 0.99%
+     - 0.91%
    * - sigma of the DAC master current from the IREF mirror
      - 0.38%
      - 0.36%
@@ -799,16 +804,16 @@ the sensitivities of a second DAC run with IREF 1% high.
      - 0.24%
 
 Over the dnl row's 20 transistor samples at tt (linearity bench, extracted
-sink and OTA) full scale runs from 5.87 to 6.23 mA with a sigma of 1.40%,
-against the model's 1.61% over its 200 dies at tt.
+sink and OTA) full scale runs from 5.90 to 6.17 mA with a sigma of 1.16%,
+against the model's 1.47% over its 200 dies at tt.
 
 At the crossings (signoff/tautbias_crossings.toml, schematics) the model's INL
-agrees with the whole circuit's within 0.0075 LSB, and the untrimmed
-full-scale error is 11.4% (slow_hot_3v0) to 17.4% (slow_cold_bcs). Full scale
+agrees with the whole circuit's within 0.0074 LSB, and the untrimmed
+full-scale error is 11.5% (slow_hot_3v0) to 17.8% (slow_cold_bcs). Full scale
 follows IREF, and the bench's IREF is a bandgap voltage over an rppd
 resistor, so its spread is mostly that resistor's. With a fixed 10 uA IREF
 (10 Mohm and 1 pF, fullscale bench, extracted sink and OTA) full scale is
-5.99, 6.16 and 5.94 mA at tt, slow_cold and fast_hot.
+5.99, 6.16 and 5.95 mA at tt, slow_cold and fast_hot.
 
 .. image:: datasheet_model_linearity.png
 
@@ -828,39 +833,44 @@ By block, in uA rms:
      - slow_cold
      - fast_hot
    * - vlow
-     - 1.89
-     - 1.61
-     - 2.18
+     - 2.28
+     - 1.99
+     - 2.57
    * - ota
-     - 1.68
-     - 1.65
-     - 1.66
+     - 2.22
+     - 2.23
+     - 2.16
    * - offset
-     - 0.92
-     - 0.75
      - 1.09
+     - 0.90
+     - 1.26
    * - bias
-     - 0.69
-     - 0.57
-     - 0.85
+     - 0.72
+     - 0.61
+     - 0.87
    * - dac
-     - 0.68
-     - 0.60
-     - 0.79
+     - 0.72
+     - 0.65
+     - 0.82
    * - bench IREF source
      - 0.34
      - 0.28
      - 0.42
    * - sink
-     - 0.21
-     - 0.20
+     - 0.23
      - 0.22
+     - 0.24
+   * - park
+     - 0.10
+     - 0.08
+     - 0.12
    * - total
-     - 2.89
-     - 2.58
-     - 3.21
+     - 3.54
+     - 3.27
+     - 3.82
 
-The poly resistors (rppd and rhigh) contribute 0.97 to 1.28 uA of it. The
+The bus metal and the level shifters add 0.03 uA or less. The poly
+resistors (rppd and rhigh) contribute 1.19 to 1.47 uA of the total. The
 total misses the stretch aim of 1.2 uA rms. M1 turns any noise on its drain
 into current through its drain conductance, about 64 mS at full scale, so
 VLOW's and the OTA's input noise reach the output up to the loop's
@@ -890,25 +900,25 @@ READY.
      - slow_cold
      - fast_hot
    * - largest sensitivity, 1 kHz to 100 MHz (limit 0.6 mA/V)
-     - 0.28 mA/V
-     - 0.23 mA/V
-     - 0.33 mA/V
+     - 0.39 mA/V
+     - 0.34 mA/V
+     - 0.44 mA/V
    * - at frequency
-     - 20 MHz
-     - 20 MHz
-     - 20 MHz
+     - 22 MHz
+     - 22 MHz
+     - 22 MHz
    * - sensitivity at 1 kHz
      - 0.051 mA/V
      - 0.037 mA/V
      - 0.040 mA/V
    * - shift of the mean current, 100 mV ripple at 10 MHz
-     - 0.0008%
+     - 0.0009%
      - 0.0021%
      - 0.0009%
    * - peak-to-peak swing of the current with that ripple
-     - 0.33%
-     - 0.32%
      - 0.36%
+     - 0.38%
+     - 0.37%
 
 .. image:: datasheet_supply.png
 
@@ -921,11 +931,11 @@ clock is 155.52 MHz with 0.2 ns of setup and 0.05 ns of hold uncertainty.
 PD, STANDBY and the kill latch's path from PD to the outputs are timed as
 asynchronous inputs with their own bounds. The flow repairs and times at the
 slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners with a 5% derate,
-early and late. The routed block is 107.7 by 107.7 um around a 72.0 by 68.0
-um core and holds 160 standard cells from synthesis (2,903 um2), among them
+early and late. The routed block is 106.9 by 106.9 um around a 71.5 by 68.0
+um core and holds 154 standard cells from synthesis (2,839 um2), among them
 33 flip-flops. OpenSTA times the routed netlist with the flow's extracted
-parasitics, one corner at a time: the worst slack is 0.412 ns at the slow
-corner and 0.143 ns at the fast corner, and the layout has no routing or
+parasitics, one corner at a time: the worst slack is 0.417 ns at the slow
+corner and 0.145 ns at the fast corner, and the layout has no routing or
 antenna violations. The flow has one parasitic rule set, so both corners use the
 same parasitics.
 
@@ -943,39 +953,43 @@ the kit's PCells (``make layout``):
 What was run
 ------------
 
-The results table, the curves against code, against OUT and in time, the
-supply sensitivity, the noise spectrum and the model's figures come from one
-whole ``signoff run signoff/tautbias.toml`` of the committed design at tt,
-slow_cold and fast_hot, with the sink and OTA extracted (capacitance only)
-and the other blocks as schematics. That run's spec check passed every row,
-with the two stretch rows (untrimmed full-scale error at fast_hot and output
-noise) printed as missed, and its planted faults were each caught.
-``make datasheet`` draws every figure and the table again from the last
-whole run. The generated table and figures in this file were last drawn
-before M2 and the OTA load were changed for the wake at the headroom edge,
-and have not been drawn again: ``make datasheet`` also needs
-build/wake_vs_out.csv, whose runs have not been repeated. The README's
-results table gives the figures of the CI run of the present circuit. The figures at the crossings come from the last ``signoff run
-signoff/tautbias_crossings.toml``, on schematics.
+Every figure in this datasheet comes from the present circuit (M2 at
+1920 um, the 1.5 pF OTA load, READY 20 cycles after EN_DRIVE), in the runs
+of .ci/run on a clean clone of commit fc34bdb, except the few marked as from
+the earlier circuit (M2 at 450 um, the 4.4 pF OTA load, READY 17 cycles
+after EN_DRIVE): the table of full scale against TRIM, the test jig's
+take-over time of the standby buffer, the drift of a trimmed die, the INL
+with IREF 3% off (``make iref-error``) or fixed, the figures of ``make
+trim-ends`` and the wake against settled OUT. Those runs have not been
+repeated on the present circuit.
 
-The trim, turn-off and standby figures come from the same whole run, the
-table of full scale against TRIM from the fullscale bench at tt on
-schematics, and the drift of a trimmed die from ``make trim-drift``.
+The results table, the curves against code, against OUT and in time, the
+supply sensitivity, the noise spectrum, the code-to-current, trim, turn-off,
+standby, model, noise and supply-rejection tables and the sequencer's
+layout come from that run of ``signoff run signoff/tautbias.toml`` at tt,
+slow_cold and fast_hot, with the sink and OTA extracted (capacitance only)
+and the other blocks as schematics. Its spec check passed every row, with
+the two stretch rows (untrimmed full-scale error at fast_hot and output
+noise) printed as missed, and its planted faults were each caught. The
+figures at the crossings come from ``signoff run
+signoff/tautbias_crossings.toml`` in the same CI run, on schematics, and the
+headroom table from ``signoff run signoff/tautbias_headroom.toml`` there.
+``make datasheet`` draws the figures and the results table from the last
+whole run; the wake against settled OUT (datasheet_wake_out.png) also needs
+build/wake_vs_out.csv, and was not drawn again.
+
 ``make trim-ends`` runs the headroom, linearity, burst and loop benches at
-TRIM 0 and 31 (extracted sink and OTA). At both ends the headroom droop is
-at most 0.0027% (slow_cold), the INL at most 0.57 LSB (slow_cold, TRIM 0),
-the wake at most 148.0 ns with 26.2 ns of READY margin (slow_cold, TRIM 0),
-the overshoot at most 0.81% and the turn-off at most 8.5 ns. The full-scale
-rows are missed there, as they must be, since the trim moves full scale
-(4.13 to 8.28 mA). The phase margin is not shown: 6 of the 18 loop runs
-stopped with an ngspice error (first at slow_cold, code 1, TRIM 0), which
-has not been looked into. These runs were made with M2 at 450 um and the
-4.4 pF OTA load, before the change for the wake at the headroom edge, and
-have not been repeated since.
+TRIM 0 and 31 (extracted sink and OTA). On the earlier circuit, at both ends
+the headroom droop was at most 0.0027% (slow_cold), the INL at most
+0.57 LSB (slow_cold, TRIM 0), the wake at most 148.0 ns with 26.2 ns of
+READY margin (slow_cold, TRIM 0), the overshoot at most 0.81% and the
+turn-off at most 8.5 ns. The full-scale rows are missed there, as they must
+be, since the trim moves full scale (4.13 to 8.28 mA). The phase margin is
+not shown: 6 of the 18 loop runs stopped with an ngspice error (first at
+slow_cold, code 1, TRIM 0), which has not been looked into.
 
 The wake against settled OUT is ``make wake-vs-out``, eight burst runs at tt
-written to build/wake_vs_out.csv, with the extracted sink and OTA. It was
-made with M2 at 450 um and the 4.4 pF OTA load, before the change for the
-wake at the headroom edge, and has not been repeated since. The headroom
-bench gives the wake at 0.35 V, the slowest OUT, at every corner and crossing
-with the present circuit (``make headroom``).
+written to build/wake_vs_out.csv, with the extracted sink and OTA, on the
+earlier circuit. The headroom bench gives the wake at 0.35 V, the slowest
+OUT, at every corner and crossing with the present circuit (``make
+headroom``).

@@ -11,7 +11,10 @@ below with the case that fails, how serious it is, what was changed, and the
 test or run that covers it. The status column gives the state of the design
 in this repository and names the run that shows it; "extracted sink and OTA"
 means the two drawn blocks were simulated from their extracted netlists and
-the rest from schematics.
+the rest from schematics. The figures come from the runs of .ci/run on a
+clean clone of commit fc34bdb, except those marked "earlier circuit", from
+runs made before M2 became 1920 um and the OTA load 1.5 pF and not repeated
+since.
 
 Findings on the plan
 --------------------
@@ -36,7 +39,7 @@ Findings on the plan
      - output bench swept to 3.6 V (output_resistance row, m2_vds_max and
        m3_vds_max); supply bench prints the largest M2 and M3 drain-source
        voltage in power-down with OUT at VLD
-     - holds: Rout at least 1.89 MOhm from 0.6 to 2.5 V (output, fast_hot, extracted sink and OTA); largest M2 drain-source voltage 0.91 V active, 1.02 V in power-down with OUT at VLD (output and supply benches, slow_cold, extracted sink and OTA)
+     - holds: Rout at least 5.25 MOhm from 0.6 to 2.5 V (output, fast_hot, extracted sink and OTA); largest M2 drain-source voltage 0.90 V active, 0.99 V in power-down with OUT at VLD (output and supply benches, slow_cold, extracted sink and OTA)
    * - R2
      - First wake after reset with a slow VLOW filter (10 uA into 10 kOhm,
        20 pF) takes about 1 us.
@@ -45,7 +48,7 @@ Findings on the plan
        held in power-down.
      - burst bench from reset in power-down with no initial conditions
        (wake_time row)
-     - holds: wake 127.8 to 145.5 ns from reset with no initial conditions (burst, every corner, extracted sink and OTA)
+     - holds: wake 108.9 to 132.5 ns from reset with no initial conditions (burst, every corner, extracted sink and OTA)
    * - R3
      - Low codes compressed at slow_cold by the mobility's Coulomb term when
        the code-0 overdrive equals VLOW.
@@ -68,14 +71,14 @@ Findings on the plan
      - major
      - Branches open in series, gate lines stay biased by a trickle.
      - burst bench at slow_cold (wake_time), supply bench at fast_hot
-     - holds for the wake (145.5 ns at slow_cold, burst, extracted sink and OTA); power-down current at most 3.70 uA (supply, tt, extracted sink and OTA)
+     - holds for the wake (132.5 ns at fast_hot, burst, extracted sink and OTA); power-down current at most 3.70 uA (supply, tt, extracted sink and OTA)
    * - R6
      - At EN_OTA the drain floats above VLOW with M1 off, so the OTA drives
        VPASS to its floor and slews back.
      - minor
      - Keep-alive of about 50 uA on DRAIN during the OTA step.
      - burst bench wake_ns and overshoot_pct at every corner
-     - holds, by another fix: overshoot at most 0.76% (burst, fast_hot, extracted sink and OTA). The keep-alive is gone: the gate clamps release at EN_OTA while the precharge holds VPASS, and the loop takes over at EN_DRIVE with the gates settled (R29)
+     - holds, by another fix: overshoot at most 3.60% (burst, fast_hot, extracted sink and OTA). The keep-alive is gone: the gate clamps release at EN_OTA while the precharge holds VPASS, and the loop takes over at EN_DRIVE with the gates settled (R29)
    * - R7
      - DNL of the 20-sample run exceeds 0.7 LSB with 21% probability at a
        unit sigma of 3.5%.
@@ -96,14 +99,14 @@ Findings on the plan
      - major (stretch)
      - Noise budget term by term, VLOW filter of 18 pF.
      - model bench noise_ua_rms, a .noise estimate at code 63, with its breakdown by block
-     - missed (stretch row), see R28: 2.89, 2.58 and 3.21 uA rms at tt, slow_cold and fast_hot (model, extracted sink and OTA). The 18 pF VLOW filter was not built, because VLOW must recover from the OTA's start before EN_DRIVE (R29); 15 pF was tried (doc/design_notes.rst)
+     - missed (stretch row), see R28: 3.54, 3.27 and 3.82 uA rms at tt, slow_cold and fast_hot (model, extracted sink and OTA). The 18 pF VLOW filter was not built, because VLOW must recover from the OTA's start before EN_DRIVE (R29); 15 pF was tried (doc/design_notes.rst)
    * - R10
      - String settling at wcs resistance and 2.9 pF takes 80 ns, not 60.
      - minor
      - Wake budget re-tallied to 161 ns, step counts from a slow_cold
        transient.
      - burst bench at slow_cold
-     - holds: wake 145.5 ns at slow_cold (burst, extracted sink and OTA)
+     - holds: wake at most 132.5 ns, at fast_hot (burst, extracted sink and OTA)
 
 Findings on the first cut
 -------------------------
@@ -139,7 +142,7 @@ Findings on the first cut
      - major
      - Hold the line at its running voltage through power-down.
      - burst bench prints bias_line_err_mv at EN_DRIVE
-     - holds: the DAC master is twelve unit cells at 40 uA with a long kept device that carries the trickle at the running density, fed from degenerated IREF mirror units whose trickles keep their line biased in power-down; the line is within 2.2 mV of its settled value at EN_DRIVE (burst, every corner, extracted sink and OTA)
+     - holds: the DAC master is twelve unit cells at 40 uA with a long kept device that carries the trickle at the running density, fed from degenerated IREF mirror units whose trickles keep their line biased in power-down; the line is within 2.3 mV of its settled value at EN_DRIVE (burst, every corner, extracted sink and OTA)
    * - R14
      - VLOW overshoots by 23% at every wake because the start-up pulls the
        mirror gate hard.
@@ -147,7 +150,7 @@ Findings on the first cut
      - A weak start-up device (1/8 um) that can never hold the mirror gate
        down, and VLOW within 0.5% before EN_DRIVE.
      - burst bench prints vlow_err_mv at EN_DRIVE
-     - holds in part: the constant-gm core and its start-up are gone (R22). Since EN_DRIVE moved earlier (R29), VLOW is 12.9 to 17.7 mV above its settled value at the first EN_DRIVE (burst, every corner, extracted sink and OTA): the OTA's input pair kicks it when the tail starts at EN_OTA, and it settles during the wake, which this tail now limits at the slow_hot_3v0 crossing
+     - holds in part: the constant-gm core and its start-up are gone (R22). Since EN_DRIVE moved earlier (R29), VLOW is 13.3 to 19.3 mV above its settled value at the first EN_DRIVE (burst, every corner, extracted sink and OTA): the OTA's input pair kicks it when the tail starts at EN_OTA, and it settles during the wake, which this tail now limits at the slow_hot_3v0 crossing
    * - R15
      - A 64-point operating-point sweep at slow_cold converged at two codes
        to a second state with 7.9 mA.
@@ -155,7 +158,7 @@ Findings on the first cut
      - The linearity sweep follows the physical state and fails on a point
        that breaks from its neighbours.
      - linearity bench, broken-point test case in tests/
-     - holds for the sweep: each code is held until stationary in a transient from the previous code's state, and the measurement fails on a point that moves over the second half of its hold, breaks from its neighbours, finds a level shifter off its rail or disagrees between passes (tests/test_linearity.py); ``make linearity-tran`` steps the codes at 200 ns with both passes, and at tt its INL and DNL agree with the sweep's within 0.0001 LSB (linearity and linearity_tran, tt, extracted sink and OTA). The second state was reproduced on the first-cut cells at slow_cold: the strong start-up device of offset held its mirror gate at 0.34 V, so the core never turned the start-up off and VSINK rose to 2.82 V. The offset core is now biased from the unit-cell line with a follower, not self-biased, so it has one state and needs no start-up
+     - holds for the sweep: each code is held until stationary in a transient from the previous code's state, and the measurement fails on a point that moves over the second half of its hold, breaks from its neighbours, finds a level shifter off its rail or disagrees between passes (tests/test_linearity.py); ``make linearity-tran`` steps the codes at 200 ns with both passes, and at tt its INL and DNL agree with the sweep's within 0.0001 LSB (linearity and linearity_tran, tt, extracted sink and OTA, earlier circuit). The second state was reproduced on the first-cut cells at slow_cold: the strong start-up device of offset held its mirror gate at 0.34 V, so the core never turned the start-up off and VSINK rose to 2.82 V. The offset core is now biased from the unit-cell line with a follower, not self-biased, so it has one state and needs no start-up
    * - R16
      - Ground metal inside the regulated 100 mV: with VLOW referred to the
        common ground, 1 Ohm between M1's source and the pad takes 6 mV at
@@ -167,13 +170,13 @@ Findings on the first cut
        (parameter rsource).
      - the project's rows source_metal_inl and source_metal_fs (linearity
        bench with rsource = 1 Ohm at tt)
-     - holds: with 1 Ohm of source metal, INL 0.34 LSB (linearity, tt) and full scale 6.04 mA (fullscale, tt), extracted sink and OTA; the drawn source bus is 0.318 Ohm and the drain and output buses 1.136 Ohm (printed by layout/core.py, simulated in cells/tautbias.sp); the planted fault that returns the VLOW replica to ground is caught by source_metal_fs
+     - holds: with 1 Ohm of source metal, INL 0.34 LSB (linearity, tt) and full scale 6.04 mA (fullscale, tt), extracted sink and OTA; the drawn source bus is 0.324 Ohm and the drain and output buses 1.975 Ohm (printed by layout/core.py, simulated in cells/tautbias.sp); the planted fault that returns the VLOW replica to ground is caught by source_metal_fs
    * - R17
      - M2 loads VPASS with about 1.05 pF, twice the plan's estimate.
      - major
      - The OTA output stage is sized for the real load.
      - loop bench at codes 1, 32 and 63 at every corner (phase_margin)
-     - holds: phase margin 67.3 to 78.8 degrees at codes 1, 32 and 63 at every corner (loop, extracted sink and OTA)
+     - holds: phase margin 60.3 to 72.8 degrees at codes 1, 32 and 63 at every corner (loop, extracted sink and OTA)
 
 Findings on the whole circuit
 -----------------------------
@@ -197,7 +200,7 @@ Findings on the whole circuit
        crossings.
      - burst bench saves READY and prints ready_margin_ns, the project's row
        ready_margin at every corner and crossing
-     - holds: READY now comes 17 cycles after EN_DRIVE; margin at least 28.7 ns (burst, slow_cold, extracted sink and OTA) and 6.5 ns (burst, slow_hot_3v0 crossing, schematic)
+     - holds: READY now comes 20 cycles after EN_DRIVE; margin at least 60.9 ns (burst, fast_hot, extracted sink and OTA) and 33.8 ns (burst, fast_hot_wcs crossing, schematic)
    * - R19
      - VDDD lost while running leaves the laser on, because every level
        shifter is a static latch.
@@ -205,7 +208,7 @@ Findings on the whole circuit
      - Every shifter must fall to its power-down state without VDDD.
      - supply bench case with VDDD falling to 0 V at code 63, the project's
        row vddd_loss (at most 10 uA after 1 us)
-     - holds: a VDDD detector on VDD (cells/lost.sp) pulls every shifter's latch to OUT low while VDDD is absent; 1 us after VDDD reaches 0 V the output carries 0.103 to 0.135 uA (supply, every corner, extracted sink and OTA); the detector added 0.54 uA in power-down when it was built
+     - holds: a VDDD detector on VDD (cells/lost.sp) pulls every shifter's latch to OUT low while VDDD is absent; 1 us after VDDD reaches 0 V the output carries 0.132 to 0.174 uA (supply, every corner, extracted sink and OTA); the detector added 0.54 uA in power-down when it was built
    * - R20
      - INL has no room for mismatch or reference error (0.98 LSB nominal at
        slow_cold, 1.18 LSB with IREF 3% high).
@@ -214,7 +217,7 @@ Findings on the whole circuit
        crossings together.
      - inl row at every corner and crossing; the project's row inl_mismatch
        over the 20 samples at tt; ``make iref-error``
-     - holds: nominal INL at most 0.54 LSB (linearity, slow_cold, extracted sink and OTA) and 0.71 LSB at the crossings (linearity, slow_cold_bcs, schematic); worst of the 20 mismatch samples 0.521 LSB (linearity, tt, sample 11, extracted sink and OTA); at slow_cold 0.39 LSB with IREF 3% low and 0.70 LSB with IREF 3% high (``make iref-error``, extracted sink and OTA)
+     - holds: nominal INL at most 0.54 LSB (linearity, slow_cold, extracted sink and OTA) and 0.71 LSB at the crossings (linearity, slow_cold_bcs, schematic); worst of the 20 mismatch samples 0.521 LSB (linearity, tt, sample 11, extracted sink and OTA); at slow_cold 0.39 LSB with IREF 3% low and 0.70 LSB with IREF 3% high (``make iref-error``, extracted sink and OTA, earlier circuit)
    * - R21
      - The wake waits for VLOW's core, which starts about 55 ns after
        release; 217 ns at slow transistors, 85 C and 3.0 V.
@@ -223,7 +226,7 @@ Findings on the whole circuit
        DAC line held in power-down, BIAS step of four cycles.
      - burst bench wakes twice (from reset and after 1.1 us of power-down)
        and prints vlow_err_mv and bias_line_err_mv at EN_DRIVE; crossings
-     - holds for the row: wake 127.8, 145.5 and 131.1 ns at tt, slow_cold and fast_hot (burst, extracted sink and OTA) and at most 167.7 ns at the crossings (slow_hot_3v0, schematic). The aim of 150 ns is a row of its own now, missed at two crossings (R29)
+     - holds for the row: wake 128.9, 108.9 and 132.5 ns at tt, slow_cold and fast_hot (burst, extracted sink and OTA) and at most 159.6 ns at the crossings (fast_hot_wcs, schematic). The aim of 150 ns is a row of its own now, missed at two crossings (R29)
    * - R22
      - Full scale 4.83 to 7.85 mA at the crossings: VLOW from a constant-gm
        core did not cancel the temperature slope.
@@ -231,14 +234,14 @@ Findings on the whole circuit
      - VLOW from a replica of M1 at the full-scale gate voltage, carrying
        24 unit currents, so full scale follows IREF.
      - function rows at every corner and at the crossings (signoff/tautbias_crossings.toml, ``make crossings``)
-     - holds: 5.48 to 6.76 mA at the corners (burst, extracted sink and OTA) and 5.46 to 6.85 mA at the crossings (burst, schematic); with a fixed 10 uA IREF it is 5.94 to 6.16 mA at the corners (fullscale, extracted sink and OTA, R31), and the rest is the bench generator's spread. The model's untrimmed full-scale error over 200 dies (stretch row) is 4.0 to 16.2% at the corners and up to 17.8% at slow_cold_bcs (model bench); with the production trim the whole circuit comes within 0.88% (trim bench) and every die of the model within 0.94% (model)
+     - holds: 5.48 to 6.77 mA at the corners (burst, extracted sink and OTA) and 5.46 to 6.85 mA at the crossings (burst, schematic); with a fixed 10 uA IREF it is 5.95 to 6.16 mA at the corners (fullscale, extracted sink and OTA, R31), and the rest is the bench generator's spread. The model's untrimmed full-scale error over 200 dies (stretch row) is 4.2 to 16.1% at the corners and up to 17.8% at slow_cold_bcs (model bench); with the production trim the whole circuit comes within 0.86% (trim bench) and every die of the model within 0.96% (model)
    * - R23
      - Wake near the headroom edge takes a slow tail (211 ns at tt with OUT
        near 0.4 V).
      - minor
      - A stated limit, shown as a datasheet curve.
      - datasheet curve of wake time against settled OUT from 0.35 to 2.5 V (``make wake-vs-out``)
-     - holds: 167.0 ns at a settled OUT of 0.35 V, 150.8 ns at 0.4 V and 127.5 to 138.0 ns from 0.5 to 2.5 V, with READY 7.2 ns after the wake at 0.35 V (burst, tt, extracted sink and OTA, eight laser supplies, ``make wake-vs-out``); other corners were not run (doc/datasheet.rst)
+     - holds: 167.0 ns at a settled OUT of 0.35 V, 150.8 ns at 0.4 V and 127.5 to 138.0 ns from 0.5 to 2.5 V, with READY 7.2 ns after the wake at 0.35 V (burst, tt, extracted sink and OTA, eight laser supplies, ``make wake-vs-out``, earlier circuit); other corners were not run (doc/datasheet.rst). At 0.35 V the present circuit wakes in at most 170.3 ns with READY at least 23.3 ns after it (headroom bench, R39)
    * - R24
      - The loop bench reads only the loop gain, so a wrong operating point
        would pass.
@@ -246,7 +249,7 @@ Findings on the whole circuit
      - The bench prints M1's current, VSINK and SENSE minus VLOW and stops
        outside a sane range.
      - loop bench
-     - holds: 1.22 to 6.76 mA, VSINK 1.05 to 2.11 V and SENSE within 0.22 mV of VLOW at codes 1, 32 and 63 (loop, every corner, extracted sink and OTA); the check stopped a first replica netlist with an open port (doc/design_notes.rst)
+     - holds: 1.22 to 6.76 mA, VSINK 1.05 to 2.11 V and SENSE within 0.23 mV of VLOW at codes 1, 32 and 63 (loop, every corner, extracted sink and OTA); the check stopped a first replica netlist with an open port (doc/design_notes.rst)
    * - R25
      - bias.sp had two ideal 1 kOhm resistors.
      - minor
@@ -286,7 +289,7 @@ followed was reviewed too (R34 to R37).
      - psrr bench (AC from VDD, 1 kHz to 100 MHz, and a 100 mV, 10 MHz
        ripple), the project's row supply_rejection (at most 0.6 mA/V) at
        every corner; phase_margin at codes 1, 32 and 63
-     - holds: at most 0.28, 0.23 and 0.33 mA/V at tt, slow_cold and fast_hot, each at 20 MHz, and 0.037 to 0.051 mA/V at 1 kHz (psrr, extracted sink and OTA); a 100 mV ripple at 10 MHz shifts the mean current by at most 0.0021% and swings it by 0.32 to 0.36% peak to peak (psrr); phase margin at least 67.3 degrees (loop, fast_hot, code 1, extracted sink and OTA). Each path was found with VDD moved on one block at a time (doc/design_notes.rst)
+     - holds: at most 0.39, 0.34 and 0.44 mA/V at tt, slow_cold and fast_hot, each at 22 MHz, and 0.037 to 0.051 mA/V at 1 kHz (psrr, extracted sink and OTA); a 100 mV ripple at 10 MHz shifts the mean current by at most 0.0021% and swings it by 0.36 to 0.38% peak to peak (psrr); phase margin at least 60.3 degrees (loop, fast_hot, code 1, extracted sink and OTA). Each path was found with VDD moved on one block at a time (doc/design_notes.rst)
    * - R27
      - Full scale over mismatch had a sigma of 3.6% at tt over 36 dies,
        three times the model's, because the IREF input mirror (5 um2 into
@@ -299,7 +302,7 @@ followed was reviewed too (R34 to R37).
        cells, the pMOS master, the sink groups, the offset and VLOW.
      - model bench (fs_sigma_pct) against the sigma of full scale over the
        dnl row's 20 transistor samples (linearity, tt)
-     - holds: the model's full-scale sigma over 200 dies is 1.45% at tt (model, extracted sink and OTA, with the VLOW replica's trim cells), against 1.40% over the dnl row's 20 transistor samples (linearity, tt, samples 1 to 20, 5.87 to 6.23 mA, extracted sink and OTA, run before the trim cells were added), 4% apart; the IREF mirror's share is 0.38% (model, tt). The stretch row fullscale_error is still missed untrimmed: 16.2% at fast_hot and 17.8% at the slow_cold_bcs crossing, from the bench's rppd generator (R31). Trimmed, every die of the model is within 0.91% at the corners and 0.94% at the crossings (model), and the trim search brings the whole circuit within 0.88% (trim bench, fast_hot, extracted sink and OTA)
+     - holds: the model's full-scale sigma over 200 dies is 1.47% at tt (model, extracted sink and OTA), against 1.16% over the dnl row's 20 transistor samples (linearity, tt, samples 1 to 20, 5.90 to 6.17 mA, extracted sink and OTA); the model is the more pessimistic; the IREF mirror's share is 0.38% (model, tt). The stretch row fullscale_error is still missed untrimmed: 16.1% at fast_hot and 17.8% at the slow_cold_bcs crossing, from the bench's rppd generator (R31). Trimmed, every die of the model is within 0.94% at the corners and 0.96% at the crossings (model), and the trim search brings the whole circuit within 0.86% (trim bench, fast_hot, extracted sink and OTA)
    * - R28
      - Output noise 6.0 to 6.25 uA rms against the 1.2 uA stretch row.
      - major (stretch)
@@ -307,7 +310,7 @@ followed was reviewed too (R34 to R37).
        tail; a larger VLOW capacitor tried and not taken (three attempts in
        doc/design_notes.rst).
      - model bench, output_noise (stretch) with its breakdown by block
-     - missed (stretch), three attempts recorded: 2.89, 2.58 and 3.21 uA rms at tt, slow_cold and fast_hot (model, extracted sink and OTA); at tt VLOW 1.89, OTA 1.68, offset 0.92, bias 0.69, DAC 0.68, bench 0.34 and sink 0.21 uA
+     - missed (stretch), three attempts recorded: 3.54, 3.27 and 3.82 uA rms at tt, slow_cold and fast_hot (model, extracted sink and OTA); at tt VLOW 2.28, OTA 2.22, offset 1.09, bias 0.72, DAC 0.72, bench 0.34, sink 0.23 and park 0.10 uA
    * - R29
      - Wake at the slow_hot_3v0 crossing 186.2 ns, and 190.6 ns with PD a
        quarter cycle later, against the aim of 150 ns.
@@ -317,7 +320,7 @@ followed was reviewed too (R34 to R37).
        releases PD at its worst clock phase.
      - the project's row wake_aim (at most 150 ns) at every corner and
        crossing; three attempts in doc/design_notes.rst
-     - met at the corners, missed at two crossings and pending: 127.8, 145.5 and 131.4 ns at tt, slow_cold and fast_hot (burst, extracted sink and OTA); 113.2 to 167.8 ns at the crossings, 167.8 ns at slow_hot_3v0 and 154.3 ns at fast_hot_wcs (burst, schematic), with three attempts in doc/design_notes.rst and the row in signoff/pending. READY follows the wake by at least 28.8 ns at the corners and 6.5 ns at slow_hot_3v0
+     - met at the corners, missed at two crossings and pending: 128.9, 108.9 and 132.5 ns at tt, slow_cold and fast_hot (burst, extracted sink and OTA); 124.0 to 159.6 ns at the crossings, 159.0 ns at slow_hot_3v0 and 159.6 ns at fast_hot_wcs (burst, schematic), with three attempts in doc/design_notes.rst and the row in signoff/pending. READY follows the wake by at least 60.9 ns at the corners and 33.8 ns at the crossings
    * - R30
      - CI took 41 minutes 16 seconds against 30; the 23 linearity runs were
        25.6 us transients.
@@ -327,7 +330,7 @@ followed was reviewed too (R34 to R37).
        point (a point in a second state fails); the transient kept as
        ``make linearity-tran``; faults aimed at short benches.
      - CI prints each configuration's time and its own
-     - missed again with the trim and standby: CI took 31 min 49 s on 8 cores on a clean clone with an empty HOME (printed by .ci/run), the whole sign-off 30 min 23 s (spec 29 min 34 s, faults 48 s) beside the crossings (17 min 48 s), the sink (2 min 12 s) and the OTA (44 s); before the trim and standby it took 27 min 2 s. The linearity bench is 64 operating points a pass; the transient (``make linearity-tran``) gives INL 0.34592 against 0.34597 LSB and DNL 0.05624 against 0.05622 LSB at tt (linearity_tran and linearity, extracted sink and OTA). The faults run the fullscale and logic benches only
+     - missed: CI took 46 min 52 s on 8 cores on a clean clone of commit fc34bdb with an empty HOME (printed by .ci/run), the whole sign-off 39 min 45 s beside the headroom configuration (29 min 40 s), the crossings (14 min 22 s), the sink (1 min 21 s) and the OTA (21 s); before the headroom configuration it took 31 min 49 s, and 27 min 2 s before the trim and standby. The linearity bench is 64 operating points a pass; the transient (``make linearity-tran``) gives INL 0.34592 against 0.34597 LSB and DNL 0.05624 against 0.05622 LSB at tt (linearity_tran and linearity, extracted sink and OTA, earlier circuit). The faults run the fullscale and logic benches only
    * - R31
      - fullscale_error reads the bench's rppd IREF generator, not the IP.
      - minor
@@ -335,20 +338,20 @@ followed was reviewed too (R34 to R37).
        (10 Mohm and 1 pF); fullscale_error keeps the generator.
      - fullscale bench, the project's row fixed_iref_fs (5.7 to 6.3 mA) at
        every corner
-     - holds: 5.99, 6.16 and 5.94 mA at tt, slow_cold and fast_hot (fullscale, extracted sink and OTA), against 5.46 to 6.85 mA after a wake with the rppd generator at the corners and crossings
+     - holds: 5.99, 6.16 and 5.95 mA at tt, slow_cold and fast_hot (fullscale, extracted sink and OTA), against 5.46 to 6.85 mA after a wake with the rppd generator at the corners and crossings
    * - R32
      - Turn-off (PD to 1% of the current) took 23 to 30 ns and was not
        printed.
      - minor
      - Printed; a fast turn-off is planned with the production trim.
      - burst bench prints turnoff_ns
-     - holds, see R34: the fast turn-off takes 6.7 to 7.8 ns at the corners (burst, extracted sink and OTA) and 5.2 to 9.1 ns at the crossings (burst, schematic), against 32.1 to 32.8 ns before the kill latch
+     - holds, see R34: the fast turn-off takes 7.3 to 8.4 ns at the corners (burst, extracted sink and OTA) and 5.6 to 9.9 ns at the crossings (burst, schematic), against 32.1 to 32.8 ns before the kill latch
    * - R33
      - The drawn OTA covered 24,447 um2, mostly empty.
      - minor
      - Redrawn compactly with its new sizes.
      - layout/core.py, signoff/tautbias_ota.toml (DRC, LVS, phase margin)
-     - holds: the OTA is 10,119 um2 (70.4 by 142.6 um) and the sink 8,914 um2; DRC and LVS pass, phase margin at least 67.1 degrees on the extracted OTA and output resistance at least 1.96 MOhm on the extracted sink (signoff/tautbias_ota.toml and signoff/tautbias_sink.toml)
+     - holds: the OTA is 10,119 um2 and the sink 12,067 um2; DRC and LVS pass, phase margin at least 60.3 degrees on the extracted OTA and output resistance at least 5.45 MOhm on the extracted sink (signoff/tautbias_ota.toml and signoff/tautbias_sink.toml)
    * - R34
      - Fast turn-off that only clears EN_DRIVE from PD: a 3 ns PD pulse
        between two edges of the 6.43 ns clock is never sampled, so EN_DRIVE
@@ -368,7 +371,7 @@ followed was reviewed too (R34 to R37).
        or PARK is high, or a pulse does not end in a full shutdown; planted
        fault seq_kill_ignored; the project's row turnoff (at most 10 ns) at
        every corner and crossing
-     - holds: turn-off 7.0, 7.8 and 6.7 ns at tt, slow_cold and fast_hot (burst, extracted sink and OTA) and 5.2 to 9.1 ns at the crossings, 9.1 ns at slow_hot_3v0 (burst, schematic); logic bench 0 failures and 0 unknowns after reset; the planted fault is caught by logic_bench
+     - holds: turn-off 7.6, 8.4 and 7.3 ns at tt, slow_cold and fast_hot (burst, extracted sink and OTA) and 5.6 to 9.9 ns at the crossings, 9.9 ns at slow_hot_3v0 (burst, schematic); logic bench 0 failures and 0 unknowns after reset; the planted fault is caught by logic_bench
    * - R35
      - Standby release through the synchroniser takes 12.9 to 19.3 ns before
        anything moves. Switching M3's gate (about 1.3 pF) from the 2 pF VCAS
@@ -389,7 +392,7 @@ followed was reviewed too (R34 to R37).
        standby_wake (25 ns), standby_overshoot (5%), parked_current
        (10 uA), standby_vcas (10 mV) and vddd_loss_parked (10 uA) at every
        corner
-     - holds: release to 1% in 13.5, 14.3 and 12.7 ns at tt, slow_cold and fast_hot, overshoot at most 2.8%, at most 1.0 uA into OUT while parked, VCAS moved by at most 0.77 mV, 0.3 uA into OUT 500 ns after VDDD is lost while parked (standby, extracted sink and OTA). The aim of 12.8 ns is met at fast_hot only. A PD during a standby wake, before the buffer has taken over M3's gate (about 100 ns after EN_BIAS), steers to the dummy while M3's gate is still on the reservoir; the sequencer then shuts down through the synchroniser. That case is not simulated
+     - holds: release to 1% in 11.2, 9.6 and 12.9 ns at tt, slow_cold and fast_hot, overshoot at most 4.4%, at most 0.87 uA into OUT while parked, VCAS moved by at most 0.74 mV, 0.35 uA into OUT 300 ns after VDDD is gone while parked (standby, extracted sink and OTA). The aim of 12.8 ns is missed at fast_hot only. A PD during a standby wake, before the buffer has taken over M3's gate (about 100 ns after EN_BIAS), steers to the dummy while M3's gate is still on the reservoir; the sequencer then shuts down through the synchroniser. That case is not simulated
    * - R36
      - About 120 cells start on the DAC line at EN_BIAS; behind a filter
        that kick would outlast the wake.
@@ -398,7 +401,7 @@ followed was reviewed too (R34 to R37).
        is bypassed from EN_BIAS until READY, then engaged.
      - burst bench prints filter_err_mv at EN_DRIVE and engage_step_pct,
        the project's row filter_engage (at most 0.1%)
-     - holds: at EN_DRIVE the filtered gates sit 3.0 to 13.3 mV from their taps (they are bypassed), and the current steps by 0.040 to 0.044% when the filters engage at the corners (burst, extracted sink and OTA) and 0.037 to 0.056% at the crossings (burst, schematic)
+     - holds: at EN_DRIVE the filtered gates sit 3.1 to 14.2 mV from their taps (they are bypassed), and the current steps by 0.039 to 0.043% when the filters engage at the corners (burst, extracted sink and OTA) and 0.035 to 0.055% at the crossings (burst, schematic)
    * - R37
      - The noise budget held no line for the offset and too little for the
        DAC line, whose floor is about 0.73 uA.
@@ -407,7 +410,7 @@ followed was reviewed too (R34 to R37).
        the offset's gate line is not filtered, so its power-down bias is
        not in question.
      - model bench breakdown by block
-     - measured: the DAC line gives 0.68 uA and the offset 0.92 uA at tt (model, extracted sink and OTA); the total misses the stretch row (R28)
+     - measured: the DAC line gives 0.72 uA and the offset 1.09 uA at tt (model, extracted sink and OTA); the total misses the stretch row (R28)
    * - R38
      - The INL row holds only with an IREF that follows the rppd sheet
        resistance; with a fixed 10 uA it is 1.035 LSB at slow_cold.
@@ -422,3 +425,9 @@ followed was reviewed too (R34 to R37).
      - M2 four times M3, OTA load 1.5 pF, READY 20 cycles after EN_DRIVE.
      - headroom bench (signoff/tautbias_headroom.toml)
      - holds (README)
+   * - R40
+     - Datasheet figures came from the circuit before R39: wake overshoot 0.74% where it is now 3.60%.
+     - minor
+     - Figures from the present circuit's CI run; earlier ones marked.
+     - documents only
+     - documented

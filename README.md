@@ -72,16 +72,17 @@ the sink current is steered from OUT to a dummy cascode on VDD, and PD
 falling steers it back to 1 % in 9.6 to 12.9 ns (standby bench, three corners, extracted sink and OTA). Parking costs full scale
 plus the quiescent current from VDD. TRIM sets full scale at production
 test: it is registered with CODE and scales the VLOW replica's current, and
-with it full scale, from 75.6 % (TRIM 0) to 122.6 % (TRIM 31) of nominal (fullscale bench, tt, schematic).
+with it full scale, from 75.6 % (TRIM 0) to 122.6 % (TRIM 31) of nominal (fullscale bench, tt, schematic, run on the circuit before M2 became 1920 um and the OTA load 1.5 pF).
 
 ## Results
 
-Figures from the whole `signoff run signoff/tautbias.toml` of the committed
-design. The sink and the OTA are drawn and simulated from their extracted
-netlists (capacitance only, with the drawn bus resistances in
-cells/tautbias.sp); the other blocks are schematics with estimated wire loads.
-The worst of tt, slow_cold and fast_hot is given, and the corner where it
-falls.
+Figures from the whole `signoff run signoff/tautbias.toml` in .ci/run on a
+clean clone of commit fc34bdb, the present circuit. The sink and the OTA are
+drawn and simulated from their extracted netlists (capacitance only, with
+the drawn bus resistances in cells/tautbias.sp); the other blocks are
+schematics with estimated wire loads. Each row gives the worst of the
+corners at which the sign-off checks it (tt, slow_cold and fast_hot unless
+the corner column names fewer), and the corner where it falls.
 
 | Row | Limit | Result | Bench, corner | Netlist |
 |---|---|---|---|---|
@@ -94,7 +95,7 @@ falls.
 | power-down VDD current | at most 5 uA | 3.65 uA | supply, fast_hot | extracted sink and OTA |
 | quiescent VDD current, code 63 | at most 1.2 mA | 0.956 mA | supply, tt | extracted sink and OTA |
 | full scale after a wake, typical | 5.82 to 6.18 mA | 6.045 mA | burst, tt | extracted sink and OTA |
-| full scale after a wake, corners | 4.5 to 7.5 mA | 5.48 to 6.76 mA | burst, slow_cold and fast_hot | extracted sink and OTA |
+| full scale after a wake, corners | 4.5 to 7.5 mA | 5.48 to 6.77 mA | burst, slow_cold and fast_hot | extracted sink and OTA |
 | phase margin, codes 1, 32, 63 | at least 55 deg | 60.3 deg | loop, fast_hot, code 1 | extracted sink and OTA |
 | full scale after a supply ramp | 4.5 to 7.5 mA | 5.49 to 6.74 mA | startup, slow_cold and fast_hot | extracted sink and OTA |
 | sequencer bench failures, unknowns after reset | 0 and 0 | 0 and 0 | logic (Icarus) | RTL |
@@ -106,7 +107,7 @@ falls.
 | wake with PD at its slowest clock phase (project row) | at most 150 ns | 132.5 ns | burst, fast_hot | extracted sink and OTA |
 | output 1 us after VDDD is lost at code 63 (project row) | at most 10 uA | 0.174 uA | supply, fast_hot | extracted sink and OTA |
 | supply sensitivity, VDD to output current, 1 kHz to 100 MHz (project row) | at most 0.6 mA/V | 0.44 mA/V at 22 MHz | psrr, fast_hot | extracted sink and OTA |
-| full scale with a fixed 10 uA IREF (project row) | 5.7 to 6.3 mA | 5.94 to 6.16 mA | fullscale, fast_hot and slow_cold | extracted sink and OTA |
+| full scale with a fixed 10 uA IREF (project row) | 5.7 to 6.3 mA | 5.95 to 6.16 mA | fullscale, fast_hot and slow_cold | extracted sink and OTA |
 | current step when the gate filters engage (project row) | at most 0.1 % | 0.043 % | burst, slow_cold | extracted sink and OTA |
 | turn-off, PD to below 1 % (project row) | at most 10 ns | 8.4 ns | burst, slow_cold | extracted sink and OTA |
 | trimmed full-scale error, trim search (project row) | at most 1 % | 0.86 % | trim, fast_hot | extracted sink and OTA |
@@ -125,8 +126,8 @@ falls.
 
 The drawn blocks pass their own configurations: signoff/tautbias_sink.toml
 (DRC, LVS, output resistance on the extracted sink, 12,067 um2 with the MID
-strap to the standby dummy) and signoff/tautbias_ota.toml (DRC, LVS, phase margin at least 60.4
-degrees on the extracted OTA, 10,119 um2).
+strap to the standby dummy) and signoff/tautbias_ota.toml (DRC, LVS, phase
+margin at least 60.3 degrees on the extracted OTA, 10,119 um2).
 
 The crossings of the specification's ranges run in
 signoff/tautbias_crossings.toml on the schematics. Every row of the
@@ -182,26 +183,28 @@ one fixed-seed run of the kit's mismatch libraries with 64 unit cells, 16 sink
 groups, 16 pairs of offset and VLOW references, 16 IREF mirrors, 16 OTAs and
 16 DAC strings, spread over 200 virtual dies. Its INL agrees with the whole
 circuit's within 0.0075 LSB at every corner and crossing. Its full-scale
-sigma at tt is 1.45 % (model bench, tt, extracted sink and OTA), against
-1.40 % over the dnl row's 20 transistor samples in the run before the trim
-cells were added (linearity bench, tt). The model trims each die to the TRIM
-code nearest 6 mA, and every die is then within 0.91 % at the corners and
-0.94 % at the crossings. The two stretch rows are missed. Untrimmed full
-scale is 4.0 % (tt) to 16.2 % (fast_hot) off 6 mA over the 200 dies, and
-17.8 % at the slow_cold_bcs crossing, because full scale follows IREF and
+sigma at tt is 1.47 % (model bench, tt, extracted sink and OTA), against
+1.16 % over the dnl row's 20 transistor samples (linearity bench, tt). The
+model trims each die to the TRIM code nearest 6 mA, and every die is then
+within 0.94 % at the corners and 0.96 % at the crossings. The two stretch
+rows are missed. Untrimmed full scale is 4.2 % (tt) to 16.1 % (fast_hot)
+off 6 mA over the 200 dies, and 17.8 % at the slow_cold_bcs crossing,
+because full scale follows IREF and
 the bench's IREF comes from an rppd resistor with its own process and
-temperature spread; with a fixed 10 uA IREF full scale is 5.94 to 6.16 mA at
+temperature spread; with a fixed 10 uA IREF full scale is 5.95 to 6.16 mA at
 the corners (fullscale bench), but such a fixed IREF fails the INL row at
-slow_cold.
-The output noise is 2.6 to 3.2 uA rms, an estimate from .noise, because M1's
-drain conductance (about 64 mS at full scale) turns VLOW's and the OTA's
+slow_cold (linearity bench, run on the circuit before M2 became 1920 um).
+The output noise is 3.27 to 3.82 uA rms (model bench, three corners, an
+estimate from .noise of the whole circuit with the extracted sink and OTA),
+because M1's drain conductance (about 64 mS at full scale) turns VLOW's and
+the OTA's
 noise into current; three attempts to meet the stretch aim are recorded in
 doc/design_notes.rst.
 
 The supply sensitivity from VDD to the output current at code 63 peaks at
-0.23 to 0.33 mA/V near 20 MHz and is 0.04 to 0.05 mA/V at 1 kHz; a 100 mV
+0.34 to 0.44 mA/V near 22 MHz and is 0.04 to 0.05 mA/V at 1 kHz; a 100 mV
 ripple at 10 MHz shifts the mean current by at most 0.0021 % and swings it
-by 0.32 to 0.36 % peak to peak (psrr bench, every corner, extracted sink and
+by 0.36 to 0.38 % peak to peak (psrr bench, every corner, extracted sink and
 OTA).
 
 ## Blocks
@@ -261,11 +264,12 @@ datasheet's curves and results table from the last whole sign-off run, and
 (.ci/run) runs the tests and then all five configurations, the whole
 sign-off beside the headroom configuration, the crossings and the two drawn
 blocks in turn, and prints the time of each. On 8 cores, on a clean clone
-with an empty HOME, CI took 55 minutes 55 seconds, well over its 30-minute
-aim: the whole sign-off 49 minutes 2 seconds beside the headroom
-configuration (36 minutes 14 seconds, 18 burst runs on the extracted sink
-and OTA), the crossings (16 minutes 18 seconds), the sink (1 minute 28
-seconds) and the OTA (27 seconds). The
+with an empty HOME (commit fc34bdb), CI took 46 minutes 52 seconds, well
+over its 30-minute aim: the whole sign-off 39 minutes 45 seconds beside the
+headroom configuration (29 minutes 40 seconds, 18 burst runs on the
+extracted sink and OTA), the crossings (14 minutes 22 seconds), the sink
+(1 minute 21 seconds) and the OTA (21 seconds); the run of commit 9b4d790,
+with the same circuit, took 55 minutes 55 seconds. The
 linearity bench
 holds each of the 64 codes for 10 us in one transient and takes each point
 once it is still; the 200 ns transient of `make linearity-tran` gives the
