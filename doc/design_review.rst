@@ -241,7 +241,7 @@ Findings on the whole circuit
      - minor
      - A stated limit, shown as a datasheet curve.
      - datasheet curve of wake time against settled OUT from 0.35 to 2.5 V (``make wake-vs-out``)
-     - holds: 167.0 ns at a settled OUT of 0.35 V, 150.8 ns at 0.4 V and 127.5 to 138.0 ns from 0.5 to 2.5 V, with READY 7.2 ns after the wake at 0.35 V (burst, tt, extracted sink and OTA, eight laser supplies, ``make wake-vs-out``, earlier circuit); other corners were not run (doc/datasheet.rst). At 0.35 V the present circuit wakes in at most 170.3 ns with READY at least 23.3 ns after it (headroom bench, R39)
+     - holds: 167.0 ns at a settled OUT of 0.35 V, 150.8 ns at 0.4 V and 127.5 to 138.0 ns from 0.5 to 2.5 V, with READY 7.2 ns after the wake at 0.35 V (burst, tt, extracted sink and OTA, eight laser supplies, ``make wake-vs-out``, earlier circuit); other corners were not run (doc/datasheet.rst). At 0.35 V the present circuit wakes in at most 170.3 ns with READY at least 23.2 ns after it (headroom bench, R39)
    * - R24
      - The loop bench reads only the loop gain, so a wrong operating point
        would pass.

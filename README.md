@@ -72,7 +72,7 @@ the sink current is steered from OUT to a dummy cascode on VDD, and PD
 falling steers it back to 1 % in 9.6 to 12.9 ns (standby bench, three corners, extracted sink and OTA). Parking costs full scale
 plus the quiescent current from VDD. TRIM sets full scale at production
 test: it is registered with CODE and scales the VLOW replica's current, and
-with it full scale, from 75.6 % (TRIM 0) to 122.6 % (TRIM 31) of nominal (fullscale bench, tt, schematic, run on the circuit before M2 became 1920 um and the OTA load 1.5 pF).
+with it full scale, from 75.6 % (TRIM 0) to 122.6 % (TRIM 31) of nominal (fullscale bench, tt, schematic, earlier circuit: see What was run in doc/datasheet.rst).
 
 ## Results
 
@@ -193,7 +193,7 @@ because full scale follows IREF and
 the bench's IREF comes from an rppd resistor with its own process and
 temperature spread; with a fixed 10 uA IREF full scale is 5.95 to 6.16 mA at
 the corners (fullscale bench), but such a fixed IREF fails the INL row at
-slow_cold (linearity bench, run on the circuit before M2 became 1920 um).
+slow_cold (linearity bench, earlier circuit).
 The output noise is 3.27 to 3.82 uA rms (model bench, three corners, an
 estimate from .noise of the whole circuit with the extracted sink and OTA),
 because M1's drain conductance (about 64 mS at full scale) turns VLOW's and
