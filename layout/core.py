@@ -16,6 +16,8 @@ SINK_AMPS = 6e-3   # full scale that the source, drain and output metal carry
 BUS = 6.0          # width of those buses, Metal3 and Metal4 together
 KELVIN = 2.0       # width of the SOURCE strap, Metal3 and Metal4
 MID_STRAP = 2.0    # width of the MID strap to the standby dummy, Metal3 and Metal4
+M2_CYCLES = 3      # M2/M3 periods (8 M2 and 2 M3 fingers) between tie columns, LU.b
+TIE_REACH = 20.0   # LU.b: no part of an nMOS diffusion farther than this from a substrate tie (um)
 
 # OTA sizes from cells/ota.sp: total width, length, fingers drawn (um)
 OTA = {
@@ -577,7 +579,7 @@ def density(name, links, amps, width, layers):
     worst = max(use, key=use.get)
     print("  %-12s %4.0f%% of the limit, at the %s" % (name, 100 * use[worst], worst))
     if use[worst] > 1:
-        raise SystemExit("%s carries more than the kit allows" % name)
+        raise RuntimeError("%s carries more than the kit allows" % name)
 
 
 def build_sink():
@@ -585,7 +587,7 @@ def build_sink():
     widths = {d: SINK[d][0] / SINK[d][2] for d in SINK_GATES}
     finger = round(sum(widths.values()) / len(widths), 2)
     if max(abs(w / finger - 1) for w in widths.values()) > 0.005:
-        raise SystemExit("M1 and M1A..C need one finger width for the shared row: %s" % widths)
+        raise RuntimeError("M1 and M1A..C need one finger width for the shared row: %s" % widths)
     length = SINK["m1"][1]
 
     up = ["VSINK", "TAP1", "TAP2", "TAP3", "VPASS", "VCAS", "EN_DRIVEB", "EN_OTAB", "VSS"]
@@ -604,20 +606,27 @@ def build_sink():
     nets = ["SOURCE" if j % 2 == 0 else "DRAIN" for j in range(len(order) + 1)]
     nets = [nets[0]] + nets + [nets[-1]]
     m1_left, m1_right = row.fingers("nmosHV", finger, length, gates, nets)
-    row.tap("VSS", finger, False)
+    w2, l2, n2 = SINK["m2"]
+    w3, l3, n3 = SINK["m3"]
+    row.tap("VSS", w2 / n2, False)
 
     # M2 and M3 in series, sharing the diffusion between them: a period of
     # 2k M2 fingers between DRAIN and MID, then two M3 fingers out to OUT and
-    # back, for k M2 fingers to each M3 finger
-    w2, l2, n2 = SINK["m2"]
-    w3, l3, n3 = SINK["m3"]
+    # back, for k M2 fingers to each M3 finger. The fingers are 30 um tall, so the
+    # foot tie alone leaves their tops too far from a tie: the row breaks at a
+    # DRAIN diffusion every M2_CYCLES periods for a full-height tie column.
     k = n2 // n3
     assert (w2 / n2, l2) == (w3 / n3, l3) and n2 == k * n3 and n3 % 2 == 0, "M2 and M3 share one finger"
     cycle_nets = ["DRAIN.bus", "MID"] * k + ["OUT", "MID"]
     nets = [cycle_nets[j % len(cycle_nets)] for j in range(n2 + n3 + 1)]
-    gates = ["VCAS" if "OUT" in (a, b) else "VPASS" for a, b in zip(nets, nets[1:])]
-    m2_left, m2_right = row.fingers("nmosHV", w2 / n2, l2, ["tie"] + gates + ["tie"], [nets[0]] + nets + [nets[-1]])
-    row.tap("VSS", finger, False)
+    period = M2_CYCLES * len(cycle_nets)
+    m2_left = m2_right = None
+    for start in range(0, n2 + n3, period):
+        part = nets[start:start + period + 1]
+        gates = ["VCAS" if "OUT" in (a, b) else "VPASS" for a, b in zip(part, part[1:])]
+        left, m2_right = row.fingers("nmosHV", w2 / n2, l2, ["tie"] + gates + ["tie"], [part[0]] + part + [part[-1]])
+        m2_left = left if m2_left is None else m2_left
+        row.tap("VSS", w2 / n2, False)
 
     # clamps and precharge
     row.fingers("nmosHV", SINK["cl1"][0], SINK["cl1"][1], ["EN_OTAB"] * 2, ["TAP1", "VSS", "TAP2"])
@@ -698,9 +707,36 @@ def picture(gds, name):
     return path
 
 
+def tie_reach(block):
+    """LU.a and LU.b over every part of a diffusion, not over whole polygons: the parts of
+    nMOS diffusion outside NWell farther than TIE_REACH from a pSD tie there, and of pMOS
+    diffusion inside NWell from an NWell tie. The octagon has its corners on the circle,
+    so a part is flagged from 18.5 um on in the worst direction."""
+    layout, top = block.layout, block.top
+
+    def region(name):
+        return pya.Region(top.begin_shapes_rec(layout.layer(*L[name]))).merged()
+
+    activ, psd, nwell = region("activ"), region("psd"), region("nwell")
+    poly = region("poly")
+    reach = int(round(TIE_REACH / layout.dbu))
+    kinds = {
+        "nMOS diffusion to a substrate tie": ((activ - psd - nwell) & poly, (activ & psd) - nwell, activ - psd - nwell),
+        "pMOS diffusion to a well tie": ((activ & psd & nwell) & poly, (activ - psd) & nwell, activ & psd & nwell),
+    }
+    for kind, (gates, ties, diffusion) in kinds.items():
+        fets = diffusion.interacting(gates)
+        far = fets - ties.sized(reach, reach, 0)
+        print("%s: %d um2 of %s beyond %.0f um" % (block.name, round(far.area() * layout.dbu ** 2), kind, TIE_REACH))
+        if not far.is_empty():
+            spot = far.bbox().to_dtype(layout.dbu)
+            raise RuntimeError("%s: %s farther than %.0f um, in %s" % (block.name, kind, TIE_REACH, spot))
+
+
 def main():
     for build in (build_ota, build_sink):
         block = build()
+        tie_reach(block)
         gds = block.write()
         print("wrote", gds, "and", picture(gds, block.name))
 
