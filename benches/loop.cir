@@ -40,7 +40,7 @@ xdac hb0 hb1 hb2 hb3 hb4 hb5 hbb0 hbb1 hbb2 hbb3 hbb4 hbb5 hbias hbiasb hbias hb
 xota vlow drain vdrive ibota hota hotab vdd 0 ota
 xsink sinkout drain ssense vpass vcas vpre vsink tap1 tap2 tap3 hdrive hdriveb hota hotab 0 mid sink
 rsource ssense 0 0.42  ; metal outside the sink, as in the top level
-rout sinkout out 1.975
+rout sinkout out 1.995
 cdrain drain 0 100f
 cvpass vpass 0 100f
 

@@ -48,7 +48,7 @@ xpark mid g3 vcas hsb hsbb hpark hparkb ibdac VDD VSS park
 * between M1 and M2 carries the output current too, so it is lumped with the
 * output metal: both only eat headroom.
 rsource ssense VSS {rsource}  ; source bus 0.324 ohm drawn, 0.1 ohm estimated to the ground pad
-rout sinkout OUT 1.975        ; drain bus 0.710 ohm and output bus 1.265 ohm, drawn
+rout sinkout OUT 1.995        ; drain bus 0.706 ohm and output bus 1.289 ohm, drawn
 cdrain drain VSS 100f         ; estimated wire load, sense route from the sink to the OTA
 cvpass vpass VSS 100f         ; estimated wire load, VPASS route from the OTA to the sink
 

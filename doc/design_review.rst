@@ -170,7 +170,7 @@ Findings on the first cut
        (parameter rsource).
      - the project's rows source_metal_inl and source_metal_fs (linearity
        bench with rsource = 1 Ohm at tt)
-     - holds: with 1 Ohm of source metal, INL 0.34 LSB (linearity, tt) and full scale 6.04 mA (fullscale, tt), extracted sink and OTA; the drawn source bus is 0.324 Ohm and the drain and output buses 1.975 Ohm (printed by layout/core.py, simulated in cells/tautbias.sp); the planted fault that returns the VLOW replica to ground is caught by source_metal_fs
+     - holds: with 1 Ohm of source metal, INL 0.34 LSB (linearity, tt) and full scale 6.04 mA (fullscale, tt), extracted sink and OTA; the drawn source bus is 0.324 Ohm and the drain and output buses 1.995 Ohm (printed by layout/core.py, simulated in cells/tautbias.sp); the planted fault that returns the VLOW replica to ground is caught by source_metal_fs
    * - R17
      - M2 loads VPASS with about 1.05 pF, twice the plan's estimate.
      - major

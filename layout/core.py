@@ -331,8 +331,9 @@ class Row:
             b.lines.setdefault(name, []).append((metal, strap))
 
     def cover(self, nwell):
-        """Thick oxide over the row, and a tie along its foot, so that no diffusion lies
-        more than 20 um from a tie (LU.a, LU.b). A pMOS row also gets its well."""
+        """Thick oxide over the row, and a tie along its foot joining the row's tie
+        columns, so that diffusion no taller than 20 um lies within 20 um of a tie
+        (LU.a, LU.b; tie_reach checks every part). A pMOS row also gets its well."""
         b, y = self.block, self.y
         x1 = min(a for a, _, _, _ in self.parts) - 1.0
         x2 = max(a for _, a, _, _ in self.parts) + 1.0
