@@ -943,8 +943,11 @@ Drawn core
 ----------
 
 The sink (M1 and its linearizers interdigitated in one row, M2 and M3 beside
-them) and the OTA (common-centroid input pair), drawn by layout/core.py with
-the kit's PCells (``make layout``):
+them in three parts with substrate tie columns between) and the OTA
+(common-centroid input pair), drawn by layout/core.py with the kit's PCells
+(``make layout``). The script stops if any part of a diffusion lies more than
+20 um from a tie (LU.a, LU.b); the kit's DRC deck checks only that each
+diffusion polygon has some part that near.
 
 .. image:: layout_sink.png
 

@@ -574,6 +574,23 @@ Latch-up rule LU.a in the OTA
   P+ diffusion lay more than 20 um from an n-well tie, because ties sat only
   at the row ends. A tie strip now runs along the foot of every row.
 
+Latch-up rule LU.b in the sink
+  The tops of the middle M2/M3 fingers lay up to about 36 um from a
+  substrate tie, at (109.5, 56.5) among others. The fingers are 30 um tall,
+  and the row had ties only along its foot and at its ends, with end ties
+  as tall as M1's 9.36 um fingers. The kit's DRC deck passed it because it
+  takes a diffusion polygon as tied when any part of it is near a tie. The
+  row now breaks at a DRAIN diffusion every three M2/M3 periods for a tie
+  column as tall as the fingers (M2_CYCLES in layout/core.py), and the
+  layout script checks LU.a and LU.b over every part of every diffusion
+  and stops the build on a miss. The sink grew to 12,724 um2 and the drain
+  and output buses to 1.995 ohm.
+
+Layout checks that could not stop the build
+  The layout script's checks raised SystemExit, which ``klayout -zz -r``
+  ends with status 0 and no message, so a failed check left ``make layout``
+  passing. They raise RuntimeError, which klayout reports with status 1.
+
 TopVia1 enclosure
   The cuts of the tail capacitor's TopVia1 were too close to the TopMetal1
   edge (TV1.d). They now sit 0.42 um inside the pad.

@@ -351,7 +351,7 @@ followed was reviewed too (R34 to R37).
      - minor
      - Redrawn compactly with its new sizes.
      - layout/core.py, signoff/tautbias_ota.toml (DRC, LVS, phase margin)
-     - holds: the OTA is 10,119 um2 and the sink 12,067 um2; DRC and LVS pass, phase margin at least 60.3 degrees on the extracted OTA and output resistance at least 5.45 MOhm on the extracted sink (signoff/tautbias_ota.toml and signoff/tautbias_sink.toml)
+     - holds: the OTA is 10,119 um2 and the sink 12,724 um2; DRC and LVS pass, phase margin at least 60.3 degrees on the extracted OTA and output resistance at least 5.45 MOhm on the extracted sink (signoff/tautbias_ota.toml and signoff/tautbias_sink.toml)
    * - R34
      - Fast turn-off that only clears EN_DRIVE from PD: a 3 ns PD pulse
        between two edges of the 6.43 ns clock is never sampled, so EN_DRIVE

@@ -125,7 +125,7 @@ the corner column names fewer), and the corner where it falls.
 | routing and antenna violations | 0 | 0 | flow (routed, ORFS) | routed sequencer |
 
 The drawn blocks pass their own configurations: signoff/tautbias_sink.toml
-(DRC, LVS, output resistance on the extracted sink, 12,067 um2 with the MID
+(DRC, LVS, output resistance on the extracted sink, 12,724 um2 with the MID
 strap to the standby dummy) and signoff/tautbias_ota.toml (DRC, LVS, phase
 margin at least 60.3 degrees on the extracted OTA, 10,119 um2).
 
@@ -169,7 +169,9 @@ loop takes over at EN_DRIVE:
 ![wake at tt](doc/burst_tt.png)
 
 The drawn sink (M1 and its linearizers interdigitated in one row, M2 and M3
-beside them) and the OTA (common-centroid input pair), from `make layout`:
+beside them in three parts with substrate tie columns between) and the OTA
+(common-centroid input pair), from `make layout`, which stops if any part of
+a diffusion lies more than 20 um from a tie (LU.a, LU.b):
 
 ![sink](doc/layout_sink.png)
 
