@@ -586,6 +586,16 @@ Latch-up rule LU.b in the sink
   and stops the build on a miss. The sink grew to 12,724 um2 and the drain
   and output buses to 1.995 ohm.
 
+  The redrawn sink's extracted netlist has four more dummy devices. The
+  model's mismatch run draws from a fixed seed with its 16 sinks ahead of
+  the offset, VLOW, IREF and OTA devices, so every later draw moved and its
+  figures are a new set of samples: full-scale sigma 1.31% against 1.47%
+  (model, tt) and the IREF mirror's share 0.26% against 0.38%. These are
+  estimates from 16 samples, whose own spread is about 18%. The sigma over
+  the 20 transistor samples moved from 1.16 to 1.31% (linearity, tt); the
+  top level places the sink after the other blocks, and why these samples
+  moved was not traced.
+
 Layout checks that could not stop the build
   The layout script's checks raised SystemExit, which ``klayout -zz -r``
   ends with status 0 and no message, so a failed check left ``make layout``

@@ -20,7 +20,7 @@ SystemVerilog sequencer on the 1.2 V logic supply releases the power-down
 switches in order when a burst starts.
 
 IREF enters through a common-gate pMOS into a mirror of degenerated 10 uA
-units, so the DAC's master current follows IREF within about 0.4% (one
+units, so the DAC's master current follows IREF within about 0.3% (one
 sigma) and the generator's capacitance stays off the mirror's gate line.
 Each sink gate takes its string tap through 190 kOhm, which keeps supply
 ripple and the DAC's noise above a megahertz off the gates. These filters
@@ -65,11 +65,11 @@ takes over at EN_DRIVE with the gates already settled.
 The part has three modes. In the normal burst mode PD powers the part down
 and a release runs the whole wake (below 150 ns at the corners). PD sets a
 kill latch at once, which drops the drive and clamps the sink's gates, so the
-laser goes dark within 7.3 to 8.4 ns of PD (burst bench, three corners, extracted sink and OTA), and every PD pulse, however short,
+laser goes dark within 7.5 to 8.6 ns of PD (burst bench, three corners, extracted sink and OTA), and every PD pulse, however short,
 runs a full shutdown and a fresh wake. With STANDBY high at a wake, PD parks
 the part warm instead: the references, the OTA and the gates stay live and
 the sink current is steered from OUT to a dummy cascode on VDD, and PD
-falling steers it back to 1 % in 9.6 to 12.9 ns (standby bench, three corners, extracted sink and OTA). Parking costs full scale
+falling steers it back to 1 % in 9.8 to 13.0 ns (standby bench, three corners, extracted sink and OTA). Parking costs full scale
 plus the quiescent current from VDD. TRIM sets full scale at production
 test: it is registered with CODE and scales the VLOW replica's current, and
 with it full scale, from 75.6 % (TRIM 0) to 122.6 % (TRIM 31) of nominal (fullscale bench, tt, schematic, earlier circuit: see What was run in doc/datasheet.rst).
@@ -77,7 +77,7 @@ with it full scale, from 75.6 % (TRIM 0) to 122.6 % (TRIM 31) of nominal (fullsc
 ## Results
 
 Figures from the whole `signoff run signoff/tautbias.toml` in .ci/run on a
-clean clone of commit fc34bdb, the present circuit. The sink and the OTA are
+clean clone of commit fe6bd13, the present circuit. The sink and the OTA are
 drawn and simulated from their extracted netlists (capacitance only, with
 the drawn bus resistances in cells/tautbias.sp); the other blocks are
 schematics with estimated wire loads. Each row gives the worst of the
@@ -90,8 +90,8 @@ the corner column names fewer), and the corner where it falls.
 | output resistance, 0.6 to 2.5 V | at least 1 MOhm | 5.26 MOhm | output, fast_hot | extracted sink and OTA |
 | endpoint INL | at most 1 LSB | 0.54 LSB | linearity, slow_cold | extracted sink and OTA |
 | DNL, 20 mismatch samples | at most 0.7 LSB | 0.221 LSB | linearity, tt, sample 11 | extracted sink and OTA |
-| wake to 1 %, worse of two wakes | at most 200 ns | 132.5 ns | burst, fast_hot | extracted sink and OTA |
-| wake overshoot | under 5 % | 3.60 % | burst, fast_hot | extracted sink and OTA |
+| wake to 1 %, worse of two wakes | at most 200 ns | 132.6 ns | burst, fast_hot | extracted sink and OTA |
+| wake overshoot | under 5 % | 3.59 % | burst, fast_hot | extracted sink and OTA |
 | power-down VDD current | at most 5 uA | 3.65 uA | supply, fast_hot | extracted sink and OTA |
 | quiescent VDD current, code 63 | at most 1.2 mA | 0.956 mA | supply, tt | extracted sink and OTA |
 | full scale after a wake, typical | 5.82 to 6.18 mA | 6.045 mA | burst, tt | extracted sink and OTA |
@@ -103,22 +103,22 @@ the corner column names fewer), and the corner where it falls.
 | INL with 1 Ohm of source metal (project row) | at most 1 LSB | 0.34 LSB | linearity, tt | extracted sink and OTA |
 | full scale with 1 Ohm of source metal (project row) | 5.82 to 6.18 mA | 6.04 mA | fullscale, tt | extracted sink and OTA |
 | INL over 20 mismatch samples (project row) | at most 1 LSB | 0.521 LSB | linearity, tt, sample 11 | extracted sink and OTA |
-| READY after the wake (project row) | at least 0 ns | 61.0 ns | burst, fast_hot | extracted sink and OTA |
-| wake with PD at its slowest clock phase (project row) | at most 150 ns | 132.5 ns | burst, fast_hot | extracted sink and OTA |
-| output 1 us after VDDD is lost at code 63 (project row) | at most 10 uA | 0.174 uA | supply, fast_hot | extracted sink and OTA |
+| READY after the wake (project row) | at least 0 ns | 60.9 ns | burst, fast_hot | extracted sink and OTA |
+| wake with PD at its slowest clock phase (project row) | at most 150 ns | 132.6 ns | burst, fast_hot | extracted sink and OTA |
+| output 1 us after VDDD is lost at code 63 (project row) | at most 10 uA | 0.175 uA | supply, fast_hot | extracted sink and OTA |
 | supply sensitivity, VDD to output current, 1 kHz to 100 MHz (project row) | at most 0.6 mA/V | 0.44 mA/V at 22 MHz | psrr, fast_hot | extracted sink and OTA |
 | full scale with a fixed 10 uA IREF (project row) | 5.7 to 6.3 mA | 5.95 to 6.16 mA | fullscale, fast_hot and slow_cold | extracted sink and OTA |
 | current step when the gate filters engage (project row) | at most 0.1 % | 0.043 % | burst, slow_cold | extracted sink and OTA |
-| turn-off, PD to below 1 % (project row) | at most 10 ns | 8.4 ns | burst, slow_cold | extracted sink and OTA |
+| turn-off, PD to below 1 % (project row) | at most 10 ns | 8.6 ns | burst, slow_cold | extracted sink and OTA |
 | trimmed full-scale error, trim search (project row) | at most 1 % | 0.86 % | trim, fast_hot | extracted sink and OTA |
-| trimmed full-scale error, 200 dies (project row) | at most 1.5 % | 0.94 % | model, fast_hot | model, from sweeps of the extracted sink and OTA |
-| release from standby to 1 % (project row) | at most 25 ns | 12.9 ns | standby, fast_hot | extracted sink and OTA |
-| overshoot after a release from standby (project row) | under 5 % | 4.4 % | standby, fast_hot | extracted sink and OTA |
-| output current while parked (project row) | at most 10 uA | 0.87 uA | standby, fast_hot | extracted sink and OTA |
+| trimmed full-scale error, 200 dies (project row) | at most 1.5 % | 0.93 % | model, fast_hot | model, from sweeps of the extracted sink and OTA |
+| release from standby to 1 % (project row) | at most 25 ns | 13.0 ns | standby, fast_hot | extracted sink and OTA |
+| overshoot after a release from standby (project row) | under 5 % | 4.5 % | standby, fast_hot | extracted sink and OTA |
+| output current while parked (project row) | at most 10 uA | 0.88 uA | standby, fast_hot | extracted sink and OTA |
 | VCAS move at a park or release (project row) | at most 10 mV | 0.74 mV | standby, fast_hot | extracted sink and OTA |
-| output 300 ns after VDDD is lost while parked (project row) | at most 10 uA | 0.35 uA | standby, fast_hot | extracted sink and OTA |
+| output 300 ns after VDDD is lost while parked (project row) | at most 10 uA | 0.43 uA | standby, fast_hot | extracted sink and OTA |
 | model INL against the whole circuit's, any code | at most 0.3 LSB | 0.0074 LSB | model, fast_hot | model, from sweeps of the extracted sink and OTA |
-| untrimmed full-scale error, 200 dies (stretch) | within 15 % | 16.1 %, missed | model, fast_hot | model, from sweeps of the extracted sink and OTA |
+| untrimmed full-scale error, 200 dies (stretch) | within 15 % | 15.6 %, missed | model, fast_hot | model, from sweeps of the extracted sink and OTA |
 | output noise, 10 kHz to 100 MHz, code 63 (stretch) | at most 1.2 uA rms | 3.82 uA rms, missed | model (.noise estimate), fast_hot | .noise of the whole circuit, extracted sink and OTA |
 | sequencer slack, slow corner, 5 % derate | at least 0 ns | 0.417 ns | flow (routed, ORFS) | routed sequencer |
 | sequencer slack, fast corner, 5 % derate | at least 0 ns | 0.145 ns | flow (routed, ORFS) | routed sequencer |
@@ -138,11 +138,11 @@ crossings and stands in signoff/pending with three recorded attempts:
 |---|---|---|---|
 | full scale after a wake | 4.5 to 7.5 mA | 5.46 to 6.85 mA | fast_hot_wcs and slow_cold_bcs |
 | wake to 1 % | at most 200 ns | 159.6 ns | fast_hot_wcs |
-| wake overshoot | under 5 % | 3.34 % | slow_hot_3v0 |
+| wake overshoot | under 5 % | 3.19 % | slow_hot_3v0 |
 | endpoint INL | at most 1 LSB | 0.71 LSB | slow_cold_bcs |
 | phase margin, code 1 | at least 55 deg | 58.8 deg | fast_hot_3v0 |
 | READY after the wake (project row) | at least 0 ns | 33.9 ns | fast_hot_wcs |
-| wake with PD at its slowest clock phase (project row) | at most 150 ns | 159.6 ns, missed (pending) | fast_hot_wcs; 159.0 ns at slow_hot_3v0 |
+| wake with PD at its slowest clock phase (project row) | at most 150 ns | 159.6 ns, missed (pending) | fast_hot_wcs; 159.5 ns at slow_hot_3v0 |
 | turn-off, PD to below 1 % (project row) | at most 10 ns | 9.9 ns | slow_hot_3v0 |
 | trimmed full-scale error, trim search (project row) | at most 1 % | 0.67 % | fast_hot_wcs |
 | trimmed full-scale error, 200 dies (project row) | at most 1.5 % | 0.96 % | slow_cold_bcs |
@@ -157,9 +157,9 @@ transistors at 3.0 V and 85 C, each at TRIM 16 and at the trim search's code
 
 | Row | Limit | Worst | Corner |
 |---|---|---|---|
-| wake to 1 %, OUT settled at 0.35 V | at most 200 ns | 170.3 ns | slow_hot_3v0, TRIM 22 |
+| wake to 1 %, OUT settled at 0.35 V | at most 200 ns | 158.0 ns | slow_hot_3v0, TRIM 16 |
 | wake overshoot, OUT settled at 0.35 V | under 5 % | 0.85 % | slow_cold_bcs, TRIM 16 |
-| READY after the wake, OUT settled at 0.35 V | at least 0 ns | 23.3 ns | slow_hot_3v0, TRIM 22 |
+| READY after the wake, OUT settled at 0.35 V | at least 0 ns | 35.5 ns | slow_hot_3v0, TRIM 16 |
 
 The wake at typical into the VCSEL load (burst bench, tt, extracted sink and
 OTA, from the whole sign-off run; `make burst` runs and draws the same). The
@@ -185,11 +185,11 @@ one fixed-seed run of the kit's mismatch libraries with 64 unit cells, 16 sink
 groups, 16 pairs of offset and VLOW references, 16 IREF mirrors, 16 OTAs and
 16 DAC strings, spread over 200 virtual dies. Its INL agrees with the whole
 circuit's within 0.0075 LSB at every corner and crossing. Its full-scale
-sigma at tt is 1.47 % (model bench, tt, extracted sink and OTA), against
-1.16 % over the dnl row's 20 transistor samples (linearity bench, tt). The
+sigma at tt is 1.31 % (model bench, tt, extracted sink and OTA), and the dnl
+row's 20 transistor samples give 1.31 % too (linearity bench, tt). The
 model trims each die to the TRIM code nearest 6 mA, and every die is then
-within 0.94 % at the corners and 0.96 % at the crossings. The two stretch
-rows are missed. Untrimmed full scale is 4.2 % (tt) to 16.1 % (fast_hot)
+within 0.93 % at the corners and 0.96 % at the crossings. The two stretch
+rows are missed. Untrimmed full scale is 3.4 % (tt) to 15.6 % (fast_hot)
 off 6 mA over the 200 dies, and 17.8 % at the slow_cold_bcs crossing,
 because full scale follows IREF and
 the bench's IREF comes from an rppd resistor with its own process and
@@ -266,12 +266,13 @@ datasheet's curves and results table from the last whole sign-off run, and
 (.ci/run) runs the tests and then all five configurations, the whole
 sign-off beside the headroom configuration, the crossings and the two drawn
 blocks in turn, and prints the time of each. On 8 cores, on a clean clone
-with an empty HOME (commit fc34bdb), CI took 46 minutes 52 seconds, well
-over its 30-minute aim: the whole sign-off 39 minutes 45 seconds beside the
-headroom configuration (29 minutes 40 seconds, 18 burst runs on the
-extracted sink and OTA), the crossings (14 minutes 22 seconds), the sink
-(1 minute 21 seconds) and the OTA (21 seconds); the run of commit 9b4d790,
-with the same circuit, took 55 minutes 55 seconds. The
+with an empty HOME (commit fe6bd13), CI took 36 minutes 13 seconds, over
+its 30-minute aim: the whole sign-off 31 minutes 57 seconds beside the
+headroom configuration (22 minutes 48 seconds, 18 burst runs on the
+extracted sink and OTA), the crossings (11 minutes 5 seconds), the sink
+(1 minute 6 seconds) and the OTA (21 seconds). Runs of commits fc34bdb and
+9b4d790, before the sink's tie columns, took 46 minutes 52 seconds and 55
+minutes 55 seconds. The
 linearity bench
 holds each of the 64 codes for 10 us in one transient and takes each point
 once it is still; the 200 ns transient of `make linearity-tran` gives the
