@@ -12,7 +12,7 @@ test or run that covers it. The status column gives the state of the design
 in this repository and names the run that shows it; "extracted sink and OTA"
 means the two drawn blocks were simulated from their extracted netlists and
 the rest from schematics. The figures come from the runs of .ci/run on a
-clean clone of commit fc34bdb, except those marked "earlier circuit", from
+clean clone of commit fe6bd13, except those marked "earlier circuit", from
 runs made before M2 became 1920 um and the OTA load 1.5 pF and not repeated
 since.
 
@@ -48,7 +48,7 @@ Findings on the plan
        held in power-down.
      - burst bench from reset in power-down with no initial conditions
        (wake_time row)
-     - holds: wake 108.9 to 132.5 ns from reset with no initial conditions (burst, every corner, extracted sink and OTA)
+     - holds: wake 108.9 to 132.6 ns from reset with no initial conditions (burst, every corner, extracted sink and OTA)
    * - R3
      - Low codes compressed at slow_cold by the mobility's Coulomb term when
        the code-0 overdrive equals VLOW.
@@ -65,20 +65,20 @@ Findings on the plan
      - VLOW comes from a constant-gm core of the same hv nMOS, so it scales as
        1/beta.
      - burst bench fs_ma at every corner (function_corners), startup bench
-     - superseded by R22: VLOW now comes from a replica of M1, and full scale is 5.48, 6.04 and 6.76 mA at slow_cold, tt and fast_hot (burst, extracted sink and OTA)
+     - superseded by R22: VLOW now comes from a replica of M1, and full scale is 5.48, 6.04 and 6.77 mA at slow_cold, tt and fast_hot (burst, extracted sink and OTA)
    * - R5
      - Mirror gate lines clamped in power-down recharge slowly at every wake.
      - major
      - Branches open in series, gate lines stay biased by a trickle.
      - burst bench at slow_cold (wake_time), supply bench at fast_hot
-     - holds for the wake (132.5 ns at fast_hot, burst, extracted sink and OTA); power-down current at most 3.70 uA (supply, tt, extracted sink and OTA)
+     - holds for the wake (132.6 ns at fast_hot, burst, extracted sink and OTA); power-down current at most 3.70 uA (supply, tt, extracted sink and OTA)
    * - R6
      - At EN_OTA the drain floats above VLOW with M1 off, so the OTA drives
        VPASS to its floor and slews back.
      - minor
      - Keep-alive of about 50 uA on DRAIN during the OTA step.
      - burst bench wake_ns and overshoot_pct at every corner
-     - holds, by another fix: overshoot at most 3.60% (burst, fast_hot, extracted sink and OTA). The keep-alive is gone: the gate clamps release at EN_OTA while the precharge holds VPASS, and the loop takes over at EN_DRIVE with the gates settled (R29)
+     - holds, by another fix: overshoot at most 3.59% (burst, fast_hot, extracted sink and OTA). The keep-alive is gone: the gate clamps release at EN_OTA while the precharge holds VPASS, and the loop takes over at EN_DRIVE with the gates settled (R29)
    * - R7
      - DNL of the 20-sample run exceeds 0.7 LSB with 21% probability at a
        unit sigma of 3.5%.
@@ -92,7 +92,7 @@ Findings on the plan
      - Start-up ramps with CLK still and RST_N low, then at most 2 us
        clocked; burst at most 3 us.
      - CI prints the time of the whole signoff run
-     - see R30: CI took 31 min 49 s on 8 cores on a clean clone (printed by .ci/run), over the 30-minute aim
+     - see R30: CI took 36 min 13 s on 8 cores on a clean clone (printed by .ci/run), over the 30-minute aim
    * - R9
      - Output noise at code 63 of 2.2 to 3.6 uA rms against the 1.2 uA
        stretch row.
@@ -106,7 +106,7 @@ Findings on the plan
      - Wake budget re-tallied to 161 ns, step counts from a slow_cold
        transient.
      - burst bench at slow_cold
-     - holds: wake at most 132.5 ns, at fast_hot (burst, extracted sink and OTA)
+     - holds: wake at most 132.6 ns, at fast_hot (burst, extracted sink and OTA)
 
 Findings on the first cut
 -------------------------
@@ -150,7 +150,7 @@ Findings on the first cut
      - A weak start-up device (1/8 um) that can never hold the mirror gate
        down, and VLOW within 0.5% before EN_DRIVE.
      - burst bench prints vlow_err_mv at EN_DRIVE
-     - holds in part: the constant-gm core and its start-up are gone (R22). Since EN_DRIVE moved earlier (R29), VLOW is 13.3 to 19.3 mV above its settled value at the first EN_DRIVE (burst, every corner, extracted sink and OTA): the OTA's input pair kicks it when the tail starts at EN_OTA, and it settles during the wake, which this tail now limits at the slow_hot_3v0 crossing
+     - holds in part: the constant-gm core and its start-up are gone (R22). Since EN_DRIVE moved earlier (R29), VLOW is 13.2 to 19.3 mV above its settled value at the first EN_DRIVE (burst, every corner, extracted sink and OTA): the OTA's input pair kicks it when the tail starts at EN_OTA, and it settles during the wake, which this tail now limits at the slow_hot_3v0 crossing
    * - R15
      - A 64-point operating-point sweep at slow_cold converged at two codes
        to a second state with 7.9 mA.
@@ -208,7 +208,7 @@ Findings on the whole circuit
      - Every shifter must fall to its power-down state without VDDD.
      - supply bench case with VDDD falling to 0 V at code 63, the project's
        row vddd_loss (at most 10 uA after 1 us)
-     - holds: a VDDD detector on VDD (cells/lost.sp) pulls every shifter's latch to OUT low while VDDD is absent; 1 us after VDDD reaches 0 V the output carries 0.132 to 0.174 uA (supply, every corner, extracted sink and OTA); the detector added 0.54 uA in power-down when it was built
+     - holds: a VDDD detector on VDD (cells/lost.sp) pulls every shifter's latch to OUT low while VDDD is absent; 1 us after VDDD reaches 0 V the output carries 0.134 to 0.175 uA (supply, every corner, extracted sink and OTA); the detector added 0.54 uA in power-down when it was built
    * - R20
      - INL has no room for mismatch or reference error (0.98 LSB nominal at
        slow_cold, 1.18 LSB with IREF 3% high).
@@ -226,7 +226,7 @@ Findings on the whole circuit
        DAC line held in power-down, BIAS step of four cycles.
      - burst bench wakes twice (from reset and after 1.1 us of power-down)
        and prints vlow_err_mv and bias_line_err_mv at EN_DRIVE; crossings
-     - holds for the row: wake 128.9, 108.9 and 132.5 ns at tt, slow_cold and fast_hot (burst, extracted sink and OTA) and at most 159.6 ns at the crossings (fast_hot_wcs, schematic). The aim of 150 ns is a row of its own now, missed at two crossings (R29)
+     - holds for the row: wake 128.9, 108.9 and 132.6 ns at tt, slow_cold and fast_hot (burst, extracted sink and OTA) and at most 159.6 ns at the crossings (fast_hot_wcs, schematic). The aim of 150 ns is a row of its own now, missed at two crossings (R29)
    * - R22
      - Full scale 4.83 to 7.85 mA at the crossings: VLOW from a constant-gm
        core did not cancel the temperature slope.
@@ -234,14 +234,14 @@ Findings on the whole circuit
      - VLOW from a replica of M1 at the full-scale gate voltage, carrying
        24 unit currents, so full scale follows IREF.
      - function rows at every corner and at the crossings (signoff/tautbias_crossings.toml, ``make crossings``)
-     - holds: 5.48 to 6.77 mA at the corners (burst, extracted sink and OTA) and 5.46 to 6.85 mA at the crossings (burst, schematic); with a fixed 10 uA IREF it is 5.95 to 6.16 mA at the corners (fullscale, extracted sink and OTA, R31), and the rest is the bench generator's spread. The model's untrimmed full-scale error over 200 dies (stretch row) is 4.2 to 16.1% at the corners and up to 17.8% at slow_cold_bcs (model bench); with the production trim the whole circuit comes within 0.86% (trim bench) and every die of the model within 0.96% (model)
+     - holds: 5.48 to 6.77 mA at the corners (burst, extracted sink and OTA) and 5.46 to 6.85 mA at the crossings (burst, schematic); with a fixed 10 uA IREF it is 5.95 to 6.16 mA at the corners (fullscale, extracted sink and OTA, R31), and the rest is the bench generator's spread. The model's untrimmed full-scale error over 200 dies (stretch row) is 3.4 to 15.6% at the corners and up to 17.8% at slow_cold_bcs (model bench); with the production trim the whole circuit comes within 0.86% (trim bench) and every die of the model within 0.96% (model)
    * - R23
      - Wake near the headroom edge takes a slow tail (211 ns at tt with OUT
        near 0.4 V).
      - minor
      - A stated limit, shown as a datasheet curve.
      - datasheet curve of wake time against settled OUT from 0.35 to 2.5 V (``make wake-vs-out``)
-     - holds: 167.0 ns at a settled OUT of 0.35 V, 150.8 ns at 0.4 V and 127.5 to 138.0 ns from 0.5 to 2.5 V, with READY 7.2 ns after the wake at 0.35 V (burst, tt, extracted sink and OTA, eight laser supplies, ``make wake-vs-out``, earlier circuit); other corners were not run (doc/datasheet.rst). At 0.35 V the present circuit wakes in at most 170.3 ns with READY at least 23.2 ns after it (headroom bench, R39)
+     - holds: 167.0 ns at a settled OUT of 0.35 V, 150.8 ns at 0.4 V and 127.5 to 138.0 ns from 0.5 to 2.5 V, with READY 7.2 ns after the wake at 0.35 V (burst, tt, extracted sink and OTA, eight laser supplies, ``make wake-vs-out``, earlier circuit); other corners were not run (doc/datasheet.rst). At 0.35 V the present circuit wakes in at most 158.0 ns, at slow_hot_3v0 and TRIM 16 (149.6 ns at the trim search's TRIM 22), with READY at least 35.5 ns after it (headroom bench, extracted sink and OTA, R39)
    * - R24
      - The loop bench reads only the loop gain, so a wrong operating point
        would pass.
@@ -289,7 +289,7 @@ followed was reviewed too (R34 to R37).
      - psrr bench (AC from VDD, 1 kHz to 100 MHz, and a 100 mV, 10 MHz
        ripple), the project's row supply_rejection (at most 0.6 mA/V) at
        every corner; phase_margin at codes 1, 32 and 63
-     - holds: at most 0.39, 0.34 and 0.44 mA/V at tt, slow_cold and fast_hot, each at 22 MHz, and 0.037 to 0.051 mA/V at 1 kHz (psrr, extracted sink and OTA); a 100 mV ripple at 10 MHz shifts the mean current by at most 0.0021% and swings it by 0.36 to 0.38% peak to peak (psrr); phase margin at least 60.3 degrees (loop, fast_hot, code 1, extracted sink and OTA). Each path was found with VDD moved on one block at a time (doc/design_notes.rst)
+     - holds: at most 0.39, 0.34 and 0.44 mA/V at tt, slow_cold and fast_hot, each at 22 MHz, and 0.037 to 0.051 mA/V at 1 kHz (psrr, extracted sink and OTA); a 100 mV ripple at 10 MHz shifts the mean current by at most 0.0021% and swings it by 0.36 to 0.38% peak to peak (psrr); phase margin at least 60.2 degrees (loop, fast_hot, code 1, extracted sink and OTA). Each path was found with VDD moved on one block at a time (doc/design_notes.rst)
    * - R27
      - Full scale over mismatch had a sigma of 3.6% at tt over 36 dies,
        three times the model's, because the IREF input mirror (5 um2 into
@@ -302,7 +302,7 @@ followed was reviewed too (R34 to R37).
        cells, the pMOS master, the sink groups, the offset and VLOW.
      - model bench (fs_sigma_pct) against the sigma of full scale over the
        dnl row's 20 transistor samples (linearity, tt)
-     - holds: the model's full-scale sigma over 200 dies is 1.47% at tt (model, extracted sink and OTA), against 1.16% over the dnl row's 20 transistor samples (linearity, tt, samples 1 to 20, 5.90 to 6.17 mA, extracted sink and OTA); the model is the more pessimistic; the IREF mirror's share is 0.38% (model, tt). The stretch row fullscale_error is still missed untrimmed: 16.1% at fast_hot and 17.8% at the slow_cold_bcs crossing, from the bench's rppd generator (R31). Trimmed, every die of the model is within 0.94% at the corners and 0.96% at the crossings (model), and the trim search brings the whole circuit within 0.86% (trim bench, fast_hot, extracted sink and OTA)
+     - holds: the model's full-scale sigma over 200 dies is 1.31% at tt (model, extracted sink and OTA), and the dnl row's 20 transistor samples give 1.31% too (linearity, tt, samples 1 to 20, 5.89 to 6.19 mA, extracted sink and OTA); the IREF mirror's share is 0.26% (model, tt). The stretch row fullscale_error is still missed untrimmed: 15.6% at fast_hot and 17.8% at the slow_cold_bcs crossing, from the bench's rppd generator (R31). Trimmed, every die of the model is within 0.93% at the corners and 0.96% at the crossings (model), and the trim search brings the whole circuit within 0.86% (trim bench, fast_hot, extracted sink and OTA)
    * - R28
      - Output noise 6.0 to 6.25 uA rms against the 1.2 uA stretch row.
      - major (stretch)
@@ -320,7 +320,7 @@ followed was reviewed too (R34 to R37).
        releases PD at its worst clock phase.
      - the project's row wake_aim (at most 150 ns) at every corner and
        crossing; three attempts in doc/design_notes.rst
-     - met at the corners, missed at two crossings and pending: 128.9, 108.9 and 132.5 ns at tt, slow_cold and fast_hot (burst, extracted sink and OTA); 124.0 to 159.6 ns at the crossings, 159.0 ns at slow_hot_3v0 and 159.6 ns at fast_hot_wcs (burst, schematic), with three attempts in doc/design_notes.rst and the row in signoff/pending. READY follows the wake by at least 60.9 ns at the corners and 33.8 ns at the crossings
+     - met at the corners, missed at two crossings and pending: 128.9, 108.9 and 132.6 ns at tt, slow_cold and fast_hot (burst, extracted sink and OTA); 124.0 to 159.6 ns at the crossings, 159.5 ns at slow_hot_3v0 and 159.6 ns at fast_hot_wcs (burst, schematic), with three attempts in doc/design_notes.rst and the row in signoff/pending. READY follows the wake by at least 60.9 ns at the corners and 33.8 ns at the crossings
    * - R30
      - CI took 41 minutes 16 seconds against 30; the 23 linearity runs were
        25.6 us transients.
@@ -330,7 +330,7 @@ followed was reviewed too (R34 to R37).
        point (a point in a second state fails); the transient kept as
        ``make linearity-tran``; faults aimed at short benches.
      - CI prints each configuration's time and its own
-     - missed: CI took 46 min 52 s on 8 cores on a clean clone of commit fc34bdb with an empty HOME (printed by .ci/run), the whole sign-off 39 min 45 s beside the headroom configuration (29 min 40 s), the crossings (14 min 22 s), the sink (1 min 21 s) and the OTA (21 s); before the headroom configuration it took 31 min 49 s, and 27 min 2 s before the trim and standby. The linearity bench is 64 operating points a pass; the transient (``make linearity-tran``) gives INL 0.34592 against 0.34597 LSB and DNL 0.05624 against 0.05622 LSB at tt (linearity_tran and linearity, extracted sink and OTA, earlier circuit). The faults run the fullscale and logic benches only
+     - missed: CI took 36 min 13 s on 8 cores on a clean clone of commit fe6bd13 with an empty HOME (printed by .ci/run), the whole sign-off 31 min 57 s beside the headroom configuration (22 min 48 s), the crossings (11 min 5 s), the sink (1 min 6 s) and the OTA (21 s). The run of commit fc34bdb, before the sink's tie columns, took 46 min 52 s. Before the headroom configuration CI took 31 min 49 s, and 27 min 2 s before the trim and standby. The linearity bench is 64 operating points a pass; the transient (``make linearity-tran``) gives INL 0.34592 against 0.34597 LSB and DNL 0.05624 against 0.05622 LSB at tt (linearity_tran and linearity, extracted sink and OTA, earlier circuit). The faults run the fullscale and logic benches only
    * - R31
      - fullscale_error reads the bench's rppd IREF generator, not the IP.
      - minor
@@ -345,7 +345,7 @@ followed was reviewed too (R34 to R37).
      - minor
      - Printed; a fast turn-off is planned with the production trim.
      - burst bench prints turnoff_ns
-     - holds, see R34: the fast turn-off takes 7.3 to 8.4 ns at the corners (burst, extracted sink and OTA) and 5.6 to 9.9 ns at the crossings (burst, schematic), against 32.1 to 32.8 ns before the kill latch
+     - holds, see R34: the fast turn-off takes 7.5 to 8.6 ns at the corners (burst, extracted sink and OTA) and 5.6 to 9.9 ns at the crossings (burst, schematic), against 32.1 to 32.8 ns before the kill latch
    * - R33
      - The drawn OTA covered 24,447 um2, mostly empty.
      - minor
@@ -371,7 +371,7 @@ followed was reviewed too (R34 to R37).
        or PARK is high, or a pulse does not end in a full shutdown; planted
        fault seq_kill_ignored; the project's row turnoff (at most 10 ns) at
        every corner and crossing
-     - holds: turn-off 7.6, 8.4 and 7.3 ns at tt, slow_cold and fast_hot (burst, extracted sink and OTA) and 5.6 to 9.9 ns at the crossings, 9.9 ns at slow_hot_3v0 (burst, schematic); logic bench 0 failures and 0 unknowns after reset; the planted fault is caught by logic_bench
+     - holds: turn-off 7.8, 8.6 and 7.5 ns at tt, slow_cold and fast_hot (burst, extracted sink and OTA) and 5.6 to 9.9 ns at the crossings, 9.9 ns at slow_hot_3v0 (burst, schematic); logic bench 0 failures and 0 unknowns after reset; the planted fault is caught by logic_bench
    * - R35
      - Standby release through the synchroniser takes 12.9 to 19.3 ns before
        anything moves. Switching M3's gate (about 1.3 pF) from the 2 pF VCAS
@@ -392,7 +392,7 @@ followed was reviewed too (R34 to R37).
        standby_wake (25 ns), standby_overshoot (5%), parked_current
        (10 uA), standby_vcas (10 mV) and vddd_loss_parked (10 uA) at every
        corner
-     - holds: release to 1% in 11.2, 9.6 and 12.9 ns at tt, slow_cold and fast_hot, overshoot at most 4.4%, at most 0.87 uA into OUT while parked, VCAS moved by at most 0.74 mV, 0.35 uA into OUT 300 ns after VDDD is gone while parked (standby, extracted sink and OTA). The aim of 12.8 ns is missed at fast_hot only. A PD during a standby wake, before the buffer has taken over M3's gate (about 100 ns after EN_BIAS), steers to the dummy while M3's gate is still on the reservoir; the sequencer then shuts down through the synchroniser. That case is not simulated
+     - holds: release to 1% in 11.5, 9.8 and 13.0 ns at tt, slow_cold and fast_hot, overshoot at most 4.5%, at most 0.88 uA into OUT while parked, VCAS moved by at most 0.74 mV, 0.43 uA into OUT 300 ns after VDDD is gone while parked (standby, extracted sink and OTA). The aim of 12.8 ns is missed at fast_hot only. A PD during a standby wake, before the buffer has taken over M3's gate (about 100 ns after EN_BIAS), steers to the dummy while M3's gate is still on the reservoir; the sequencer then shuts down through the synchroniser. That case is not simulated
    * - R36
      - About 120 cells start on the DAC line at EN_BIAS; behind a filter
        that kick would outlast the wake.
@@ -401,7 +401,7 @@ followed was reviewed too (R34 to R37).
        is bypassed from EN_BIAS until READY, then engaged.
      - burst bench prints filter_err_mv at EN_DRIVE and engage_step_pct,
        the project's row filter_engage (at most 0.1%)
-     - holds: at EN_DRIVE the filtered gates sit 3.1 to 14.2 mV from their taps (they are bypassed), and the current steps by 0.039 to 0.043% when the filters engage at the corners (burst, extracted sink and OTA) and 0.035 to 0.055% at the crossings (burst, schematic)
+     - holds: at EN_DRIVE the filtered gates sit 3.2 to 14.3 mV from their taps (they are bypassed), and the current steps by 0.039 to 0.043% when the filters engage at the corners (burst, extracted sink and OTA) and 0.035 to 0.055% at the crossings (burst, schematic)
    * - R37
      - The noise budget held no line for the offset and too little for the
        DAC line, whose floor is about 0.73 uA.
