@@ -621,13 +621,13 @@ def build_sink():
     cycle_nets = ["DRAIN.bus", "MID"] * k + ["OUT", "MID"]
     nets = [cycle_nets[j % len(cycle_nets)] for j in range(n2 + n3 + 1)]
     period = M2_CYCLES * len(cycle_nets)
-    m2_left = m2_right = None
+    spans = []
     for start in range(0, n2 + n3, period):
         part = nets[start:start + period + 1]
         gates = ["VCAS" if "OUT" in (a, b) else "VPASS" for a, b in zip(part, part[1:])]
-        left, m2_right = row.fingers("nmosHV", w2 / n2, l2, ["tie"] + gates + ["tie"], [part[0]] + part + [part[-1]])
-        m2_left = left if m2_left is None else m2_left
+        spans.append(row.fingers("nmosHV", w2 / n2, l2, ["tie"] + gates + ["tie"], [part[0]] + part + [part[-1]]))
         row.tap("VSS", w2 / n2, False)
+    m2_left, m2_right = spans[0][0], spans[-1][1]
 
     # clamps and precharge
     row.fingers("nmosHV", SINK["cl1"][0], SINK["cl1"][1], ["EN_OTAB"] * 2, ["TAP1", "VSS", "TAP2"])
@@ -718,16 +718,14 @@ def tie_reach(block):
     def region(name):
         return pya.Region(top.begin_shapes_rec(layout.layer(*L[name]))).merged()
 
-    activ, psd, nwell = region("activ"), region("psd"), region("nwell")
-    poly = region("poly")
+    activ, psd, nwell, poly = region("activ"), region("psd"), region("nwell"), region("poly")
     reach = int(round(TIE_REACH / layout.dbu))
     kinds = {
-        "nMOS diffusion to a substrate tie": ((activ - psd - nwell) & poly, (activ & psd) - nwell, activ - psd - nwell),
-        "pMOS diffusion to a well tie": ((activ & psd & nwell) & poly, (activ - psd) & nwell, activ & psd & nwell),
+        "nMOS diffusion to a substrate tie": ((activ & psd) - nwell, activ - psd - nwell),
+        "pMOS diffusion to a well tie": ((activ - psd) & nwell, activ & psd & nwell),
     }
-    for kind, (gates, ties, diffusion) in kinds.items():
-        fets = diffusion.interacting(gates)
-        far = fets - ties.sized(reach, reach, 0)
+    for kind, (ties, diffusion) in kinds.items():
+        far = diffusion.interacting(poly) - ties.sized(reach, reach, 0)
         print("%s: %d um2 of %s beyond %.0f um" % (block.name, round(far.area() * layout.dbu ** 2), kind, TIE_REACH))
         if not far.is_empty():
             spot = far.bbox().to_dtype(layout.dbu)
