@@ -583,8 +583,9 @@ Latch-up rule LU.b in the sink
   row now breaks at a DRAIN diffusion every three M2/M3 periods for a tie
   column as tall as the fingers (M2_CYCLES in layout/core.py), and the
   layout script checks LU.a and LU.b over every part of every diffusion
-  and stops the build on a miss. The sink grew to 12,724 um2 and the drain
-  and output buses to 1.995 ohm.
+  and stops the build on a miss. The sink grew to 12,724 um2 (signoff's
+  area figure for tautbias_sink) and the drain and output buses to 1.995
+  ohm (printed by layout/core.py).
 
   The redrawn sink's extracted netlist has four more dummy devices. The
   model's mismatch run draws from a fixed seed with its 16 sinks ahead of
